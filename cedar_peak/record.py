@@ -1,0 +1,104 @@
+import json
+import math
+import os
+import tempfile
+from pathlib import Path
+
+
+class InputError(Exception):
+    pass
+
+
+RESISTOR = {"w_um": float, "l_um": float, "count": int}
+CAPACITOR = {"w_um": float, "l_um": float}
+NPN = {"count": int, "nx": int}
+MOS = {"finger_w_um": float, "l_um": float, "fingers": int, "count": int}
+
+SCHEMA = {
+    "cell": str,
+    "source_ohm": float,
+    "vcc_v": float,
+    "ibias_ua": float,
+    "tail_ma": float,
+    "follower_ma": float,
+    "q1": NPN,
+    "q2": NPN,
+    "q3": NPN,
+    "rc": RESISTOR,
+    "c": CAPACITOR,
+    "sink": {"series": RESISTOR, "cascode": NPN, "mos": MOS},
+    "tail": {"cascode": NPN, "mos": MOS},
+    "mirror": MOS,
+    "divider": {"upper": RESISTOR, "lower": RESISTOR, "bypass": CAPACITOR},
+    "vcas": {"top": RESISTOR, "drop": RESISTOR, "diode": NPN, "bypass": CAPACITOR},
+    "layout": {"q1_dummies": int, "q3_dummies": int},
+}
+
+OPTIONAL = {"c"}
+CELLS = ("pcf_stage", "cdp_stage")
+
+
+def check(record, schema=SCHEMA, where="record"):
+    if not isinstance(record, dict):
+        raise InputError(f"{where} is not a table")
+    for key in record:
+        if key not in schema:
+            raise InputError(f"{where} has an unknown field '{key}'")
+    for key, kind in schema.items():
+        name = f"{where}.{key}"
+        if key not in record:
+            if where == "record" and key in OPTIONAL:
+                continue
+            raise InputError(f"{name} is missing")
+        value = record[key]
+        if isinstance(kind, dict):
+            check(value, kind, name)
+        elif kind is str:
+            if not isinstance(value, str) or not value:
+                raise InputError(f"{name} is not a name: {value!r}")
+        else:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise InputError(f"{name} is not a number: {value!r}")
+            if kind is int and value != int(value):
+                raise InputError(f"{name} is not a whole count: {value!r}")
+            if value <= 0 and not (kind is int and key.endswith("dummies") and value == 0):
+                raise InputError(f"{name} must be greater than zero, not {value!r}")
+    if where == "record":
+        if record["cell"] not in CELLS:
+            raise InputError(f"record.cell is '{record['cell']}', not one of {', '.join(CELLS)}")
+        if (record["cell"] == "pcf_stage") != ("c" in record):
+            raise InputError("record.c is given for pcf_stage and left out for cdp_stage")
+    return record
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"sizing record {path} cannot be read: {error.strerror}") from None
+    try:
+        record = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise InputError(f"sizing record {path} is not JSON: {error.msg} at line {error.lineno}") from None
+    try:
+        return check(record)
+    except InputError as error:
+        raise InputError(f"sizing record {path}: {error}") from None
+
+
+def write_text(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def dump(record):
+    return json.dumps(check(record), indent=2) + "\n"

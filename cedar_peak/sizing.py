@@ -1,0 +1,132 @@
+import math
+
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+RPPD_SHEET_OHM = 260.0
+RPPD_HEAD_OHM_UM = 35.0
+CMIM_FF_UM2 = 1.5
+CMIM_FF_UM = 0.04
+
+VCC_V = 3.3
+IBIAS_UA = 100.0
+TAIL_MA = 4.0
+FOLLOWER_MA = 2.0
+HOT_C = 125.0
+
+Q1_COUNT = 8
+Q3_COUNT = 4
+DEVICE_MA = 0.5
+CASCODE_MA = 1.0
+FEEDBACK_FF = 30.0
+
+GAIN_TARGET_DB = 13.0
+GAIN_EFFICIENCY = 0.55
+RC_WIDTH_UM = 4.0
+
+VCE1_TARGET_V = 0.55
+VBE_DIODE_V = 0.78
+VBE_DEVICE_V = 0.85
+VCAS_UA = 80.0
+VCAS_WIDTH_UM = 1.0
+VCAS_BYPASS_FF = 1000.0
+
+VB_TARGET_V = 1.45
+DIVIDER_UA = 60.0
+DIVIDER_WIDTH_UM = 0.5
+DIVIDER_SEGMENT_UM = 20.0
+DIVIDER_BYPASS_FF = 1000.0
+
+SINK_DROP_V = 0.75
+SINK_WIDTH_UM = 2.0
+
+MOS_FINGER_UM = 2.5
+MOS_L_UM = 0.5
+MOS_UA_PER_UM = 20.0
+MOS_FINGERS_PER_DEVICE = 20
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_CHARGE * (celsius + 273.15)
+
+
+def rppd_length(ohm, width_um):
+    """Body length of an rppd of the given width, its two heads counted."""
+    length = (ohm - 2 * RPPD_HEAD_OHM_UM / width_um) * width_um / RPPD_SHEET_OHM
+    return round(max(length, 0.5), 2)
+
+
+def rppd_ohm(width_um, length_um):
+    return RPPD_SHEET_OHM * length_um / width_um + 2 * RPPD_HEAD_OHM_UM / width_um
+
+
+def cmim_side(farad_ff):
+    """Side of a square cap_cmim with the given capacitance, its edge counted."""
+    side = (-4 * CMIM_FF_UM + math.sqrt(16 * CMIM_FF_UM**2 + 4 * CMIM_FF_UM2 * farad_ff)) / (2 * CMIM_FF_UM2)
+    return round(side, 2)
+
+
+def resistor(ohm, width_um, segment_um=None):
+    length = rppd_length(ohm, width_um)
+    count = 1
+    if segment_um and length > segment_um:
+        count = math.ceil(length / segment_um)
+        length = rppd_length(ohm / count, width_um)
+    return {"w_um": width_um, "l_um": length, "count": count}
+
+
+def mos(current_ma, fingers_per_device=MOS_FINGERS_PER_DEVICE):
+    fingers = max(1, round(current_ma * 1000 / MOS_UA_PER_UM / MOS_FINGER_UM))
+    count = max(1, math.ceil(fingers / fingers_per_device))
+    return {"finger_w_um": MOS_FINGER_UM, "l_um": MOS_L_UM, "fingers": fingers // count, "count": count}
+
+
+def size(source_ohm, cell="pcf_stage"):
+    """First sizing of the stage, from the design review's starting point."""
+    side_ma = TAIL_MA / 2
+    gm_hot = side_ma / 1000 / thermal_voltage(HOT_C)
+    rc_ohm = 10 ** (GAIN_TARGET_DB / 20) / (gm_hot * GAIN_EFFICIENCY)
+
+    vcas_drop_ohm = (VCE1_TARGET_V + VBE_DEVICE_V - VBE_DIODE_V) / (VCAS_UA * 1e-6)
+    output_v = VCC_V - side_ma * 1e-3 * rc_ohm - VBE_DEVICE_V
+    tail_v = output_v - VBE_DEVICE_V
+    vcas_v = tail_v + VBE_DIODE_V + VCAS_UA * 1e-6 * vcas_drop_ohm
+    vcas_top_ohm = (VCC_V - vcas_v) / (VCAS_UA * 1e-6)
+
+    divider_ohm = VCC_V / (DIVIDER_UA * 1e-6)
+    lower_ohm = divider_ohm * VB_TARGET_V / VCC_V
+    upper_ohm = divider_ohm - lower_ohm
+
+    record = {
+        "cell": cell,
+        "source_ohm": float(source_ohm),
+        "vcc_v": VCC_V,
+        "ibias_ua": IBIAS_UA,
+        "tail_ma": TAIL_MA,
+        "follower_ma": FOLLOWER_MA,
+        "q1": {"count": Q1_COUNT, "nx": 1},
+        "q2": {"count": math.ceil(side_ma / DEVICE_MA), "nx": 1},
+        "q3": {"count": Q3_COUNT, "nx": 1},
+        "rc": resistor(rc_ohm, RC_WIDTH_UM),
+        "c": {"w_um": cmim_side(FEEDBACK_FF), "l_um": cmim_side(FEEDBACK_FF)},
+        "sink": {
+            "series": resistor(SINK_DROP_V / (FOLLOWER_MA * 1e-3), SINK_WIDTH_UM),
+            "cascode": {"count": math.ceil(FOLLOWER_MA / CASCODE_MA), "nx": 1},
+            "mos": mos(FOLLOWER_MA),
+        },
+        "tail": {"cascode": {"count": math.ceil(TAIL_MA / CASCODE_MA), "nx": 1}, "mos": mos(TAIL_MA)},
+        "mirror": mos(IBIAS_UA / 1000),
+        "divider": {
+            "upper": resistor(upper_ohm, DIVIDER_WIDTH_UM, DIVIDER_SEGMENT_UM),
+            "lower": resistor(lower_ohm, DIVIDER_WIDTH_UM, DIVIDER_SEGMENT_UM),
+            "bypass": {"w_um": cmim_side(DIVIDER_BYPASS_FF), "l_um": cmim_side(DIVIDER_BYPASS_FF)},
+        },
+        "vcas": {
+            "top": resistor(vcas_top_ohm, VCAS_WIDTH_UM, DIVIDER_SEGMENT_UM),
+            "drop": resistor(vcas_drop_ohm, VCAS_WIDTH_UM, DIVIDER_SEGMENT_UM),
+            "diode": {"count": 1, "nx": 1},
+            "bypass": {"w_um": cmim_side(VCAS_BYPASS_FF), "l_um": cmim_side(VCAS_BYPASS_FF)},
+        },
+        "layout": {"q1_dummies": 2, "q3_dummies": 2},
+    }
+    if cell == "cdp_stage":
+        del record["c"]
+    return record
