@@ -19,7 +19,7 @@ rsourcen common inn 50
 .control
 op
 let idd_ma = (-i(vcc) + 100e-6) * 1000
-let vce = vector(10)
+let vce = vector(11)
 let vce[0] = v(xdut.c1p) - v(xdut.tail)
 let vce[1] = v(xdut.c1n) - v(xdut.tail)
 let vce[2] = v(xdut.c2p) - v(xdut.c1p)
@@ -30,6 +30,7 @@ let vce[6] = v(xdut.tail) - v(xdut.taild)
 let vce[7] = v(xdut.sinkp) - v(xdut.sinkdp)
 let vce[8] = v(xdut.sinkn) - v(xdut.sinkdn)
 let vce[9] = v(xdut.vcasd) - v(xdut.tail)
+let vce[10] = v(xdut.vbd)
 let vce_max_v = vecmax(vce)
 let vce_min_v = vecmin(vce)
 let mos = vector(7)

@@ -6,6 +6,7 @@ from .record import check
 
 PORTS = ("inp", "inn", "outp", "outn", "ibias", "vcc", "vee")
 KIT_DEVICES = ("npn13G2", "rppd", "cap_cmim", "sg13_lv_nmos")
+LABELLED = ("tail", "c1p", "c1n", "c2p", "c2n", "taild", "sinkp", "sinkn", "sinkdp", "sinkdn", "vcas", "vcasd", "vb", "vbd")
 TITLES = {
     "pcf_stage": "PCF cascode differential pair",
     "cdp_stage": "plain cascode differential pair, the PCF stage without C",

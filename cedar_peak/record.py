@@ -16,6 +16,7 @@ MOS = {"finger_w_um": float, "l_um": float, "fingers": int, "count": int}
 
 SCHEMA = {
     "cell": str,
+    "generated_by": str,
     "source_ohm": float,
     "vcc_v": float,
     "ibias_ua": float,
@@ -29,7 +30,12 @@ SCHEMA = {
     "sink": {"series": RESISTOR, "cascode": NPN, "mos": MOS},
     "tail": {"cascode": NPN, "mos": MOS},
     "mirror": MOS,
-    "divider": {"upper": RESISTOR, "lower": RESISTOR, "bypass": CAPACITOR},
+    "reference": {
+        "top": RESISTOR,
+        "drop": RESISTOR,
+        "diode": NPN,
+        "bypass": CAPACITOR,
+    },
     "vcas": {"top": RESISTOR, "drop": RESISTOR, "diode": NPN, "bypass": CAPACITOR},
     "layout": {"q1_dummies": int, "q3_dummies": int},
 }

@@ -4,7 +4,6 @@ BOLTZMANN_OVER_CHARGE = 8.617333e-5
 RPPD_SHEET_OHM = 260.0
 RPPD_HEAD_OHM_UM = 35.0
 CMIM_FF_UM2 = 1.5
-CMIM_FF_UM = 0.04
 
 VCC_V = 3.3
 IBIAS_UA = 100.0
@@ -16,26 +15,28 @@ Q1_COUNT = 8
 Q3_COUNT = 4
 DEVICE_MA = 0.5
 CASCODE_MA = 1.0
-FEEDBACK_FF = 30.0
+FEEDBACK_FF = 11.0
 
 GAIN_TARGET_DB = 13.0
 GAIN_EFFICIENCY = 0.55
 RC_WIDTH_UM = 4.0
 
-VCE1_TARGET_V = 0.55
+VCE1_TARGET_V = 0.65
 VBE_DIODE_V = 0.78
 VBE_DEVICE_V = 0.85
 VCAS_UA = 80.0
 VCAS_WIDTH_UM = 1.0
 VCAS_BYPASS_FF = 1000.0
 
-VB_TARGET_V = 1.45
-DIVIDER_UA = 60.0
-DIVIDER_WIDTH_UM = 0.5
-DIVIDER_SEGMENT_UM = 20.0
-DIVIDER_BYPASS_FF = 1000.0
+DRAIN_TARGET_V = 0.45
+REFERENCE_UA = 200.0
+VBE_REFERENCE_V = 0.82
+VBE_CASCODE_V = 0.876
+BIAS_WIDTH_UM = 0.5
+SEGMENT_UM = 20.0
+REFERENCE_BYPASS_FF = 1000.0
 
-SINK_DROP_V = 0.75
+SINK_DROP_V = 0.85
 SINK_WIDTH_UM = 2.0
 
 MOS_FINGER_UM = 2.5
@@ -59,9 +60,8 @@ def rppd_ohm(width_um, length_um):
 
 
 def cmim_side(farad_ff):
-    """Side of a square cap_cmim with the given capacitance, its edge counted."""
-    side = (-4 * CMIM_FF_UM + math.sqrt(16 * CMIM_FF_UM**2 + 4 * CMIM_FF_UM2 * farad_ff)) / (2 * CMIM_FF_UM2)
-    return round(side, 2)
+    
+    return round(math.sqrt(farad_ff / CMIM_FF_UM2), 2)
 
 
 def resistor(ohm, width_um, segment_um=None):
@@ -91,12 +91,14 @@ def size(source_ohm, cell="pcf_stage"):
     vcas_v = tail_v + VBE_DIODE_V + VCAS_UA * 1e-6 * vcas_drop_ohm
     vcas_top_ohm = (VCC_V - vcas_v) / (VCAS_UA * 1e-6)
 
-    divider_ohm = VCC_V / (DIVIDER_UA * 1e-6)
-    lower_ohm = divider_ohm * VB_TARGET_V / VCC_V
-    upper_ohm = divider_ohm - lower_ohm
+    # The cascodes take the diode drop off again, so the source drains sit near I·R at every temperature.
+    reference_drop_ohm = (DRAIN_TARGET_V + VBE_CASCODE_V - VBE_REFERENCE_V) / (REFERENCE_UA * 1e-6)
+    cascode_base_v = DRAIN_TARGET_V + VBE_CASCODE_V
+    reference_top_ohm = (VCC_V - cascode_base_v) / (REFERENCE_UA * 1e-6)
 
     record = {
         "cell": cell,
+        "generated_by": f"cedar-peak size --source {source_ohm:g}",
         "source_ohm": float(source_ohm),
         "vcc_v": VCC_V,
         "ibias_ua": IBIAS_UA,
@@ -114,14 +116,15 @@ def size(source_ohm, cell="pcf_stage"):
         },
         "tail": {"cascode": {"count": math.ceil(TAIL_MA / CASCODE_MA), "nx": 1}, "mos": mos(TAIL_MA)},
         "mirror": mos(IBIAS_UA / 1000),
-        "divider": {
-            "upper": resistor(upper_ohm, DIVIDER_WIDTH_UM, DIVIDER_SEGMENT_UM),
-            "lower": resistor(lower_ohm, DIVIDER_WIDTH_UM, DIVIDER_SEGMENT_UM),
-            "bypass": {"w_um": cmim_side(DIVIDER_BYPASS_FF), "l_um": cmim_side(DIVIDER_BYPASS_FF)},
+        "reference": {
+            "top": resistor(reference_top_ohm, BIAS_WIDTH_UM, SEGMENT_UM),
+            "drop": resistor(reference_drop_ohm, BIAS_WIDTH_UM, SEGMENT_UM),
+            "diode": {"count": 1, "nx": 1},
+            "bypass": {"w_um": cmim_side(REFERENCE_BYPASS_FF), "l_um": cmim_side(REFERENCE_BYPASS_FF)},
         },
         "vcas": {
-            "top": resistor(vcas_top_ohm, VCAS_WIDTH_UM, DIVIDER_SEGMENT_UM),
-            "drop": resistor(vcas_drop_ohm, VCAS_WIDTH_UM, DIVIDER_SEGMENT_UM),
+            "top": resistor(vcas_top_ohm, VCAS_WIDTH_UM, SEGMENT_UM),
+            "drop": resistor(vcas_drop_ohm, VCAS_WIDTH_UM, SEGMENT_UM),
             "diode": {"count": 1, "nx": 1},
             "bypass": {"w_um": cmim_side(VCAS_BYPASS_FF), "l_um": cmim_side(VCAS_BYPASS_FF)},
         },
