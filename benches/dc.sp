@@ -18,7 +18,8 @@ rsourcen common inn 50
 
 .control
 op
-let idd_ma = (-i(vcc) + 100e-6) * 1000
+* iref draws from the same source, so this already holds the 100 uA into ibias.
+let idd_ma = -i(vcc) * 1000
 let vce = vector(11)
 let vce[0] = v(xdut.c1p) - v(xdut.tail)
 let vce[1] = v(xdut.c1n) - v(xdut.tail)
