@@ -2,20 +2,26 @@ PYTHON ?= python3
 CELLS := pcf_stage cdp_stage
 SOURCE_OHM := 50
 
-.PHONY: all records netlists layouts test signoff clean
+.PHONY: setup all records netlists layouts test signoff clean
 
 all: records netlists layouts
 
-records:
-	cedar-peak size --source $(SOURCE_OHM) --out build/cells
+setup: build/setup.done
+
+build/setup.done: pyproject.toml tools/install
+	tools/install
+	mkdir -p build && touch $@
+
+records: setup
+	$(PYTHON) -m cedar_peak size --source $(SOURCE_OHM) --out build/cells
 
 netlists: records
-	cedar-peak netlist --records build/cells --out build/cells
+	$(PYTHON) -m cedar_peak netlist --records build/cells --out build/cells
 
-layouts: netlists
-	cedar-peak layout $(CELLS)
+layouts: setup
+	$(PYTHON) -m cedar_peak layout $(CELLS)
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q
 
 signoff: all

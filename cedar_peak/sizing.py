@@ -1,6 +1,7 @@
 import math
 
-BOLTZMANN_OVER_CHARGE = 8.617333e-5
+from scipy import constants
+
 RPPD_SHEET_OHM = 260.0
 RPPD_HEAD_OHM_UM = 35.0
 CMIM_FF_UM2 = 1.5
@@ -46,7 +47,7 @@ MOS_FINGERS_PER_DEVICE = 20
 
 
 def thermal_voltage(celsius):
-    return BOLTZMANN_OVER_CHARGE * (celsius + 273.15)
+    return constants.k * (celsius + constants.zero_Celsius) / constants.e
 
 
 def rppd_length(ohm, width_um):

@@ -92,3 +92,15 @@ def test_render_refuses_a_garbled_record():
     sized["q2"]["count"] = "four"
     with pytest.raises(record.InputError, match=r"record\.q2\.count"):
         netlist.render(sized, "cedar-peak netlist")
+
+
+def test_a_second_reader_sees_the_same_instances(cell, tmp_path):
+    from spicelib import SpiceEditor
+
+    sized, text = cell
+    deck = tmp_path / "deck.net"
+    deck.write_text(f"* deck\n{text}.end\n")
+    circuit = SpiceEditor(str(deck)).get_subcircuit_named(sized["cell"])
+    ours = {name.upper(): nets for name, nets, _, _ in netlist.instances(text)}
+    theirs = {name.upper(): circuit.get_component_nodes(name) for name in circuit.get_components()}
+    assert theirs == ours

@@ -90,16 +90,16 @@ def rppd_terminals(cell, layout):
 
 def cmim_terminals(cell, layout):
     # The top plate (TopMetal1) leaves through a TopVia1 above the MIM, the bottom plate (Metal5) through a tab below; both come down to Metal2.
-    mim = boxes(cell, layout, "Metal5")[0]
+    bottom_plate = boxes(cell, layout, "Metal5")[0]
     plate = boxes(cell, layout, "TopMetal1")[0]
     middle = plate.center().x
-    tab = mim.top + 300
+    tab = bottom_plate.top + 300
     add(cell, layout, "Metal5", middle - 310, tab, middle + 310, tab + 620)
     add(cell, layout, "TopVia1", middle - 210, tab + 100, middle + 210, tab + 520)
     add(cell, layout, "TopMetal1", middle - 820, plate.top - 500, middle + 820, tab + 940)
     via_stack(cell, layout, middle, tab + 310, 2, 5)
-    low = mim.bottom - 1000
-    add(cell, layout, "Metal5", middle - 310, low - 250, middle + 310, mim.bottom + 100)
+    low = bottom_plate.bottom - 1000
+    add(cell, layout, "Metal5", middle - 310, low - 250, middle + 310, bottom_plate.bottom + 100)
     via_stack(cell, layout, middle, low, 2, 5)
     top = pya.Box(middle - 250, tab + 60, middle + 250, tab + 560)
     bottom = pya.Box(middle - 250, low - 250, middle + 250, low + 250)
@@ -110,18 +110,16 @@ def nmos_terminals(cell, layout):
     # The PCell leaves its gates apart and its Metal1 strips bare: join the gates by a poly bar with contacts above the channel,
     # the sources by a Metal1 bar below, and the drains by a Metal2 bar over the strips.
     active = boxes(cell, layout, "Activ")[0]
-    gates = [box for box in boxes(cell, layout, "GatPoly")]
+    gates = boxes(cell, layout, "GatPoly")
     strips = sorted((box for box in boxes(cell, layout, "Metal1") if box.bottom <= active.bottom and box.top >= active.top), key=lambda box: box.left)
     if len(strips) != len(gates) + 1:
         fail(f"nmos {cell.name} has {len(gates)} gates and {len(strips)} source and drain strips")
-    top = max(box.top for box in gates)
     add(cell, layout, "GatPoly", gates[0].left, active.top + 100, gates[-1].right, active.top + 500)
     for gate in gates:
         middle = gate.center().x
         add(cell, layout, "Cont", middle - 80, active.top + 240, middle + 80, active.top + 400)
     gate_left = active.left - 800
     add(cell, layout, "Metal1", gate_left, active.top + 190, gates[-1].center().x + 130, active.top + 450)
-    del top
 
     sources, drains = strips[0::2], strips[1::2]
     for strip in sources:

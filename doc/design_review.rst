@@ -1,0 +1,87 @@
+Design review findings
+======================
+
+The design review of the first plan found nine faults, and a second reading of the plan added more cases. The table gives each failing case, its severity, the fix taken in the design or the reason for none, and the test, run or pending row that covers it. A pending row names the entry of signoff/pending that holds the finding open.
+
+The runs named below are ``signoff run signoff/pcf_stage.toml`` (the sign-off run, on the extracted netlists at the five corners) and ``signoff sim signoff/pcf_stage.toml BENCH --schematic`` (a schematic run while designing).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Vcas from a diode on vcc leaves V_CE1 near 0.25 V and V_CE2 over 1.4 V.
+     - high
+     - Vcas is referenced to the tail node through an rppd and a diode-connected npn13G2 fed from vcc through a second rppd, and bypassed with cap_cmim.
+     - The headroom and breakdown rows of the dc bench at every corner and at 3.135 V, 3.3 V and 3.465 V, in the sign-off run.
+   * - 2
+     - Offset and bandwidth do not both close at 125 C.
+     - high
+     - Not closed yet. The first sizing takes eight Q1 and four Q3 a side from the review's frontier. The frontier study and, if it needs one, the offset-cancellation loop come with the sizing procedure.
+     - Pending rows ``pcf_stage:spec:offset`` and ``unbuilt:study:frontier``.
+   * - 3
+     - Gain falls under 12 dB at gain_low with a fixed reference.
+     - high
+     - The first sizing sets Rc from the gain at 125 C with a margin of 1 dB over the row.
+     - The gain row of the ac bench at gain_low, in the sign-off run. The full closure with the current budget is pending in ``unbuilt:tool:sizing_procedure``.
+   * - 4
+     - The no-cascode fault in the sizing crashes its own build, and a bench that names Q2 voids its runs.
+     - high
+     - Two fault entries are planned. The dc and ac benches read only ports and nets that the layout labels, and name no device.
+     - ``test_benches.py`` runs both benches on fixtures that hold no device at all. The faults are pending in ``unbuilt:fault:no_cascode_views`` and ``unbuilt:fault:no_cascode_sizing``.
+   * - 5
+     - The kit's LU.b rule does not notice a missing guard ring.
+     - high
+     - The layout draws a contacted ptap guard ring on vee. The project's own LU.b script is not written yet.
+     - ``test_layout.py`` checks that the ring is present and contacted. The script and its fault are pending in ``unbuilt:check:own_rules`` and ``unbuilt:fault:no_guard_ring``.
+   * - 6
+     - With ibias at zero, a follower sink's sg13_lv_nmos sees about 2.8 V.
+     - high
+     - Every sg13_lv_nmos source sits under an npn13G2 cascode whose base is held one V_BE and one rppd drop above vee, with or without bias current.
+     - The standby_stress row of the dc bench at 3.3 V and 3.465 V, in the sign-off run.
+   * - 7
+     - The thin-oxide stress was never checked at 3.465 V.
+     - medium
+     - The stress, breakdown and headroom rows hold at 3.135 V, 3.3 V and 3.465 V.
+     - The mos_stress row of the dc bench at the three supplies, in the sign-off run.
+   * - 8
+     - The supply current bench read both stages.
+     - medium
+     - The load stage has its own supply and ibias, and the bench reads the vcc source of the stage under test, which also feeds its ibias.
+     - The supply_current row, and ``test_dc_counts_ibias_once`` in ``test_benches.py``.
+   * - 9
+     - The doubled-C fault could stop the sizing.
+     - medium
+     - The fault is planned in the generators, after the sizing.
+     - Pending row ``unbuilt:fault:doubled_c``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Beside the logic, the stage's pins see about 1.6 V peak to peak, so the supply reaches about 4.1 V, while the neighbour row judges only a ratio. A dc run of the schematic at a steady 4.1 V gave a largest V_CE of 1.57 V at tt and 1.76 V at slow_hot, over the 1.4 V limit, with the MOS voltages under 0.95 V.
+     - high
+     - Not built yet. The neighbour bench is to report the peak V_CE, the peak MOS voltages and the pin-to-pin supply range over its transient, held to the breakdown and mos_stress limits and to 3.3 V within 5%, with damped decoupling sized for that.
+     - Pending rows ``pcf_stage:spec:neighbour`` and ``unbuilt:bench:neighbour_stress``. The 4.1 V figures came from ``signoff sim signoff/pcf_stage.toml dc --schematic --corner tt --at vdd=4.1`` and the same at slow_hot.
+
+Differences from the plan
+-------------------------
+
+The plan biases each cascode base from vcc through a divider. In a first schematic run with a plain rppd divider of 60 uA, the base current of the 8 mA of cascodes pulled the bases down to 1.05 V at slow_hot, the source drains fell to 0.25 V, and a sink cascode reached 1.49 V at 3.465 V. The divider's lower leg is therefore an rppd in series with a diode-connected npn13G2, carrying 200 uA, so that the drains sit near the drop across that rppd at every temperature. The bias networks then draw about 0.28 mA instead of the plan's 0.15 mA, within the 10 mA supply row.

@@ -1,0 +1,58 @@
+# cedar-peak
+
+cedar-peak sizes, draws and signs off broadband gain stages for optical links on IHP SG13G2. Its central block is the positive-capacitive-feedback (PCF) cascode differential pair of "A wideband amplifier topology based on positive capacitive feedback" (Section 2), with the plain cascode pair beside it as the baseline. One sizing record describes a cell completely, and the schematic and the layout are generated from it, so the views cannot drift apart. The same tool is to size the charge pump and loop filter of the clock PLL, which is not built yet.
+
+## Setting up and running
+
+Two commands set everything up on a fresh machine of the project's kind. Each installs what it needs first.
+
+| command | what it does |
+|---|---|
+| `make signoff` | sizes the default 50 ohm design, writes its netlists and layouts under build/, and runs the sign-off on them |
+| `make test` | runs the tests |
+
+`tools/install` installs the Python package with its dependencies (numpy, scipy, sympy, jinja2, spicelib, gdstk and pytest) and any of make, rsync, patch, ngspice, KLayout, Magic and Netgen that the machine lacks. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`.
+
+The sign-off command `signoff` is required and comes with the machine. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints in full.
+
+## The cells
+
+| cell | what it is |
+|---|---|
+| pcf_stage | the PCF cascode pair, Q1 input pair, Q2 cascode, Q3 follower, C from each follower emitter to the Q2 emitter of its own half |
+| cdp_stage | the same stage without C, at the same currents |
+
+Both cells have the ports below.
+
+| port | direction | function |
+|---|---|---|
+| inp, inn | input | differential input, dc coupled |
+| outp, outn | output | differential output, able to drive an identical stage |
+| ibias | input | 100 uA reference current into the block |
+| vcc | supply | 3.3 V |
+| vee | supply | ground and substrate |
+
+## Commands
+
+| command | output |
+|---|---|
+| `cedar-peak size --source 50` | the sizing records cells/pcf_stage.json and cells/cdp_stage.json, from a first sizing in code |
+| `cedar-peak netlist` | cells/pcf_stage.spice and cells/cdp_stage.spice from the records |
+| `cedar-peak layout` | build/gds/pcf_stage.gds and build/gds/cdp_stage.gds |
+
+The records and schematics are committed. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. Bad input, such as a source resistance of zero or less, an unknown option, a garbled record or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.
+
+## Sign-off
+
+signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy of the locked specification. The benches are plain ngspice decks in benches/.
+
+| bench | figures |
+|---|---|
+| dc | idd_ma, vce_max_v, vce_min_v, mos_v_max_v, standby_mos_v_max_v |
+| ac | gain_db, bw_ghz, peaking_db |
+
+Every row, bench, fault and cell of the specification that is not met or not built yet has a row in signoff/pending, with its reason. No release is cut while that list holds a row.
+
+## Documents
+
+doc/design_review.rst holds the project's table of the design review's findings and what covers each.
