@@ -1,7 +1,7 @@
 import json
 import os
 import re
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 
 import gdstk
@@ -9,7 +9,7 @@ import gdstk
 from ..netlist import LABELLED, PORTS
 
 PINS = {"npn13G2": ("c", "b", "e", "bn"), "rppd": ("1", "2", "bn"), "cap_cmim": ("plus", "minus"), "sg13_lv_nmos": ("d", "g", "s", "b")}
-BODY = ("bn", "b")
+BODY = {"npn13G2": "bn", "rppd": "bn", "sg13_lv_nmos": "b"}
 WIDE = ("vcc", "vee", "tail", "taild", "outp", "outn")
 
 LAYER = {
@@ -20,13 +20,13 @@ TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
 
 GRID = 5
-GAP = 1000
+GAP = 600
 VERTICAL = 400
 TRACK = 500
 TRACK_WIDE = 1500
 SPINE = 500
 SPINE_WIDE = 2000
-SPACE = 600
+SPACE = 500
 VIA = 190
 VIA_PITCH = 480
 RING = 800
@@ -37,7 +37,7 @@ TAP_WIDTH = "0.78u"
 ROW_LIMIT = 60000
 
 
-class LayoutError(Exception):
+class LayoutError(RuntimeError):
     pass
 
 
@@ -124,9 +124,8 @@ def read_netlist(path):
         instance = Instance(words[0], model, dict(zip(PINS[model], plain[:-1])), parameters)
         match = re.fullmatch(r"X([A-Z][A-Z0-9]*?)([pn]?)(\d*)", words[0])
         instance.group, instance.side = (match.group(1), match.group(2)) if match else (words[0][1:], "")
-        for pin in BODY:
-            if instance.nets.get(pin, "vee") != "vee":
-                raise LayoutError(f"{path}: the body of {words[0]} is on {instance.nets[pin]}, and the substrate is vee")
+        if instance.nets.get(BODY.get(model), "vee") != "vee":
+            raise LayoutError(f"{path}: the body of {words[0]} is on {instance.nets[BODY[model]]}, and the substrate is vee")
         found.append(instance)
     if not found:
         raise LayoutError(f"{path} holds no device")
@@ -230,10 +229,10 @@ class Planner:
         sides = {"p": {}, "n": {}}
         for one in members:
             if one.side:
-                sides[one.side][one.name[len(one.group) + 2:]] = one
-        if sides["p"].keys() != sides["n"].keys():
+                sides[one.side][one.group, one.name[len(one.group) + 2:]] = one
+        if sides["p"].keys() != sides["n"].keys() or len(sides["p"]) + len(sides["n"]) != sum(bool(one.side) for one in members):
             raise LayoutError(f"the {name} devices of the p and n halves do not pair up: {' '.join(sorted(one.name for one in members))}")
-        keys = sorted(sides["p"], key=lambda key: (len(key), key))
+        keys = sorted(sides["p"], key=lambda key: (key[0], len(key[1]), key[1]))
         return [(sides["p"][key], sides["n"][key]) for key in keys], [one for one in members if not one.side]
 
     def centroid(self, group, dummies):
@@ -297,5 +296,285 @@ class Planner:
                 + self.simple("bias", rest(lambda one: one.model == "npn13G2"))
                 + core
                 + self.simple("passives", rest(lambda one: one.model in ("rppd", "cap_cmim") and one.side))
-                + self.simple("resistors", rest(lambda one: one.model == "rppd" and not one.side))
-                + self.simple("capacitors", rest(lambda one: one.model == "cap_cmim" and not one.side)))
+                + self.simple("bias_passives", rest(lambda one: one.model in ("rppd", "cap_cmim") and not one.side)))
+
+
+def place(rows, facts):
+    """x of every device: the middle devices centred on x = 0, pairs outward from them with the right one mirrored."""
+    placed = []
+    for index, row in enumerate(rows):
+        widths = [facts[one.cell]["box"][2] - facts[one.cell]["box"][0] for one in row.middle]
+        total = sum(widths) + GAP * max(0, len(widths) - 1)
+        left = -snap(total / 2)
+        for one, size in zip(row.middle, widths):
+            placed.append(Placed(one, left - facts[one.cell]["box"][0], 0, False, index))
+            left += size + GAP
+        edge = snap(total / 2) + GAP if row.middle else GAP // 2
+        for left_one, right_one in row.pairs:
+            box = facts[left_one.cell]["box"]
+            placed.append(Placed(left_one, -edge - box[2], 0, False, index))
+            placed.append(Placed(right_one, edge + box[2], 0, True, index))
+            edge += box[2] - box[0] + GAP
+    return placed
+
+
+def world(one, x, y):
+    return (one.x - x if one.mirrored else one.x + x), one.y + y
+
+
+def pins(placed, facts):
+    found = []
+    for one in placed:
+        for name, terminal in facts[one.instance.cell]["terminals"].items():
+            left, bottom, right, top = terminal["box"]
+            (x0, y0), (x1, y1) = world(one, left, bottom), world(one, right, top)
+            access, _ = world(one, terminal["access"], 0)
+            box = (min(x0, x1), y0, max(x0, x1), y1)
+            found.append(Pin(one.instance.nets[name], terminal["layer"], box, access, terminal["direction"], one.row))
+    return found
+
+
+class Drawing:
+    def __init__(self):
+        self.shapes = defaultdict(list)
+
+    def box(self, layer, left, bottom, right, top):
+        self.shapes[layer].append(tuple(snap(value) for value in (left, bottom, right, top)))
+
+    def vias(self, layer, left, bottom, right, top, margin=60):
+        """An array of vias in the box, margin in from its edges."""
+        counts = [max(1, 1 + (size - 2 * margin - VIA) // VIA_PITCH) for size in (right - left, top - bottom)]
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                x = (left + right) / 2 + (i - (counts[0] - 1) / 2) * VIA_PITCH
+                y = (bottom + top) / 2 + (j - (counts[1] - 1) / 2) * VIA_PITCH
+                self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def width(net):
+    return TRACK_WIDE if net in WIDE else TRACK
+
+
+def mirror_key(net, placed_by_net):
+    return min((name.replace("p", "", 1) if side else name, pin) for name, side, pin in placed_by_net[net])
+
+
+def lanes(spans):
+    """Left-edge packing: nets whose spans along x keep SPACE apart share a lane. Returns each net's lane and the lanes' widths."""
+    ends, sizes, chosen = [], [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        lane = next((index for index, end in enumerate(ends) if end + SPACE <= low), len(ends))
+        if lane == len(ends):
+            ends.append(high)
+            sizes.append(width(net))
+        ends[lane], sizes[lane] = high, max(sizes[lane], width(net))
+        chosen[net] = lane
+    return chosen, sizes
+
+
+def route(rows, placed, facts, drawing):
+    """Stack channels and rows, and draw tracks, verticals and spines. Returns each net's tracks and the block's box."""
+    found = pins(placed, facts)
+    channels = [defaultdict(list) for _ in range(2 * len(rows))]
+    for pin in found:
+        channels[2 * pin.row + (pin.direction == "up")][pin.net].append(pin)
+
+    users = defaultdict(set)
+    for one in placed:
+        for pin, net in one.instance.nets.items():
+            if pin != BODY.get(one.instance.model) and not one.instance.dummy:
+                users[net].add((one.instance.name, one.instance.side, pin))
+    extent = 0
+    for one in placed:
+        box = facts[one.instance.cell]["box"]
+        extent = max(extent, abs(one.x + box[0]), abs(one.x + box[2])) if not one.mirrored else max(extent, abs(one.x - box[0]), abs(one.x - box[2]))
+
+    # spines in the margins
+    count = Counter(net for channel in channels for net in channel)
+    spined = [net for net in count if count[net] > 1 or net == "vee"]
+    sides = {net: {side for _, side, _ in users[net]} for net in spined}
+    left = sorted((net for net in spined if sides[net] == {"p"}), key=lambda net: mirror_key(net, users))
+    right = sorted((net for net in spined if sides[net] == {"n"}), key=lambda net: mirror_key(net, users))
+    shared = sorted(net for net in spined if sides[net] not in ({"p"}, {"n"}))
+    spines = {}
+    for column, sign in ((left + shared[0::2], -1), (right + shared[1::2], 1)):
+        offset = extent + 2 * SPACE
+        for net in column:
+            size = SPINE_WIDE if net in WIDE else SPINE
+            spines[net] = (sign * (offset + size // 2), size)
+            offset += size + SPACE
+
+    # track spans, then lanes
+    row_boxes = []
+    for index in range(len(rows)):
+        members = [one for one in placed if one.row == index]
+        row_boxes.append((min(facts[one.instance.cell]["box"][1] for one in members), max(facts[one.instance.cell]["box"][3] for one in members)))
+    tracks, y = defaultdict(list), 0
+    for index, channel in enumerate(channels):
+        spans = {}
+        for net, members in channel.items():
+            xs = [pin.access for pin in members]
+            if net in spines:
+                x, size = spines[net]
+                xs += [x - size // 2 + 250, x + size // 2 - 250]
+            spans[net] = (min(xs) - 250, max(xs) + 250)
+        chosen, sizes = lanes(spans)
+        bases = []
+        for size in sizes:
+            y += SPACE
+            bases.append(y + size // 2)
+            y += size
+        for net, lane in sorted(chosen.items()):
+            tracks[net].append([index, bases[lane], spans[net][0], spans[net][1]])
+        y += SPACE
+        if index % 2 == 0:
+            row = index // 2
+            bottom, top = row_boxes[row]
+            for one in placed:
+                if one.row == row:
+                    one.y = y - bottom
+            y += top - bottom
+    height = y
+
+    found = pins(placed, facts)
+    for pin in found:
+        index = 2 * pin.row + (pin.direction == "up")
+        track_y = next(track for track in tracks[pin.net] if track[0] == index)[1]
+        middle = (pin.box[1] + pin.box[3]) // 2
+        x0, x1 = pin.access - VERTICAL // 2, pin.access + VERTICAL // 2
+        if pin.layer == "Metal1":
+            drawing.box("Via1", pin.access - VIA // 2, middle - VIA // 2, pin.access + VIA // 2, middle + VIA // 2)
+            start = middle - 100 if pin.direction == "up" else middle + 100
+        else:
+            start = middle
+        reach = width(pin.net) // 2 - 5 if pin.net in WIDE else 145
+        end = track_y + reach if pin.direction == "up" else track_y - reach
+        drawing.box("Metal2", x0, min(start, end), x1, max(start, end))
+        if pin.net in WIDE:
+            drawing.vias("Via2", x0, track_y - width(pin.net) // 2, x1, track_y + width(pin.net) // 2)
+        else:
+            drawing.box("Via2", pin.access - VIA // 2, track_y - VIA // 2, pin.access + VIA // 2, track_y + VIA // 2)
+
+    for net, runs in tracks.items():
+        half = width(net) // 2
+        for index, track_y, low, high in runs:
+            if net in spines:
+                x, size = spines[net]
+                drawing.vias("Via3", x - size // 2, track_y - half, x + size // 2, track_y + half)
+            drawing.box("Metal3", low, track_y - half, high, track_y + half)
+
+    box = [-extent, 0, extent, height]
+    for net, (x, size) in spines.items():
+        ys = [track[1] for track in tracks[net]]
+        half = width(net) // 2
+        drawing.box("Metal4", x - size // 2, min(ys) - half, x + size // 2, max(ys) + half)
+        box = [min(box[0], x - size // 2), 0, max(box[2], x + size // 2), height]
+    return tracks, spines, box
+
+
+def guard_ring(drawing, box, spines, tracks):
+    """A contacted ptap ring around the block, tied to the vee spine at its bottom side."""
+    outer = [box[0] - RING_CLEARANCE - RING, box[1] - RING_CLEARANCE - RING, box[2] + RING_CLEARANCE + RING, box[3] + RING_CLEARANCE + RING]
+    sides = [
+        (outer[0], outer[1], outer[2], outer[1] + RING),
+        (outer[0], outer[3] - RING, outer[2], outer[3]),
+        (outer[0], outer[1], outer[0] + RING, outer[3]),
+        (outer[2] - RING, outer[1], outer[2], outer[3]),
+    ]
+    for side in sides:
+        drawing.box("Activ", *side)
+        drawing.box("Metal1", *side)
+        drawing.box("pSD", side[0] - 100, side[1] - 100, side[2] + 100, side[3] + 100)
+    half = CONTACT // 2
+    for y in (outer[1] + RING // 2, outer[3] - RING // 2):
+        x = outer[0] + RING // 2
+        while x <= outer[2] - RING // 2:
+            drawing.box("Cont", x - half, y - half, x + half, y + half)
+            x += CONTACT_PITCH
+    for x in (outer[0] + RING // 2, outer[2] - RING // 2):
+        y = outer[1] + RING // 2 + CONTACT_PITCH
+        while y <= outer[3] - RING // 2 - CONTACT_PITCH:
+            drawing.box("Cont", x - half, y - half, x + half, y + half)
+            y += CONTACT_PITCH
+
+    x, size = spines["vee"]
+    lowest = min(track[1] for track in tracks["vee"])
+    tie = (x - size // 2, outer[1], x + size // 2, outer[1] + RING)
+    drawing.box("Metal4", tie[0], tie[1], tie[2], lowest)
+    for metal in ("Metal2", "Metal3"):
+        drawing.box(metal, *tie)
+    for via in ("Via1", "Via2", "Via3"):
+        drawing.vias(via, *tie)
+    return outer
+
+
+def label(drawing, labels, tracks, nets):
+    """Text on Metal3 over the first track of each port and bench-read net; ports get a pin box as well."""
+    for net in [*PORTS, *LABELLED]:
+        if net not in nets:
+            continue
+        index, track_y, low, high = min(tracks[net], key=lambda track: track[0])
+        x = snap((low + high) / 2)
+        labels.append((net, "Metal3", x, track_y, net in PORTS))
+        if net in PORTS:
+            half = width(net) // 2
+            drawing.box(("pin", "Metal3"), x - 250, track_y - half, x + 250, track_y + half)
+
+
+def layout(record_path, netlist_path, devices_json):
+    """The placements, shapes and labels of the cell, before any GDS is written."""
+    record = read_record(record_path)
+    instances = read_netlist(netlist_path)
+    try:
+        with open(devices_json) as handle:
+            facts = json.load(handle)["cells"]
+    except OSError as error:
+        raise LayoutError(f"cannot read the device cells' facts {devices_json}: {error.strerror}") from error
+    except (ValueError, KeyError) as error:
+        raise LayoutError(f"the device cells' facts {devices_json} are garbled: {error}") from error
+    for instance in instances:
+        instance.cell, _ = variant(instance.model, instance.parameters)
+        if instance.cell not in facts:
+            raise LayoutError(f"{devices_json} has no cell {instance.cell} for {instance.name}; run the PCell step again")
+    rows = Planner(instances, record, facts).rows()
+    placed = place(rows, facts)
+    drawing, labels = Drawing(), []
+    tracks, spines, box = route(rows, placed, facts, drawing)
+    ring = guard_ring(drawing, box, spines, tracks)
+    nets = {net for one in instances for net in one.nets.values()}
+    label(drawing, labels, tracks, nets)
+    return {"record": record, "instances": instances, "rows": rows, "placed": placed, "drawing": drawing, "labels": labels, "ring": ring,
+            "tracks": tracks}
+
+
+def build(record_path, netlist_path, devices_gds, devices_json, out_gds):
+    made = layout(record_path, netlist_path, devices_json)
+    try:
+        library = gdstk.read_gds(devices_gds)
+    except Exception as error:
+        raise LayoutError(f"cannot read the device cells {devices_gds}: {error}") from error
+    cells = {cell.name: cell for cell in library.cells}
+    top = gdstk.Cell(made["record"]["cell"])
+    for one in made["placed"]:
+        if one.instance.cell not in cells:
+            raise LayoutError(f"{devices_gds} has no cell {one.instance.cell}")
+        origin = (one.x / 1000, one.y / 1000)
+        top.add(gdstk.Reference(cells[one.instance.cell], origin, rotation=3.141592653589793 if one.mirrored else 0, x_reflection=one.mirrored))
+    for layer, boxes in made["drawing"].shapes.items():
+        number, datatype = PIN[layer[1]] if isinstance(layer, tuple) else LAYER[layer]
+        for left, bottom, right, top_y in boxes:
+            top.add(gdstk.rectangle((left / 1000, bottom / 1000), (right / 1000, top_y / 1000), layer=number, datatype=datatype))
+    for net, metal, x, y, port in made["labels"]:
+        number, texttype = TEXT[metal]
+        top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=texttype))
+        if port:
+            number, texttype = PIN[metal]
+            top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=texttype))
+
+    out = gdstk.Library(made["record"]["cell"], unit=1e-6, precision=1e-9)
+    out.add(top, *top.dependencies(True))
+    os.makedirs(os.path.dirname(os.path.abspath(out_gds)), exist_ok=True)
+    partial = f"{out_gds}.partial"
+    out.write_gds(partial)
+    os.replace(partial, out_gds)
+    return made

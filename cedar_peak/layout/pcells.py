@@ -1,4 +1,5 @@
 import json
+import os
 import sys
 
 import pya
@@ -124,16 +125,16 @@ def nmos_terminals(cell, layout):
     sources, drains = strips[0::2], strips[1::2]
     for strip in sources:
         add(cell, layout, "Metal1", strip.left, active.bottom - 600, strip.right, active.bottom)
-    add(cell, layout, "Metal1", sources[0].left, active.bottom - 900, sources[-1].right, active.bottom - 600)
+    source_bar = pya.Box(sources[0].left - 150, active.bottom - 900, sources[-1].right + 150, active.bottom - 600)
+    cell.shapes(layer(layout, "Metal1")).insert(source_bar)
     middle_y = active.center().y
     for strip in drains:
         middle = strip.center().x
-        add(cell, layout, "Metal1", middle - 145, middle_y - 195, middle + 145, middle_y + 195)
+        add(cell, layout, "Metal1", middle - 170, middle_y - 195, middle + 170, middle_y + 195)
         add(cell, layout, "Via1", middle - 95, middle_y - 95, middle + 95, middle_y + 95)
     add(cell, layout, "Metal2", drains[0].center().x - 250, middle_y - 250, drains[-1].center().x + 250, middle_y + 250)
 
     gate_bar = pya.Box(gate_left, active.top + 190, gate_left + 600, active.top + 450)
-    source_bar = pya.Box(sources[0].left, active.bottom - 900, sources[-1].right, active.bottom - 600)
     drain_bar = pya.Box(drains[0].center().x - 250, middle_y - 250, drains[-1].center().x + 250, middle_y + 250)
     return {
         "d": terminal("Metal2", drain_bar, drains[len(drains) // 2].center().x, "up"),
@@ -151,6 +152,9 @@ TERMINALS = {"npn13G2": npn_terminals, "rppd": rppd_terminals, "cmim": cmim_term
 
 
 def main(spec_path, out_path):
+    facts_path = out_path.rsplit(".", 1)[0] + ".json"
+    if os.path.abspath(facts_path) == os.path.abspath(spec_path):
+        fail(f"the facts would overwrite the device list {spec_path}; give out another name")
     try:
         with open(spec_path) as handle:
             spec = json.load(handle)
@@ -182,8 +186,11 @@ def main(spec_path, out_path):
         if layout.cell(index).name not in facts:
             layout.delete_cell_rec(index)
     layout.write(out_path)
-    with open(out_path.rsplit(".", 1)[0] + ".json", "w") as handle:
+    with open(facts_path, "w") as handle:
         json.dump({"unit": "nm", "cells": facts}, handle, indent=1)
 
 
-main(spec, out)  # noqa: F821 (spec and out come from klayout -rd)
+# klayout -rd spec=... -rd out=... sets these two names as globals of the script.
+if not {"spec", "out"} <= globals().keys():
+    fail("give -rd spec=DEVICES.json -rd out=DEVICES.gds")
+main(globals()["spec"], globals()["out"])

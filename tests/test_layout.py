@@ -1,0 +1,185 @@
+import json
+import shutil
+from collections import Counter
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from cedar_peak.layout import LayoutError, build_cell, generator
+from cedar_peak.netlist import LABELLED, PORTS
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("pcf_stage", "cdp_stage")
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4"}
+TEXT_TYPES = (2, 25)
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def built(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(request.param)
+    (folder / "cells").mkdir()
+    for suffix in (".json", ".spice"):
+        shutil.copy(ROOT / "cells" / f"{request.param}{suffix}", folder / "cells")
+    path = build_cell(request.param, root=folder)
+    top = gdstk.read_gds(str(path)).top_level()
+    assert len(top) == 1
+    netlist = folder / "cells" / f"{request.param}.spice"
+    made = generator.layout(folder / "cells" / f"{request.param}.json", netlist, folder / "build" / "layout" / request.param / "devices.json")
+    return {"folder": folder, "top": top[0], "made": made, "instances": generator.read_netlist(netlist), "cell": request.param}
+
+
+def own(top, layer, datatype=0):
+    return [polygon for polygon in top.polygons if polygon.layer == layer and polygon.datatype == datatype]
+
+
+def test_every_port_and_bench_net_is_labelled_on_metal(built):
+    top = built["top"]
+    nets = {net for instance in built["instances"] for net in instance.nets.values()}
+    wanted = [net for net in (*PORTS, *LABELLED) if net in nets]
+    found = {}
+    for label in top.labels:
+        if label.layer in METALS and label.texttype in TEXT_TYPES:
+            metal = own(top, label.layer)
+            if any(gdstk.inside([label.origin], polygon)[0] for polygon in metal):
+                found.setdefault(label.text, set()).add(label.layer)
+    assert [net for net in wanted if net not in found] == []
+    assert set(found) == set(wanted)
+
+
+def test_labelled_names_are_nets_of_the_schematic(built):
+    nets = {net for instance in built["instances"] for net in instance.nets.values()}
+    assert [net for net in LABELLED if net not in nets] == []
+
+
+def test_guard_ring_is_closed(built):
+    ring = gdstk.boolean(own(built["top"], 1), [], "or")
+    assert len(ring) >= 1
+    (left, bottom), (right, top) = built["top"].bounding_box()
+    outside = gdstk.rectangle((left - 1, bottom - 1), (right + 1, top + 1))
+    pieces = gdstk.boolean(outside, ring, "not")
+    # A closed ring leaves two pieces, the frame outside it and the field inside, and the field holds every device.
+    assert len(pieces) == 2
+    field = min(pieces, key=lambda piece: piece.area())
+    (inner_left, inner_bottom), (inner_right, inner_top) = field.bounding_box()
+    for reference in built["top"].references:
+        (x0, y0), (x1, y1) = reference.bounding_box()
+        assert inner_left < x0 and x1 < inner_right and inner_bottom < y0 and y1 < inner_top
+
+
+def test_guard_ring_is_contacted_on_every_side(built):
+    top = built["top"]
+    active, select, metal = (own(top, layer) for layer in (1, 14, 8))
+    contacts = [polygon for polygon in own(top, 6)]
+    assert contacts
+    for contact in contacts:
+        corners = contact.points.tolist()
+        for layer in (active, select, metal):
+            assert any(all(gdstk.inside(corners, polygon)) for polygon in layer)
+    (left, bottom), (right, top_y) = gdstk.boolean(active, [], "or")[0].bounding_box()
+    sides = Counter()
+    for contact in contacts:
+        (x0, y0), (x1, y1) = contact.bounding_box()
+        sides["left"] += x0 - left < 1
+        sides["right"] += right - x1 < 1
+        sides["bottom"] += y0 - bottom < 1
+        sides["top"] += top_y - y1 < 1
+    assert len(sides) == 4 and min(sides.values()) > 10
+    for along, low, high in ((lambda c: c[0][0], left, right), (lambda c: c[0][1], bottom, top_y)):
+        positions = sorted({round(along(contact.bounding_box()), 3) for contact in contacts})
+        assert max(b - a for a, b in zip(positions, positions[1:])) < 1.0
+
+
+def test_npn_count_is_the_netlist_and_the_dummies(built):
+    record = json.loads((built["folder"] / "cells" / f"{built['cell']}.json").read_text())["layout"]
+    drawn = sum(reference.cell.name.startswith("npn13G2") for reference in built["top"].references)
+    listed = sum(instance.model == "npn13G2" for instance in built["instances"])
+    assert drawn == listed + record["q1_dummies"] + record["q3_dummies"]
+
+
+@pytest.mark.parametrize("group", ["Q1", "Q3"])
+def test_centroid_rows_mirror_about_the_axis(built, group):
+    row = [one for one in built["made"]["placed"] if one.instance.group == group]
+    at = {(one.x, one.mirrored): one.instance for one in row}
+    for one in row:
+        partner = at[(-one.x, not one.mirrored)]
+        if one.instance.dummy:
+            assert partner.dummy
+        else:
+            assert partner.name == one.instance.name.replace(f"{group}{one.instance.side}", f"{group}{'n' if one.instance.side == 'p' else 'p'}")
+    xs = sorted(one.x for one in row)
+    assert row and all(one.instance.dummy for one in row if one.x in (xs[0], xs[-1]))
+    sides = {side: [one.x for one in row if one.instance.side == side] for side in "pn"}
+    assert sum(sides["p"]) / len(sides["p"]) == pytest.approx(sum(sides["n"]) / len(sides["n"])) == pytest.approx(0)
+
+
+def test_centroid_rows_mirror_in_the_gds(built):
+    rows = {round(one.y / 1000, 3) for one in built["made"]["placed"] if one.instance.group in ("Q1", "Q3")}
+    npn = [(round(r.origin[0], 3), round(r.origin[1], 3), r.x_reflection) for r in built["top"].references if r.cell.name.startswith("npn13G2")]
+    assert len(rows) == 2
+    for y in rows:
+        placed = {(x, mirrored) for x, row_y, mirrored in npn if row_y == y}
+        assert placed and {(-x, not mirrored) for x, mirrored in placed} == placed
+
+
+def test_centroid_order_is_a_common_centroid():
+    for count in (4, 8, 12):
+        order = generator.centroid_order(count)
+        p = [index for index, side in enumerate(order) if side]
+        assert len(p) == count and sum(p) / count == pytest.approx((2 * count - 1) / 2)
+        assert order == [not side for side in reversed(order)]
+
+
+def garble(folder, cell, suffix, change):
+    path = folder / "cells" / f"{cell}{suffix}"
+    path.write_text(change(path.read_text()))
+
+
+@pytest.mark.parametrize(
+    "suffix, change, message",
+    [
+        (".spice", lambda text: text.replace("npn13G2 Nx=1", "npn99 Nx=1", 1), "uses npn99"),
+        (".spice", lambda text: text.replace("Nx=1", "Nx=1 m=2", 1), "m="),
+        (".spice", lambda text: text.replace(" vee npn13G2", " vcc npn13G2", 1), "substrate is vee"),
+        (".spice", lambda text: text.replace(".ends", "*"), ".subckt"),
+        (".spice", lambda text: text.replace("inp inn outp", "inn inp outp", 1), "ports"),
+        (".spice", lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XQ1n0")), "do not pair up"),
+        (".spice", lambda text: text.replace("b=0", "b=1", 1), "bent rppd"),
+        (".json", lambda text: text[: len(text) // 2], "no JSON"),
+        (".json", lambda text: text.replace('"q1_dummies": 2', '"q1_dummies": 3'), "in pairs"),
+    ],
+)
+def test_a_garbled_input_raises_with_one_line(tmp_path, suffix, change, message):
+    (tmp_path / "cells").mkdir()
+    for name in (".json", ".spice"):
+        shutil.copy(ROOT / "cells" / f"pcf_stage{name}", tmp_path / "cells")
+    garble(tmp_path, "pcf_stage", suffix, change)
+    with pytest.raises(LayoutError) as caught:
+        build_cell("pcf_stage", root=tmp_path)
+    assert message in str(caught.value) and "\n" not in str(caught.value)
+    assert not (tmp_path / "build" / "gds" / "pcf_stage.gds").exists()
+
+
+def test_a_missing_input_raises(tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "cells" / "pcf_stage.json", tmp_path / "cells")
+    with pytest.raises(LayoutError, match="pcf_stage.spice is missing"):
+        build_cell("pcf_stage", root=tmp_path)
+
+
+def test_missing_klayout_raises(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    for name in (".json", ".spice"):
+        shutil.copy(ROOT / "cells" / f"pcf_stage{name}", tmp_path / "cells")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LayoutError, match="klayout is not on PATH"):
+        build_cell("pcf_stage", root=tmp_path)
+
+
+def test_a_wrong_kit_raises(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    for name in (".json", ".spice"):
+        shutil.copy(ROOT / "cells" / f"pcf_stage{name}", tmp_path / "cells")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(LayoutError, match="KLayout folder"):
+        build_cell("pcf_stage", root=tmp_path)
