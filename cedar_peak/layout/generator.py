@@ -11,6 +11,8 @@ from ..netlist import LABELLED, PORTS
 PINS = {"npn13G2": ("c", "b", "e", "bn"), "rppd": ("1", "2", "bn"), "cap_cmim": ("plus", "minus"), "sg13_lv_nmos": ("d", "g", "s", "b")}
 BODY = {"npn13G2": "bn", "rppd": "bn", "sg13_lv_nmos": "b"}
 WIDE = ("vcc", "vee", "tail", "taild", "outp", "outn")
+SUPPLIES = ("vcc", "vee")
+EMITTER_DOWN = ("Q1", "Q2")
 
 LAYER = {
     "Activ": (1, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -27,6 +29,10 @@ TRACK_WIDE = 1500
 SPINE = 500
 SPINE_WIDE = 2000
 SPACE = 500
+SPACE_SIGNAL = 1500
+ROW_SPACE = 1000
+M2_SPACE = 210
+M4_SPACE = 210
 VIA = 190
 VIA_PITCH = 480
 RING = 800
@@ -77,6 +83,9 @@ class Pin:
     access: int
     direction: str
     row: int
+    tie: int = None
+    terminal: str = ""
+    run: str = ""
 
 
 def snap(value):
@@ -282,11 +291,27 @@ class Planner:
                 row.pairs = [one for pair in row.pairs for one in (pair, (self.tap(), self.tap()))]
         return rows
 
+    def beside_q2(self):
+        """Side passives on a net of Q2, the ones on its collectors first, as pairs for the ends of the Q2 row."""
+        q2 = self.groups.get("Q2", [])
+        nets = {net for one in q2 for pin, net in one.nets.items() if pin != BODY[one.model]} - set(SUPPLIES)
+        collectors = {one.nets["c"] for one in q2}
+        chosen = [one for group in sorted(self.groups) if group not in ("Q1", "Q2", "Q3") for one in self.groups[group]
+                  if one.side and one.model in ("rppd", "cap_cmim") and nets & set(one.nets.values())]
+        for one in chosen:
+            self.groups[one.group].remove(one)
+        pairs, _ = self.halves(chosen, "Q2 row")
+        return sorted(pairs, key=lambda pair: not collectors & set(pair[0].nets.values()))
+
     def rows(self):
         q1 = self.groups.get("Q1", [])
         self.limit = max(ROW_LIMIT, (len(q1) + self.record["q1_dummies"]) * (self.width(q1[0]) + GAP) if q1 else 0)
+        ends = self.beside_q2()
         core = self.centroid("Q1", self.record["q1_dummies"])
-        core += self.simple("Q2", self.groups.pop("Q2", []))
+        # Q2 takes the centroid order of Q3 with no dummies, so with equal counts each Q2 sits under the Q3 of its half.
+        q2 = self.centroid("Q2", 0) or [Row("Q2")]
+        q2[0].pairs += ends
+        core += q2 if q2[0].pairs else []
         core += self.centroid("Q3", self.record["q3_dummies"])
 
         def rest(test):
@@ -323,14 +348,22 @@ def world(one, x, y):
 
 
 def pins(placed, facts):
+    """Each terminal to route. A dummy npn leaves by its collector alone, with its base and emitter tied to it in Metal2."""
     found = []
     for one in placed:
-        for name, terminal in facts[one.instance.cell]["terminals"].items():
+        terminals = facts[one.instance.cell]["terminals"]
+        tied = one.instance.dummy and one.instance.model == "npn13G2"
+        for name, terminal in terminals.items():
+            if tied and name != "c":
+                continue
             left, bottom, right, top = terminal["box"]
             (x0, y0), (x1, y1) = world(one, left, bottom), world(one, right, top)
             access, _ = world(one, terminal["access"], 0)
             box = (min(x0, x1), y0, max(x0, x1), y1)
-            found.append(Pin(one.instance.nets[name], terminal["layer"], box, access, terminal["direction"], one.row))
+            direction = "down" if name == "e" and one.instance.group in EMITTER_DOWN else terminal["direction"]
+            tie = world(one, 0, (terminals["b"]["box"][1] + terminals["b"]["box"][3]) // 2)[1] if tied else None
+            net = one.instance.nets[name]
+            found.append(Pin(net, terminal["layer"], box, access, direction, one.row, tie, name, net))
     return found
 
 
@@ -355,91 +388,225 @@ def width(net):
     return TRACK_WIDE if net in WIDE else TRACK
 
 
+def spine_width(net):
+    return SPINE_WIDE if net in WIDE else SPINE
+
+
 def mirror_key(net, placed_by_net):
     return min((name.replace("p", "", 1) if side else name, pin) for name, side, pin in placed_by_net[net])
 
 
-def lanes(spans):
-    """Left-edge packing: nets whose spans along x keep SPACE apart share a lane. Returns each net's lane and the lanes' widths."""
-    ends, sizes, chosen = [], [], {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        lane = next((index for index, end in enumerate(ends) if end + SPACE <= low), len(ends))
-        if lane == len(ends):
-            ends.append(high)
-            sizes.append(width(net))
-        ends[lane], sizes[lane] = high, max(sizes[lane], width(net))
+def constraints(gap):
+    """For each net of a gap, the nets whose tracks must lie below its own.
+
+    A vertical rises from the row below to its track and another falls from the row above to its own; where two of
+    different nets share an x, the rising one's track must be the lower one or the two would overlap in Metal2.
+    """
+    rising = {net: [pin.access for pin in members if pin.direction == "up"] for net, members in gap.items()}
+    falling = {net: [pin.access for pin in members if pin.direction == "down"] for net, members in gap.items()}
+    under = {}
+    for net in gap:
+        under[net] = {other for other in gap if other != net and any(abs(a - b) < VERTICAL + M2_SPACE for a in rising[other] for b in falling[net])}
+    return under, rising, falling
+
+
+def order(gap, index):
+    """The nets of a gap bottom up: those of the row below first, then those of both rows, then those of the row above."""
+    under, rising, falling = constraints(gap)
+    done, chosen = set(), []
+    while len(chosen) < len(gap):
+        ready = [net for net in gap if net not in done and under[net] <= done]
+        if not ready:
+            stuck = sorted(net for net in gap if net not in done and under[net] - done)
+            raise LayoutError(f"the verticals of {' and '.join(stuck)} cross in gap {index}; no order of their tracks parts them")
+        net = min(ready, key=lambda one: (0 if not falling[one] else 2 if not rising[one] else 1, one))
+        done.add(net)
+        chosen.append(net)
+    return chosen, under
+
+
+def lanes(nets, spans, under, signal):
+    """Left-edge packing in the given order: each net takes the lowest lane above the nets it must clear where its run keeps
+    its spacing to the runs already there. Returns each net's lane and the nets of each lane."""
+    chosen, members = {}, []
+    for net in nets:
+        low, high = spans[net]
+        first = max((chosen[other] + 1 for other in under[net]), default=0)
+
+        def fits(other):
+            space = SPACE_SIGNAL if net in signal or other in signal else SPACE
+            return spans[other][0] >= high + space or low >= spans[other][1] + space
+
+        lane = next((index for index in range(first, len(members)) if all(fits(other) for other in members[index])), len(members))
+        if lane == len(members):
+            members.append([])
+        members[lane].append(net)
         chosen[net] = lane
-    return chosen, sizes
+    return chosen, members
+
+
+def reaching(run, spines):
+    """The spines a run's tracks tie to: its own, or both side spines of a split net for the run that joins them."""
+    return [name for name in (run, f"{run}:left", f"{run}:right") if name in spines]
+
+
+def place_spines(gaps, signal, sides, users, extent):
+    """Metal4 spines of the runs that use more than one gap: beside their outermost pin for a one-sided net that crosses
+    one row, in the side margins for the others, and one each side for the two halves of a split supply."""
+    used = defaultdict(list)
+    for index, gap in enumerate(gaps):
+        for run in gap:
+            used[run].append(index)
+    split = {run.split(":")[0] for run in used if ":" in run}
+    spined = [run for run in used if ":" in run or (run not in split and (len(used[run]) > 1 or run == "vee"))]
+    spines = {}
+    for run in spined:
+        if run in signal and max(used[run]) - min(used[run]) == 1:
+            accesses = [pin.access for index in used[run] for pin in gaps[index][run]]
+            spines[run] = (min(accesses) if sides[run] == {"p"} else max(accesses), spine_width(run))
+    margin = [run for run in spined if run not in spines]
+
+    def side(run):
+        return run.split(":")[1] if ":" in run else {"p": "left", "n": "right"}.get("".join(sorted(sides[run])), "")
+
+    def key(run):
+        return mirror_key(run.split(":")[0], users)
+
+    left = sorted((run for run in margin if side(run) == "left"), key=key)
+    right = sorted((run for run in margin if side(run) == "right"), key=key)
+    shared = sorted(run for run in margin if not side(run))
+    for column, sign in ((left + shared[0::2], -1), (right + shared[1::2], 1)):
+        offset = extent + 2 * SPACE
+        for run in column:
+            size = spine_width(run.split(":")[0])
+            spines[run] = (sign * (offset + size // 2), size)
+            offset += size + SPACE
+    return spines
+
+
+def spine_extent(spine, spines, tracks):
+    ys = [track[1] for run in tracks if spine in reaching(run, spines) for track in tracks[run]]
+    return min(ys), max(ys)
+
+
+def check_metal4(spines, tracks, placed, facts):
+    """Spines of different nets, and the Metal4 of the MIM capacitors' terminals, must keep their spacing."""
+    shapes = []
+    for spine, (x, size) in spines.items():
+        low, high = spine_extent(spine, spines, tracks)
+        net = spine.split(":")[0]
+        shapes.append((net, x - size // 2, low - width(net) // 2, x + size // 2, high + width(net) // 2))
+    for pin in pins([one for one in placed if one.instance.model == "cap_cmim"], facts):
+        shapes.append((pin.net, *pin.box))
+    for index, (net, *box) in enumerate(shapes):
+        for other, *near in shapes[index + 1:]:
+            if net != other and box[0] < near[2] + M4_SPACE and near[0] < box[2] + M4_SPACE and box[1] < near[3] + M4_SPACE and near[1] < box[3] + M4_SPACE:
+                raise LayoutError(f"the Metal4 of {net} and {other} come within {M4_SPACE} nm of each other")
+
+
+def across(rows, found, sides):
+    """Rows whose emitters all lie on one net of both halves: that net runs over the row in Metal3, straight on the emitters,
+    and one vertical on the axis takes it to its gap. Returns row: (net, y, xs) and the pins left to route."""
+    runs = {}
+    for index in range(len(rows)):
+        emitters = [pin for pin in found if pin.row == index and pin.terminal == "e"]
+        nets = {pin.net for pin in emitters}
+        if len(emitters) > 1 and len(nets) == 1 and {"p", "n"} <= sides[emitters[0].net]:
+            box = emitters[0].box
+            runs[index] = (emitters[0].net, (box[1] + box[3]) // 2, sorted(pin.access for pin in emitters))
+    found = [pin for pin in found if not (pin.terminal == "e" and pin.row in runs)]
+    for index, (net, y, xs) in runs.items():
+        below = any(pin.net == net and pin.row + (pin.direction == "up") == index for pin in found)
+        above = any(pin.net == net and pin.row + (pin.direction == "up") == index + 1 for pin in found)
+        if below or above:
+            found.append(Pin(net, "Metal2", (-250, y - 250, 250, y + 250), 0, "down" if below else "up", index, None, "axis", net))
+    return runs, found
 
 
 def route(rows, placed, facts, drawing):
-    """Stack channels and rows, and draw tracks, verticals and spines. Returns each net's tracks and the block's box."""
-    found = pins(placed, facts)
-    channels = [defaultdict(list) for _ in range(2 * len(rows))]
-    for pin in found:
-        channels[2 * pin.row + (pin.direction == "up")][pin.net].append(pin)
+    """Stack gaps and rows, and draw tracks, verticals and spines. Returns each net's tracks, the spines and the block's box.
 
+    A gap lies between two rows and takes the rising terminals of the row below and the falling ones of the row above,
+    so a net of two neighbouring rows stays in the one gap between them.
+    """
     users = defaultdict(set)
     for one in placed:
         for pin, net in one.instance.nets.items():
             if pin != BODY.get(one.instance.model) and not one.instance.dummy:
                 users[net].add((one.instance.name, one.instance.side, pin))
+    sides = {net: {side for _, side, _ in users[net]} for net in set(users) | {"vee"}}
+    signal = {net for net, found_sides in sides.items() if found_sides in ({"p"}, {"n"})}
+    overs, found = across(rows, pins(placed, facts), sides)
+
+    # supplies split into a left and a right run, whole in their topmost gap
+    for net in SUPPLIES:
+        used = sorted({pin.row + (pin.direction == "up") for pin in found if pin.net == net})
+        for pin in found:
+            if pin.net == net and len(used) > 1 and pin.row + (pin.direction == "up") != used[-1]:
+                pin.run = f"{net}:{'left' if pin.access < 0 else 'right'}"
+
+    gaps = [defaultdict(list) for _ in range(len(rows) + 1)]
+    for pin in found:
+        gaps[pin.row + (pin.direction == "up")][pin.run].append(pin)
     extent = 0
     for one in placed:
         box = facts[one.instance.cell]["box"]
         extent = max(extent, abs(one.x + box[0]), abs(one.x + box[2])) if not one.mirrored else max(extent, abs(one.x - box[0]), abs(one.x - box[2]))
+    spines = place_spines(gaps, signal, sides, users, extent)
 
-    # spines in the margins
-    count = Counter(net for channel in channels for net in channel)
-    spined = [net for net in count if count[net] > 1 or net == "vee"]
-    sides = {net: {side for _, side, _ in users[net]} for net in spined}
-    left = sorted((net for net in spined if sides[net] == {"p"}), key=lambda net: mirror_key(net, users))
-    right = sorted((net for net in spined if sides[net] == {"n"}), key=lambda net: mirror_key(net, users))
-    shared = sorted(net for net in spined if sides[net] not in ({"p"}, {"n"}))
-    spines = {}
-    for column, sign in ((left + shared[0::2], -1), (right + shared[1::2], 1)):
-        offset = extent + 2 * SPACE
-        for net in column:
-            size = SPINE_WIDE if net in WIDE else SPINE
-            spines[net] = (sign * (offset + size // 2), size)
-            offset += size + SPACE
-
-    # track spans, then lanes
+    # lanes of each gap, then the row above it
     row_boxes = []
     for index in range(len(rows)):
         members = [one for one in placed if one.row == index]
         row_boxes.append((min(facts[one.instance.cell]["box"][1] for one in members), max(facts[one.instance.cell]["box"][3] for one in members)))
-    tracks, y = defaultdict(list), 0
-    for index, channel in enumerate(channels):
+    tracks, y, shift = defaultdict(list), 0, {}
+    for index, gap in enumerate(gaps):
         spans = {}
-        for net, members in channel.items():
+        for run, members in gap.items():
             xs = [pin.access for pin in members]
-            if net in spines:
-                x, size = spines[net]
+            for spine in reaching(run, spines):
+                x, size = spines[spine]
                 xs += [x - size // 2 + 250, x + size // 2 - 250]
-            spans[net] = (min(xs) - 250, max(xs) + 250)
-        chosen, sizes = lanes(spans)
-        bases = []
-        for size in sizes:
-            y += SPACE
+            spans[run] = (min(xs) - 250, max(xs) + 250)
+        runs, under = order(gap, index)
+        chosen, stacked = lanes(runs, spans, under, signal)
+        start, bases = y, []
+        for lane, members in enumerate(stacked):
+            near = signal & set(members) or (lane and signal & set(stacked[lane - 1]))
+            y += SPACE_SIGNAL if lane and near else SPACE
+            size = max(width(run.split(":")[0]) for run in members)
             bases.append(y + size // 2)
             y += size
-        for net, lane in sorted(chosen.items()):
-            tracks[net].append([index, bases[lane], spans[net][0], spans[net][1]])
-        y += SPACE
-        if index % 2 == 0:
-            row = index // 2
-            bottom, top = row_boxes[row]
+        y = max(y + SPACE, start + ROW_SPACE)
+        for run, lane in sorted(chosen.items()):
+            tracks[run].append([index, bases[lane], spans[run][0], spans[run][1]])
+        if index < len(rows):
+            bottom, top = row_boxes[index]
+            shift[index] = y - bottom
             for one in placed:
-                if one.row == row:
+                if one.row == index:
                     one.y = y - bottom
             y += top - bottom
     height = y
+    check_metal4(spines, tracks, placed, facts)
 
-    found = pins(placed, facts)
+    for index, (net, over_y, xs) in overs.items():
+        over_y += shift[index]
+        half = width(net) // 2
+        low, high = min(xs[0], 0) - 500, max(xs[-1], 0) + 500
+        tracks[net].append([len(gaps) + index, over_y, low, high])
+        for x in xs:
+            drawing.vias("Via2", x - 500, over_y - half, x + 500, over_y + half)
+        drawing.vias("Via2", -VERTICAL // 2, over_y - half, VERTICAL // 2, over_y + half)
+        drawing.box("Metal2", -VERTICAL // 2, over_y - half - 100, VERTICAL // 2, over_y + half + 100)
+        drawing.box("Metal3", low, over_y - half, high, over_y + half)
+
     for pin in found:
-        index = 2 * pin.row + (pin.direction == "up")
-        track_y = next(track for track in tracks[pin.net] if track[0] == index)[1]
+        pin.box = (pin.box[0], pin.box[1] + shift[pin.row], pin.box[2], pin.box[3] + shift[pin.row])
+        if pin.tie is not None:
+            pin.tie += shift[pin.row]
+        index = pin.row + (pin.direction == "up")
+        track_y = next(track for track in tracks[pin.run] if track[0] == index)[1]
         middle = (pin.box[1] + pin.box[3]) // 2
         x0, x1 = pin.access - VERTICAL // 2, pin.access + VERTICAL // 2
         if pin.layer == "Metal1":
@@ -447,6 +614,9 @@ def route(rows, placed, facts, drawing):
             start = middle - 100 if pin.direction == "up" else middle + 100
         else:
             start = middle
+        if pin.tie is not None:
+            drawing.box("Via1", pin.access - VIA // 2, pin.tie - VIA // 2, pin.access + VIA // 2, pin.tie + VIA // 2)
+            start = pin.tie - 100
         reach = width(pin.net) // 2 - 5 if pin.net in WIDE else 145
         end = track_y + reach if pin.direction == "up" else track_y - reach
         drawing.box("Metal2", x0, min(start, end), x1, max(start, end))
@@ -455,25 +625,27 @@ def route(rows, placed, facts, drawing):
         else:
             drawing.box("Via2", pin.access - VIA // 2, track_y - VIA // 2, pin.access + VIA // 2, track_y + VIA // 2)
 
-    for net, runs in tracks.items():
-        half = width(net) // 2
+    for run, runs in tracks.items():
+        half = width(run.split(":")[0]) // 2
         for index, track_y, low, high in runs:
-            if net in spines:
-                x, size = spines[net]
+            if index >= len(gaps):
+                continue
+            for spine in reaching(run, spines):
+                x, size = spines[spine]
                 drawing.vias("Via3", x - size // 2, track_y - half, x + size // 2, track_y + half)
             drawing.box("Metal3", low, track_y - half, high, track_y + half)
 
     box = [-extent, 0, extent, height]
-    for net, (x, size) in spines.items():
-        ys = [track[1] for track in tracks[net]]
-        half = width(net) // 2
-        drawing.box("Metal4", x - size // 2, min(ys) - half, x + size // 2, max(ys) + half)
+    for spine, (x, size) in spines.items():
+        low, high = spine_extent(spine, spines, tracks)
+        half = width(spine.split(":")[0]) // 2
+        drawing.box("Metal4", x - size // 2, low - half, x + size // 2, high + half)
         box = [min(box[0], x - size // 2), 0, max(box[2], x + size // 2), height]
     return tracks, spines, box
 
 
 def guard_ring(drawing, box, spines, tracks):
-    """A contacted ptap ring around the block, tied to the vee spine at its bottom side."""
+    """A contacted ptap ring around the block, tied to each vee spine at its bottom side."""
     outer = [box[0] - RING_CLEARANCE - RING, box[1] - RING_CLEARANCE - RING, box[2] + RING_CLEARANCE + RING, box[3] + RING_CLEARANCE + RING]
     sides = [
         (outer[0], outer[1], outer[2], outer[1] + RING),
@@ -497,14 +669,15 @@ def guard_ring(drawing, box, spines, tracks):
             drawing.box("Cont", x - half, y - half, x + half, y + half)
             y += CONTACT_PITCH
 
-    x, size = spines["vee"]
-    lowest = min(track[1] for track in tracks["vee"])
-    tie = (x - size // 2, outer[1], x + size // 2, outer[1] + RING)
-    drawing.box("Metal4", tie[0], tie[1], tie[2], lowest)
-    for metal in ("Metal2", "Metal3"):
-        drawing.box(metal, *tie)
-    for via in ("Via1", "Via2", "Via3"):
-        drawing.vias(via, *tie)
+    for spine in reaching("vee", spines):
+        x, size = spines[spine]
+        lowest, _ = spine_extent(spine, spines, tracks)
+        tie = (x - size // 2, outer[1], x + size // 2, outer[1] + RING)
+        drawing.box("Metal4", tie[0], tie[1], tie[2], lowest)
+        for metal in ("Metal2", "Metal3"):
+            drawing.box(metal, *tie)
+        for via in ("Via1", "Via2", "Via3"):
+            drawing.vias(via, *tie)
     return outer
 
 
