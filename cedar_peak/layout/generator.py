@@ -29,7 +29,7 @@ TRACK_WIDE = 1500
 SPINE = 500
 SPINE_WIDE = 2000
 SPACE = 500
-SPACE_SIGNAL = 1500
+SPACE_SIGNAL = 2500
 ROW_SPACE = 1000
 M2_SPACE = 210
 M4_SPACE = 210
@@ -204,9 +204,9 @@ def spec(netlist_path):
 
 
 def centroid_order(count):
-    """Which of 2 count slots hold the p side: ABBA in the left half, mirrored and swapped in the right one."""
+    """Which of 2 count slots hold the p side: ABBA in blocks of a quarter of the left half, mirrored and swapped in the right one."""
     if count % 4 == 0:
-        left = [index % 4 in (0, 3) for index in range(count)]
+        left = [not count // 4 <= index < 3 * count // 4 for index in range(count)]
     else:
         left = [index % 2 == 0 for index in range(count)]
     return left + [not one for one in reversed(left)]
@@ -450,7 +450,24 @@ def reaching(run, spines):
     return [name for name in (run, f"{run}:left", f"{run}:right") if name in spines]
 
 
-def place_spines(gaps, signal, sides, users, extent):
+def feed(gaps, signal):
+    """One-sided runs of two neighbouring gaps where one gap holds a single MIM terminal: that terminal already stacks up to
+    Metal4, so it leaves its gap and the run's spine starts on it. Returns run: terminal."""
+    fed = {}
+    for run in sorted(signal):
+        used = [index for index, gap in enumerate(gaps) if run in gap]
+        if len(used) != 2 or used[1] - used[0] != 1:
+            continue
+        for index in used:
+            members = gaps[index][run]
+            if len(members) == 1 and members[0].terminal in ("plus", "minus"):
+                fed[run] = members[0]
+                del gaps[index][run]
+                break
+    return fed
+
+
+def place_spines(gaps, signal, sides, users, extent, fed):
     """Metal4 spines of the runs that use more than one gap: beside their outermost pin for a one-sided net that crosses
     one row, in the side margins for the others, and one each side for the two halves of a split supply."""
     used = defaultdict(list)
@@ -459,7 +476,8 @@ def place_spines(gaps, signal, sides, users, extent):
             used[run].append(index)
     split = {run.split(":")[0] for run in used if ":" in run}
     spined = [run for run in used if ":" in run or (run not in split and (len(used[run]) > 1 or run == "vee"))]
-    spines = {}
+    spines = {run: (pin.access, spine_width(run)) for run, pin in fed.items()}
+    spined = [run for run in spined if run not in spines]
     for run in spined:
         if run in signal and max(used[run]) - min(used[run]) == 1:
             accesses = [pin.access for index in used[run] for pin in gaps[index][run]]
@@ -484,16 +502,16 @@ def place_spines(gaps, signal, sides, users, extent):
     return spines
 
 
-def spine_extent(spine, spines, tracks):
-    ys = [track[1] for run in tracks if spine in reaching(run, spines) for track in tracks[run]]
+def spine_extent(spine, spines, tracks, anchors):
+    ys = [track[1] for run in tracks if spine in reaching(run, spines) for track in tracks[run]] + anchors.get(spine, [])
     return min(ys), max(ys)
 
 
-def check_metal4(spines, tracks, placed, facts):
+def check_metal4(spines, tracks, anchors, placed, facts):
     """Spines of different nets, and the Metal4 of the MIM capacitors' terminals, must keep their spacing."""
     shapes = []
     for spine, (x, size) in spines.items():
-        low, high = spine_extent(spine, spines, tracks)
+        low, high = spine_extent(spine, spines, tracks, anchors)
         net = spine.split(":")[0]
         shapes.append((net, x - size // 2, low - width(net) // 2, x + size // 2, high + width(net) // 2))
     for pin in pins([one for one in placed if one.instance.model == "cap_cmim"], facts):
@@ -552,7 +570,8 @@ def route(rows, placed, facts, drawing):
     for one in placed:
         box = facts[one.instance.cell]["box"]
         extent = max(extent, abs(one.x + box[0]), abs(one.x + box[2])) if not one.mirrored else max(extent, abs(one.x - box[0]), abs(one.x - box[2]))
-    spines = place_spines(gaps, signal, sides, users, extent)
+    fed = feed(gaps, signal)
+    spines = place_spines(gaps, signal, sides, users, extent, fed)
 
     # lanes of each gap, then the row above it
     row_boxes = []
@@ -588,7 +607,8 @@ def route(rows, placed, facts, drawing):
                     one.y = y - bottom
             y += top - bottom
     height = y
-    check_metal4(spines, tracks, placed, facts)
+    anchors = {run: [(pin.box[1] + pin.box[3]) // 2 + shift[pin.row]] for run, pin in fed.items()}
+    check_metal4(spines, tracks, anchors, placed, facts)
 
     for index, (net, over_y, xs) in overs.items():
         over_y += shift[index]
@@ -602,6 +622,8 @@ def route(rows, placed, facts, drawing):
         drawing.box("Metal3", low, over_y - half, high, over_y + half)
 
     for pin in found:
+        if any(pin is one for one in fed.values()):
+            continue
         pin.box = (pin.box[0], pin.box[1] + shift[pin.row], pin.box[2], pin.box[3] + shift[pin.row])
         if pin.tie is not None:
             pin.tie += shift[pin.row]
@@ -637,14 +659,14 @@ def route(rows, placed, facts, drawing):
 
     box = [-extent, 0, extent, height]
     for spine, (x, size) in spines.items():
-        low, high = spine_extent(spine, spines, tracks)
+        low, high = spine_extent(spine, spines, tracks, anchors)
         half = width(spine.split(":")[0]) // 2
         drawing.box("Metal4", x - size // 2, low - half, x + size // 2, high + half)
         box = [min(box[0], x - size // 2), 0, max(box[2], x + size // 2), height]
-    return tracks, spines, box
+    return tracks, spines, box, anchors
 
 
-def guard_ring(drawing, box, spines, tracks):
+def guard_ring(drawing, box, spines, tracks, anchors):
     """A contacted ptap ring around the block, tied to each vee spine at its bottom side."""
     outer = [box[0] - RING_CLEARANCE - RING, box[1] - RING_CLEARANCE - RING, box[2] + RING_CLEARANCE + RING, box[3] + RING_CLEARANCE + RING]
     sides = [
@@ -671,7 +693,7 @@ def guard_ring(drawing, box, spines, tracks):
 
     for spine in reaching("vee", spines):
         x, size = spines[spine]
-        lowest, _ = spine_extent(spine, spines, tracks)
+        lowest, _ = spine_extent(spine, spines, tracks, anchors)
         tie = (x - size // 2, outer[1], x + size // 2, outer[1] + RING)
         drawing.box("Metal4", tie[0], tie[1], tie[2], lowest)
         for metal in ("Metal2", "Metal3"):
@@ -712,8 +734,8 @@ def layout(record_path, netlist_path, devices_json):
     rows = Planner(instances, record, facts).rows()
     placed = place(rows, facts)
     drawing, labels = Drawing(), []
-    tracks, spines, box = route(rows, placed, facts, drawing)
-    ring = guard_ring(drawing, box, spines, tracks)
+    tracks, spines, box, anchors = route(rows, placed, facts, drawing)
+    ring = guard_ring(drawing, box, spines, tracks, anchors)
     nets = {net for one in instances for net in one.nets.values()}
     label(drawing, labels, tracks, nets)
     return {"record": record, "instances": instances, "rows": rows, "placed": placed, "drawing": drawing, "labels": labels, "ring": ring,

@@ -76,7 +76,7 @@ def npn_terminals(cell, layout):
     # The collector leaves left of the emitter and the base right of it, so an emitter may leave either way.
     return {
         "c": terminal("Metal1", collector, collector.left + 300, "up"),
-        "b": terminal("Metal1", base[0], base[0].right - 300, "down"),
+        "b": terminal("Metal1", base[0], base[0].right - 200, "down"),
         "e": terminal("Metal2", emitter[0], middle, "up"),
     }
 
