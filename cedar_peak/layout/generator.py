@@ -358,9 +358,9 @@ def pins(placed, facts):
                 continue
             left, bottom, right, top = terminal["box"]
             (x0, y0), (x1, y1) = world(one, left, bottom), world(one, right, top)
-            access, _ = world(one, terminal["access"], 0)
             box = (min(x0, x1), y0, max(x0, x1), y1)
             direction = "down" if name == "e" and one.instance.group in EMITTER_DOWN else terminal["direction"]
+            access, _ = world(one, (left + right) // 2 if direction != terminal["direction"] else terminal["access"], 0)
             tie = world(one, 0, (terminals["b"]["box"][1] + terminals["b"]["box"][3]) // 2)[1] if tied else None
             net = one.instance.nets[name]
             found.append(Pin(net, terminal["layer"], box, access, direction, one.row, tie, name, net))

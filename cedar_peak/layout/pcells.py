@@ -73,11 +73,12 @@ def npn_terminals(cell, layout):
         fail(f"npn13G2 {cell.name}: no single base contact found in the nSD block")
     collector = [box for box in strips if box != base[0]][0]
     middle = emitter[0].center().x
-    # The collector leaves left of the emitter and the base right of it, so an emitter may leave either way.
+    # The collector leaves left of the emitter and the base right of it. A rising emitter keeps right, clear of the
+    # collector, and a falling one takes the middle, clear of the base.
     return {
         "c": terminal("Metal1", collector, collector.left + 300, "up"),
         "b": terminal("Metal1", base[0], base[0].right - 200, "down"),
-        "e": terminal("Metal2", emitter[0], middle, "up"),
+        "e": terminal("Metal2", emitter[0], middle + 400, "up"),
     }
 
 
