@@ -130,6 +130,105 @@ def test_centroid_order_is_a_common_centroid():
         assert order == [not side for side in reversed(order)]
 
 
+def gap_tracks(made, net):
+    return [track for track in made["tracks"].get(net, []) if track[0] <= len(made["rows"])]
+
+
+@pytest.mark.parametrize("net", ["c2p", "c2n", "c1p", "c1n", "inp", "inn"])
+def test_signal_nets_stay_in_one_gap_without_a_spine(built, net):
+    assert len(gap_tracks(built["made"], net)) == 1
+    assert net not in built["made"]["spines"]
+
+
+@pytest.mark.parametrize("net", ["outp", "outn"])
+def test_out_nets_keep_beside_the_rows(built, net):
+    made = built["made"]
+    extent = max(abs(one.x) for one in made["placed"])
+    assert len(gap_tracks(made, net)) <= 2
+    if net in made["spines"]:
+        assert abs(made["spines"][net][0]) < extent
+
+
+def test_q2_sits_under_the_q3_of_its_half(built):
+    placed = built["made"]["placed"]
+    q3 = {(one.x, one.instance.side) for one in placed if one.instance.group == "Q3" and not one.instance.dummy}
+    q2 = [(one.x, one.instance.side) for one in placed if one.instance.group == "Q2"]
+    assert q2 and all(one in q3 for one in q2)
+
+
+def test_rc_and_c_sit_at_the_ends_of_the_q2_row(built):
+    placed = built["made"]["placed"]
+    row = {one.row for one in placed if one.instance.group == "Q2"}
+    assert {one.row for one in placed if one.instance.group in ("RC", "C")} == row
+    widest = max(abs(one.x) for one in placed if one.instance.group == "Q2")
+    assert all(abs(one.x) > widest for one in placed if one.instance.group in ("RC", "C"))
+
+
+def test_tail_runs_over_the_q1_row(built):
+    made = built["made"]
+    row = [one for one in made["placed"] if one.instance.group == "Q1"]
+    bottom, top = min(one.y for one in row) - 3330, max(one.y for one in row) + 3780
+    assert any(bottom < track[1] < top for track in made["tracks"]["tail"])
+
+
+def test_supplies_take_a_spine_each_side(built):
+    spines = built["made"]["spines"]
+    for net in ("vee", "vcc"):
+        assert spines[f"{net}:left"][0] < 0 < spines[f"{net}:right"][0]
+
+
+def pin(net, access, direction):
+    return generator.Pin(net, "Metal2", (access - 250, 0, access + 250, 500), access, direction, 0, None, "c", net)
+
+
+@pytest.mark.parametrize("apart, bound", [(generator.VERTICAL + generator.M2_SPACE, False), (generator.VERTICAL + generator.M2_SPACE - 1, True)])
+def test_a_rising_vertical_puts_its_track_under_a_falling_one(apart, bound):
+    for rising, falling in (("a", "b"), ("b", "a")):
+        gap = {rising: [pin(rising, 0, "up")], falling: [pin(falling, apart, "down")]}
+        nets, under = generator.order(gap, 1)
+        assert under[falling] == ({rising} if bound else set()) and under[rising] == set()
+        if bound:
+            assert nets.index(rising) < nets.index(falling)
+
+
+def test_crossing_verticals_raise():
+    gap = {"a": [pin("a", 0, "up"), pin("a", 5000, "down")], "b": [pin("b", 0, "down"), pin("b", 5000, "up")]}
+    with pytest.raises(LayoutError, match="cross in gap 3"):
+        generator.order(gap, 3)
+
+
+@pytest.mark.parametrize("first, second", [("c2p", "vee"), ("vee", "c2p")])
+def test_a_signal_lane_keeps_its_clearance(first, second):
+    signal = {"c2p"}
+    under = {first: set(), second: set()}
+    for apart, lanes in ((generator.SPACE_SIGNAL, 1), (generator.SPACE_SIGNAL - 1, 2)):
+        spans = {first: (0, 1000), second: (1000 + apart, 3000)}
+        _, stacked = generator.lanes([first, second], spans, under, signal)
+        assert len(stacked) == lanes
+
+
+def test_other_lanes_share_at_the_plain_spacing():
+    under = {"vb": set(), "vee": set()}
+    for apart, lanes in ((generator.SPACE, 1), (generator.SPACE - 1, 2)):
+        spans = {"vb": (0, 1000), "vee": (1000 + apart, 3000)}
+        _, stacked = generator.lanes(["vb", "vee"], spans, under, set())
+        assert len(stacked) == lanes
+
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_metal4_spines_keep_their_spacing(first, second):
+    tracks = {"a": [[1, 0, 0, 0]], "b": [[1, 0, 0, 0]]}
+    edge = generator.SPINE + generator.M4_SPACE
+    generator.check_metal4({first: (0, generator.SPINE), second: (edge, generator.SPINE)}, tracks, {}, [], {})
+    with pytest.raises(LayoutError, match="Metal4 of"):
+        generator.check_metal4({first: (0, generator.SPINE), second: (edge - 1, generator.SPINE)}, tracks, {}, [], {})
+
+
+def test_a_spine_with_no_track_raises():
+    with pytest.raises(LayoutError, match="ties to no track"):
+        generator.check_metal4({"a": (0, generator.SPINE)}, {}, {}, [], {})
+
+
 def garble(folder, cell, suffix, change):
     path = folder / "cells" / f"{cell}{suffix}"
     path.write_text(change(path.read_text()))

@@ -504,6 +504,8 @@ def place_spines(gaps, signal, sides, users, extent, fed):
 
 def spine_extent(spine, spines, tracks, anchors):
     ys = [track[1] for run in tracks if spine in reaching(run, spines) for track in tracks[run]] + anchors.get(spine, [])
+    if not ys:
+        raise LayoutError(f"the spine {spine} ties to no track")
     return min(ys), max(ys)
 
 
@@ -739,7 +741,7 @@ def layout(record_path, netlist_path, devices_json):
     nets = {net for one in instances for net in one.nets.values()}
     label(drawing, labels, tracks, nets)
     return {"record": record, "instances": instances, "rows": rows, "placed": placed, "drawing": drawing, "labels": labels, "ring": ring,
-            "tracks": tracks}
+            "tracks": tracks, "spines": spines}
 
 
 def build(record_path, netlist_path, devices_gds, devices_json, out_gds):
