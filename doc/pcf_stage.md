@@ -47,13 +47,13 @@ The feedback capacitance was set by hand in the sizing code and the cell rebuilt
 
 Each signal net stays in the one routing gap between the rows that it joins, and none uses a side spine. Q2 sits under the Q3 of its half, Rc and C sit at the ends of the Q2 row, and tail runs on Metal3 over the Q1 emitters. The first layout routed every net through channels and side spines, and the wiring on c2p and c2n alone cost 4.5 GHz at slow_hot. The routing attempts below were each run with `signoff run signoff/pcf_stage.toml --only drc,lvs,pex,spec` at C of 11 fF, and the capacitance is the sum of the extracted wiring on the net.
 
-| attempt | change | bandwidth at slow_hot | c2p | c1p |
-|---|---|---|---|---|
-| 0 | channels and side spines | 14.8 GHz | 44.6 fF | 64.9 fF |
-| 1 | each net in one gap, Q2 under Q3, Rc and C beside Q2 | 17.9 GHz | 10.7 fF | 27.8 fF |
-| 2 | tail over the Q1 emitters, vcc and vee spines on both sides | 18.3 GHz | 10.7 fF | 24.8 fF |
-| 3 | quarter-row centroid blocks for Q1, out spines from the C terminal, 2.5 um signal clearance | 18.5 GHz | 10.6 fF | 24.9 fF |
-| 4 | emitters leave clear of the collector vertical | 18.6 GHz | 10.6 fF | 24.9 fF |
+| attempt | commit | change | bandwidth at slow_hot | c2p | c1p |
+|---|---|---|---|---|---|
+| 0 | 86631f6 | channels and side spines | 14.8 GHz | 44.6 fF | 64.9 fF |
+| 1 | not committed alone | each net in one gap, Q2 under Q3, Rc and C beside Q2 | 17.9 GHz | 10.7 fF | 27.8 fF |
+| 2 | 7f2c989 | tail over the Q1 emitters, vcc and vee spines on both sides | 18.3 GHz | 10.7 fF | 24.8 fF |
+| 3 | af1468d | quarter-row centroid blocks for Q1, out spines from the C terminal, 2.5 um signal clearance | 18.5 GHz | 10.6 fF | 24.9 fF |
+| 4 | 68e7ec3 | emitters leave clear of the collector vertical | 18.6 GHz | 10.6 fF | 24.9 fF |
 
 ## Benches
 
