@@ -266,19 +266,14 @@ def test_a_missing_input_raises(tmp_path):
         build_cell("pcf_stage", root=tmp_path)
 
 
-def test_missing_klayout_raises(tmp_path, monkeypatch):
+@pytest.mark.parametrize(
+    "variable, value, message",
+    [("PATH", "", "klayout is not on PATH"), ("PDK_ROOT", "nokit", "KLayout folder")],
+)
+def test_missing_tool_or_kit_raises(tmp_path, monkeypatch, variable, value, message):
     (tmp_path / "cells").mkdir()
     for name in (".json", ".spice"):
         shutil.copy(ROOT / "cells" / f"pcf_stage{name}", tmp_path / "cells")
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(LayoutError, match="klayout is not on PATH"):
-        build_cell("pcf_stage", root=tmp_path)
-
-
-def test_a_wrong_kit_raises(tmp_path, monkeypatch):
-    (tmp_path / "cells").mkdir()
-    for name in (".json", ".spice"):
-        shutil.copy(ROOT / "cells" / f"pcf_stage{name}", tmp_path / "cells")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(LayoutError, match="KLayout folder"):
+    monkeypatch.setenv(variable, str(tmp_path / value))
+    with pytest.raises(LayoutError, match=message):
         build_cell("pcf_stage", root=tmp_path)
