@@ -59,7 +59,6 @@ def command_netlist(arguments):
 
 
 def command_layout(arguments):
-    kit_root()
     from . import layout
 
     for cell in chosen(arguments):

@@ -61,7 +61,6 @@ def rppd_ohm(width_um, length_um):
 
 
 def cmim_side(farad_ff):
-    
     return round(math.sqrt(farad_ff / CMIM_FF_UM2), 2)
 
 

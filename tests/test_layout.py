@@ -244,7 +244,7 @@ def garble(folder, cell, suffix, change):
         (".spice", lambda text: text.replace("inp inn outp", "inn inp outp", 1), "ports"),
         (".spice", lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XQ1n0")), "do not pair up"),
         (".spice", lambda text: text.replace("b=0", "b=1", 1), "bent rppd"),
-        (".json", lambda text: text[: len(text) // 2], "no JSON"),
+        (".json", lambda text: text[: len(text) // 2], "is not JSON"),
         (".json", lambda text: text.replace('"q1_dummies": 2', '"q1_dummies": 3'), "in pairs"),
     ],
 )

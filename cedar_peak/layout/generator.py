@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from ..netlist import LABELLED, PORTS
+from ..record import InputError, load
 
 PINS = {"npn13G2": ("c", "b", "e", "bn"), "rppd": ("1", "2", "bn"), "cap_cmim": ("plus", "minus"), "sg13_lv_nmos": ("d", "g", "s", "b")}
 BODY = {"npn13G2": "bn", "rppd": "bn", "sg13_lv_nmos": "b"}
@@ -143,16 +144,10 @@ def read_netlist(path):
 
 def read_record(path):
     try:
-        with open(path) as handle:
-            record = json.load(handle)
-    except OSError as error:
-        raise LayoutError(f"cannot read the sizing record {path}: {error.strerror}") from error
-    except ValueError as error:
-        raise LayoutError(f"the sizing record {path} is no JSON: {error}") from error
-    try:
-        return {"cell": str(record["cell"]), "q1_dummies": int(record["layout"]["q1_dummies"]), "q3_dummies": int(record["layout"]["q3_dummies"])}
-    except (KeyError, TypeError, ValueError) as error:
-        raise LayoutError(f"the sizing record {path} lacks cell, layout.q1_dummies or layout.q3_dummies") from error
+        record = load(path)
+    except InputError as error:
+        raise LayoutError(str(error)) from error
+    return {"cell": record["cell"], "q1_dummies": record["layout"]["q1_dummies"], "q3_dummies": record["layout"]["q3_dummies"]}
 
 
 def variant(model, parameters):
