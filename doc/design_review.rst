@@ -79,7 +79,7 @@ Second review
      - Beside the logic, the stage's pins see about 1.6 V peak to peak, so the supply reaches about 4.1 V, while the neighbour row judges only a ratio. A dc run of the schematic at a steady 4.1 V gave a largest V_CE of 1.57 V at tt and 1.76 V at slow_hot, over the 1.4 V limit, with the MOS voltages under 0.95 V.
      - high
      - Not built yet. The neighbour bench is to report the peak V_CE, the peak MOS voltages and the pin-to-pin supply range over its transient, held to the breakdown and mos_stress limits and to 3.3 V within 5%, with damped decoupling sized for that.
-     - Pending rows ``pcf_stage:spec:neighbour`` and ``unbuilt:bench:neighbour_stress``. The 4.1 V figures came from ``signoff sim signoff/pcf_stage.toml dc --schematic --corner tt --at vdd=4.1`` and the same at slow_hot.
+     - Pending rows ``pcf_stage:spec:neighbour`` and ``unbuilt:bench:neighbour_stress``. The 4.1 V figures came from ``signoff sim signoff/pcf_stage.toml dc --schematic --corner tt --at vdd=4.1`` and the same at slow_hot, on the schematic of commit 6002026.
 
 Differences from the plan
 -------------------------
