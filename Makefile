@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := pcf_stage cdp_stage
 SOURCE_OHM := 50
 
-.PHONY: setup all records netlists layouts test signoff clean
+.PHONY: setup all records netlists layouts test study signoff clean
 
 all: records netlists layouts
 
@@ -23,6 +23,9 @@ layouts: setup
 
 test: setup
 	$(PYTHON) -m pytest -q
+
+study: records
+	$(PYTHON) -m cedar_peak predict --records build/cells --folder build/predict
 
 signoff: all
 	signoff run signoff/pcf_stage.toml

@@ -1,24 +1,16 @@
 import argparse
-import os
+import math
 import sys
 from pathlib import Path
 
-from . import netlist, record, sizing
+from . import corners, devices, netlist, predict, record, sizing
 from .record import CELLS, InputError
+from .spice import kit_root
 
 
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise InputError(message)
-
-
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise InputError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
-    if not Path(root, "ihp-sg13g2").is_dir():
-        raise InputError(f"PDK_ROOT={root} holds no ihp-sg13g2 kit")
-    return Path(root)
 
 
 def positive_ohm(text):
@@ -29,6 +21,19 @@ def positive_ohm(text):
     if not value > 0 or value == float("inf"):
         raise argparse.ArgumentTypeError(f"--source must be greater than zero ohm, not {text}")
     return value
+
+
+def positive(unit):
+    def read(text):
+        try:
+            value = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not a number of {unit}") from None
+        if not (value > 0 and math.isfinite(value)):
+            raise argparse.ArgumentTypeError(f"{text} {unit} is not greater than zero")
+        return value
+
+    return read
 
 
 def chosen(arguments):
@@ -58,6 +63,63 @@ def command_netlist(arguments):
         print(f"wrote {path}")
 
 
+def command_devices(arguments):
+    kit_root()
+    chosen_corners = [corners.find(name, arguments.limits) for name in arguments.corner]
+    jobs, rows = [], []
+    for corner in chosen_corners:
+        header = corners.header(corner)
+        for current in arguments.ic_ma:
+            bias = devices.Bias(current * 1e-3, arguments.vce, arguments.nx)
+            jobs.append((bias, header, Path(arguments.folder) / corner.name / f"{current:g}mA"))
+            rows.append((corner.name, bias))
+    print("| corner | I_C mA | V_CE V | Nx | gm mS | r_pi kohm | C_pi fF | C_mu fF | C_CS fF | r_o kohm | r_b ohm |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for (name, bias), found in zip(rows, devices.characterise_all(jobs)):
+        print(
+            f"| {name} | {bias.ic_a * 1e3:.4g} | {bias.vce_v:.4g} | {bias.nx} | {found.gm * 1e3:.4g} | {found.r_pi / 1e3:.4g} "
+            f"| {found.c_pi * 1e15:.4g} | {found.c_mu * 1e15:.4g} | {found.c_cs * 1e15:.4g} | {found.r_o / 1e3:.4g} | {found.r_b:.4g} |"
+        )
+
+
+def command_predict(arguments):
+    kit_root()
+    if arguments.netlist or arguments.header:
+        if not (arguments.netlist and arguments.header):
+            raise InputError("--netlist and --header go together")
+        found = predict.bench(arguments.netlist, arguments.header, arguments.folder)
+        figures = {
+            "bw_error_pct": found.bw_error_pct,
+            "peaking_error_pct": found.peaking_error_pct,
+            "bw_model_ghz": found.predicted.bw_ghz,
+            "bw_ngspice_ghz": found.simulated.bw_ghz,
+            "peaking_model_db": found.predicted.peaking_db,
+            "peaking_ngspice_db": found.simulated.peaking_db,
+            "gain_model_db": found.predicted.gain_db,
+            "gain_ngspice_db": found.simulated.gain_db,
+        }
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"closed-loop poles: {predict.describe_poles(found.poles)}")
+        return
+
+    listed = predict.pending_keys(arguments.pending)
+    comparisons = predict.study(arguments.records, arguments.folder)
+    text = predict.table(comparisons)
+    bandwidth, peaking = predict.worst(comparisons)
+    text += f"\nLargest bandwidth error {bandwidth.bw_error_pct:.1f}% at {bandwidth.where}, {bandwidth.variant}.\n"
+    text += f"Largest peaking error {peaking.peaking_error_pct:.1f}% at {peaking.where}, {peaking.variant}.\n"
+    text += "\nClosed-loop poles of the model:\n\n"
+    text += "".join(f"- {entry.where}, {entry.variant}: {predict.describe_poles(entry.poles)}\n" for entry in comparisons)
+    record.write_text(Path(arguments.folder) / "study.md", text)
+    print(text, end="")
+    unlisted, stale = predict.judge(comparisons, listed)
+    if unlisted:
+        raise predict.StudyError(f"{len(unlisted)} misses of the study are not in {arguments.pending}: {', '.join(unlisted)}")
+    if stale:
+        raise predict.StudyError(f"{arguments.pending} lists {len(stale)} rows of the study that no longer miss: {', '.join(stale)}")
+
+
 def command_layout(arguments):
     from . import layout
 
@@ -81,6 +143,23 @@ def parser():
     spice.add_argument("--out", default="cells", help="folder of the schematics (default cells)")
     spice.set_defaults(run=command_netlist)
 
+    characterise = commands.add_parser("devices", help="small-signal values of npn13G2 from ngspice operating points")
+    characterise.add_argument("--ic-ma", type=positive("mA"), nargs="+", required=True, help="collector currents of one instance, in mA")
+    characterise.add_argument("--vce", type=positive("V"), required=True, help="collector-emitter voltage, in V")
+    characterise.add_argument("--nx", type=int, default=1, help="emitter count Nx of the instance (default 1)")
+    characterise.add_argument("--corner", nargs="+", default=["tt"], help="corners of the specification or pairings such as hbt_wcs-res_bcs")
+    characterise.add_argument("--limits", default=str(corners.LIMITS), help="the specification that names the corners")
+    characterise.add_argument("--folder", default="build/devices", help="run folders (default build/devices)")
+    characterise.set_defaults(run=command_devices)
+
+    compare = commands.add_parser("predict", help="the model of the PCF paper against ngspice")
+    compare.add_argument("--records", default="cells", help="folder of the sizing records for the study (default cells)")
+    compare.add_argument("--pending", default=str(predict.PENDING), help="the pending list that must name every miss")
+    compare.add_argument("--netlist", help="one netlist to compare at one corner, as the model bench does")
+    compare.add_argument("--header", help="the model and temperature lines of that corner")
+    compare.add_argument("--folder", default="build/predict", help="run folders (default build/predict)")
+    compare.set_defaults(run=command_predict)
+
     draw = commands.add_parser("layout", help="write build/gds/NAME.gds from the record and the schematic")
     draw.add_argument("cells", nargs="*", help="cells to draw (default both)")
     draw.add_argument("--root", default=".", help="project folder (default the current one)")
@@ -95,7 +174,7 @@ def main(argv=None):
     except InputError as error:
         print(f"cedar-peak: {error}", file=sys.stderr)
         return 2
-    except RuntimeError as error:
+    except (RuntimeError, ValueError) as error:
         print(f"cedar-peak: {str(error).splitlines()[0] if str(error) else type(error).__name__}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,146 @@
+import math
+from dataclasses import asdict, dataclass
+
+from .record import InputError
+from .spice import SimulationError, run, spread
+
+# The small-signal values are read at 1 GHz, above the thermal pole of a self-heated npn13G2
+# (rth·cth is about 5 ns) and far under its transit frequency, so they are the isothermal ones
+# that hold over the band of the stage. The base resistance is read at 30 GHz, where C_pi
+# shorts r_pi.
+LOW_HZ = 1e9
+BASE_HZ = 30e9
+FIRST_BETA = 100
+BIAS_STEPS = 30
+BIAS_TOLERANCE = 0.001
+
+
+@dataclass(frozen=True)
+class Bias:
+    ic_a: float
+    vce_v: float
+    nx: int = 1
+
+    def __post_init__(self):
+        if not (math.isfinite(self.ic_a) and self.ic_a > 0):
+            raise InputError(f"collector current must be greater than zero, not {self.ic_a!r} A")
+        if not (math.isfinite(self.vce_v) and 0 < self.vce_v < 5):
+            raise InputError(f"V_CE must lie between 0 V and 5 V, not {self.vce_v!r}")
+        if self.nx not in range(1, 11):
+            raise InputError(f"Nx of npn13G2 runs from 1 to 10, not {self.nx!r}")
+
+
+@dataclass(frozen=True)
+class Device:
+    gm: float
+    r_pi: float
+    c_pi: float
+    c_mu: float
+    c_cs: float
+    r_o: float
+    r_b: float
+
+    def scaled(self, count):
+        """The values of count instances in parallel."""
+        return Device(
+            gm=self.gm * count,
+            r_pi=self.r_pi / count,
+            c_pi=self.c_pi * count,
+            c_mu=self.c_mu * count,
+            c_cs=self.c_cs * count,
+            r_o=self.r_o / count,
+            r_b=self.r_b / count,
+        )
+
+
+NAMES = ("ic", "y11", "y21", "z11", "y12", "y22", "ysub")
+
+
+def deck(bias, header):
+    """One npn13G2 at the bias, with its y-parameters printed.
+
+    A second instance, fed a base current at the collector voltage, is brought to the collector
+    current by steps that scale the base current by the wanted over the present collector
+    current. The steps shrink the error by half or better even in high injection, so thirty of
+    them settle it. The measured instance is then driven from fixed sources at the V_BE that
+    this gives, so the ac runs see the device alone. A loop of an amplifier from collector to
+    base would settle in one operating point, but it does not converge at 125 C. The base
+    current is kept in a variable, because a vector made by let is lost at the next operating
+    point.
+    """
+    return f"""* npn13G2 at {bias.ic_a * 1e3:.6g} mA, {bias.vce_v:.6g} V, Nx={bias.nx}
+{header}
+ifind 0 bfind dc {bias.ic_a / FIRST_BETA:.9g}
+vcfind cfind 0 dc {bias.vce_v:.9g}
+xfind cfind bfind 0 0 npn13G2 Nx={bias.nx}
+vc c 0 dc {bias.vce_v:.9g} ac 0
+vb b 0 dc 0 ac 0
+vs s 0 dc 0
+xq c b 0 s npn13G2 Nx={bias.nx}
+.control
+set base = {bias.ic_a / FIRST_BETA:.9g}
+repeat {BIAS_STEPS}
+  alter ifind dc = $base
+  op
+  let next = $base * {bias.ic_a:.9g} / @q.xfind.qnpn13g2[ic]
+  set base = "$&next"
+end
+let vbe = v(bfind)
+alter vb dc = $&vbe
+op
+let ic = @q.xq.qnpn13g2[ic]
+print ic
+alter vb acmag = 1
+ac lin 1 {LOW_HZ:g} {LOW_HZ:g}
+let y11 = -i(vb)
+let y21 = -i(vc)
+print y11 y21
+ac lin 1 {BASE_HZ:g} {BASE_HZ:g}
+let z11 = -1 / i(vb)
+print z11
+alter vb acmag = 0
+alter vc acmag = 1
+ac lin 1 {LOW_HZ:g} {LOW_HZ:g}
+let y12 = -i(vb)
+let y22 = -i(vc)
+let ysub = -i(vs)
+print y12 y22 ysub
+.endc
+.end
+"""
+
+
+def hybrid_pi(values, bias, where):
+    """The hybrid-pi values from the y-parameters printed by deck()."""
+    if abs(values["ic"] / bias.ic_a - 1) > BIAS_TOLERANCE:
+        raise SimulationError(f"{where}: the bias steps gave {values['ic'] * 1e3:.4g} mA, not {bias.ic_a * 1e3:.4g} mA")
+    omega = 2 * math.pi * LOW_HZ
+    y11, y21, y12, y22 = (complex(values[name]) for name in ("y11", "y21", "y12", "y22"))
+    c_mu = -y12.imag / omega
+    c_pi = y11.imag / omega - c_mu
+    r_pi = 1 / y11.real
+    input_pi = r_pi / (1 + (2 * math.pi * BASE_HZ * r_pi * (c_pi + c_mu)) ** 2)
+    device = Device(
+        gm=y21.real,
+        r_pi=r_pi,
+        c_pi=c_pi,
+        c_mu=c_mu,
+        c_cs=-complex(values["ysub"]).imag / omega,
+        r_o=1 / y22.real,
+        r_b=complex(values["z11"]).real - input_pi,
+    )
+    for name, value in asdict(device).items():
+        if not (math.isfinite(value) and value > 0):
+            raise SimulationError(f"{where}: the npn13G2 gave {name} = {value:.4g}, which is not a small-signal value")
+    return device
+
+
+def characterise(bias, header, folder):
+    """Small-signal values of one npn13G2 instance at the bias, read from ngspice."""
+    values = run(deck(bias, header), folder, NAMES)
+    return hybrid_pi(values, bias, folder)
+
+
+def characterise_all(jobs):
+    """characterise() over (bias, header, folder) jobs, spread over the cores."""
+    return spread(characterise, jobs)

@@ -1,0 +1,515 @@
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import corners, devices, model, netlist, record
+from .record import InputError
+from .spice import SimulationError, number, run, spread
+
+BENCH = Path("benches/ac.sp")
+PENDING = Path("signoff/pending")
+LIMIT_PCT = 20.0
+PEAKING_FLOOR_DB = 1.0
+CELL = "pcf_stage"
+PLAIN = "cdp_stage"
+
+HALVES = ({"in": "inp", "c1": "c1p", "c2": "c2p", "out": "outn"}, {"in": "inn", "c1": "c1n", "c2": "c2n", "out": "outp"})
+ROLES = {net: (half, role) for half, nets in enumerate(HALVES) for role, net in nets.items()}
+GROUPS = {"q1": ("c1", "in", "tail"), "q2": ("c2", "vcas", "c1"), "q3": ("vcc", "c2", "out")}
+VARIANTS = ("C", "2C", "0")
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    model: str
+    parameters: dict
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    instances: list
+    wiring: list = field(default_factory=list)
+
+
+@dataclass
+class Comparison:
+    where: str
+    variant: str
+    simulated: model.Response
+    predicted: model.Response
+    poles: list
+
+    @property
+    def bw_error_pct(self):
+        return abs(self.predicted.bw_ghz - self.simulated.bw_ghz) / self.simulated.bw_ghz * 100
+
+    @property
+    def peaking_error_pct(self):
+        return abs(self.predicted.peaking_db - self.simulated.peaking_db) / max(self.simulated.peaking_db, PEAKING_FLOOR_DB) * 100
+
+    @property
+    def key(self):
+        return f"miss:predict:{self.where}:{self.variant}"
+
+    def misses(self):
+        return self.bw_error_pct > LIMIT_PCT or self.peaking_error_pct > LIMIT_PCT
+
+
+def base(net):
+    """The net that a piece of an extracted net belongs to."""
+    return net.split("__")[0]
+
+
+def read_cell(text, name):
+    """The instances and wiring capacitors of one subcircuit of a schematic or an extracted netlist."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    start = next((index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]), None)
+    if start is None:
+        raise InputError(f"the netlist holds no subcircuit {name}")
+    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise InputError(f"the subcircuit {name} has no .ends")
+    cell = Cell(name, lines[start].split()[2:], [])
+    for line in lines[start + 1 : end]:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) < 2:
+                raise InputError(f"{name}: instance line '{line}' has no nets and model")
+            parameters = {key.lower(): value for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+            cell.instances.append(Instance(words[0].lower(), [net.lower() for net in plain[:-1]], plain[-1].lower(), parameters))
+        elif kind == "c" and len(words) >= 4:
+            cell.wiring.append((words[1].lower(), words[2].lower(), number(words[3])))
+        elif kind == "r":
+            # Wire resistance is not part of the model; its capacitance is.
+            continue
+        else:
+            raise InputError(f"{name}: cannot read the line '{line}'")
+    return cell
+
+
+def group(cell, name):
+    """The npn13G2 instances of one group of both halves, as (half, instance)."""
+    found = []
+    for half, nets in enumerate(HALVES):
+        wanted = [nets.get(role, role) for role in GROUPS[name]]
+        for instance in cell.instances:
+            if instance.model == "npn13g2" and [base(net) for net in instance.nets[:3]] == wanted:
+                found.append((half, instance))
+    counts = [sum(1 for half, _ in found if half == side) for side in (0, 1)]
+    if counts[0] == 0 or counts[0] != counts[1]:
+        raise InputError(f"{cell.name}: {name.upper()} has {counts[0]} and {counts[1]} instances in the two halves")
+    sizes = {instance.parameters.get("nx", "1") for _, instance in found}
+    if len(sizes) != 1:
+        raise InputError(f"{cell.name}: the instances of {name.upper()} have different Nx")
+    return found
+
+
+def feedback(cell):
+    """The cap_cmim instances from each output back to the Q2 emitters of the same half."""
+    found = []
+    for half, nets in enumerate(HALVES):
+        for instance in cell.instances:
+            if instance.model == "cap_cmim" and {base(net) for net in instance.nets[:2]} == {nets["out"], nets["c1"]}:
+                found.append((half, instance))
+    return found
+
+
+def load_chain(cell, half):
+    """The rppd segments of Rc from the c2 net of the half to vcc, in order."""
+    chain, net, used = [], HALVES[half]["c2"], set()
+    while base(net) != "vcc":
+        step = [
+            instance
+            for instance in cell.instances
+            if instance.model == "rppd" and instance.name not in used and net in instance.nets[:2]
+        ]
+        if len(step) != 1:
+            raise InputError(f"{cell.name}: no single rppd path from {HALVES[half]['c2']} to vcc")
+        instance = step[0]
+        used.add(instance.name)
+        chain.append(instance)
+        net = instance.nets[1] if instance.nets[0] == net else instance.nets[0]
+    return chain
+
+
+@dataclass
+class HalfCaps:
+    ground: dict
+    between: dict
+
+    def pair(self, first, second):
+        return self.between.get(frozenset((first, second)), 0.0)
+
+
+def half_caps(cell):
+    """Wiring capacitance of the differential half circuit, the two halves averaged.
+
+    A capacitor from a node of one half to a node of the other sees the sum of the two
+    half-circuit voltages. Taken with its mirror image, it puts twice its value to ground at each
+    end and its value negatively between them.
+    """
+    ground = {role: 0.0 for role in HALVES[0]}
+    between = {}
+    for first, second, farad in cell.wiring:
+        ends = [ROLES.get(base(net)) for net in (first, second)]
+        if ends[0] is None and ends[1] is None:
+            continue
+        if ends[0] is None or ends[1] is None:
+            half, role = ends[0] or ends[1]
+            ground[role] += farad / 2
+            continue
+        (half_a, role_a), (half_b, role_b) = ends
+        if half_a == half_b:
+            key = frozenset((role_a, role_b))
+            between[key] = between.get(key, 0.0) + farad / 2
+        elif role_a == role_b:
+            ground[role_a] += 2 * farad
+        else:
+            ground[role_a] += farad
+            ground[role_b] += farad
+            key = frozenset((role_a, role_b))
+            between[key] = between.get(key, 0.0) - farad / 2
+    return HalfCaps(ground, between)
+
+
+def testbench(path=BENCH):
+    """The circuit of the ac bench, without its control section and title."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"bench {path} cannot be read: {error.strerror}") from None
+    body = text.split("\n", 1)[1] if "\n" in text else ""
+    circuit = body.split(".control")[0]
+    if not re.search(r"^xdut\s", circuit, re.M | re.I):
+        raise InputError(f"bench {path} has no xdut instance")
+    return circuit
+
+
+def source_ohm(circuit):
+    match = re.search(r"^rsourcep\s+\S+\s+\S+\s+(\S+)", circuit, re.M | re.I)
+    if not match:
+        raise InputError("the ac bench has no rsourcep, so the source resistance is unknown")
+    return number(match.group(1))
+
+
+def node(circuit, cell, net):
+    """The name of a net of the instance xdut as ngspice reads it from the bench's top level."""
+    words = next(line.split() for line in circuit.splitlines() if line.lower().startswith("xdut "))
+    ports = dict(zip(cell.ports, words[1:-1]))
+    return ports[net] if net in ports else f"xdut.{net}"
+
+
+def bias_deck(header, cells_path, circuit, cell, transistors, capacitors):
+    lines = [f"* operating point of {cell.name}", header, f".include {cells_path}", circuit, ".control", "op"]
+    for index, (_, _, instance) in enumerate(transistors):
+        collector, _, emitter = instance.nets[:3]
+        lines.append(f"let ic{index} = @q.xdut.{instance.name}.qnpn13g2[ic]")
+        lines.append(f"let ib{index} = @q.xdut.{instance.name}.qnpn13g2[ib]")
+        lines.append(f"let vce{index} = v({node(circuit, cell, collector)}) - v({node(circuit, cell, emitter)})")
+        lines.append(f"print ic{index} ib{index} vce{index}")
+    for index, (_, instance) in enumerate(capacitors):
+        lines.append(f"let cap{index} = @c.xdut.{instance.name}.c1[capacitance]")
+        lines.append(f"print cap{index}")
+    for half, nets in enumerate(HALVES):
+        lines.append(f"let vrc{half} = v({node(circuit, cell, 'vcc')}) - v({node(circuit, cell, nets['c2'])})")
+        lines.append(f"print vrc{half}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ac_deck(header, cells_path, circuit):
+    return "\n".join(
+        [
+            "* response of the stage, as the ac bench sweeps it",
+            header,
+            f".include {cells_path}",
+            circuit,
+            ".control",
+            f"ac dec {model.POINTS_PER_DECADE} {model.START_HZ:g} {model.STOP_HZ:g}",
+            "let gain = db(v(outp) - v(outn))",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata gain.txt gain",
+            "echo done = 1",
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+def read_gain(path):
+    try:
+        rows = Path(path).read_text().split("\n")[1:]
+        table = [[float(word) for word in row.split()] for row in rows if row.strip()]
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: the gain table cannot be read: {error}") from None
+    if not table or any(len(row) != 2 for row in table):
+        raise SimulationError(f"{path}: the gain table does not have two columns")
+    return [row[0] for row in table], [row[1] for row in table]
+
+
+def simulate(header, cells_path, circuit, folder):
+    """The ac bench's figures of the netlist, from ngspice."""
+    run(ac_deck(header, cells_path, circuit), folder, ("done",))
+    try:
+        return model.figures(*read_gain(Path(folder) / "gain.txt"))
+    except ValueError as error:
+        raise SimulationError(f"{folder}: {error}") from None
+
+
+def chain_deck(header, chain, c2_net):
+    """The load resistor alone, driven at its c2 end with the vcc end and the substrate grounded."""
+    lines = [f"* Rc seen from {c2_net}", header, f"vdrive {c2_net} 0 dc 0 ac 1"]
+    for instance in chain:
+        nets = ["0" if base(net) == "vcc" else net for net in instance.nets[:2]]
+        words = " ".join(f"{key}={value}" for key, value in instance.parameters.items())
+        lines.append(f"{instance.name} {nets[0]} {nets[1]} 0 rppd {words}")
+    lines += [".control", f"ac lin 1 {devices.LOW_HZ:g} {devices.LOW_HZ:g}", "let y = -i(vdrive)", "print y", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class OperatingPoint:
+    """What the operating point of the stage in its bench gives the model."""
+
+    devices: dict
+    counts: dict
+    rc_ohm: float
+    feedback_farad: float
+
+
+def operating_point(header, cells_path, circuit, cell, folder):
+    transistors = [(name, half, instance) for name in GROUPS for half, instance in group(cell, name)]
+    capacitors = feedback(cell)
+    names = [f"{quantity}{index}" for index in range(len(transistors)) for quantity in ("ic", "ib", "vce")]
+    names += [f"cap{index}" for index in range(len(capacitors))] + ["vrc0", "vrc1"]
+    values = run(bias_deck(header, cells_path, circuit, cell, transistors, capacitors), folder, tuple(names))
+
+    found, counts = {}, {}
+    for name in GROUPS:
+        indices = [index for index, entry in enumerate(transistors) if entry[0] == name]
+        collector = sum(values[f"ic{index}"] for index in indices) / len(indices)
+        vce = sum(values[f"vce{index}"] for index in indices) / len(indices)
+        nx = int(number(transistors[indices[0]][2].parameters.get("nx", "1")))
+        found[name] = devices.Bias(collector, vce, nx)
+        counts[name] = len(indices) // 2
+
+    # Rc carries the Q2 collector currents and the Q3 base currents of its half.
+    load_current = [0.0, 0.0]
+    for index, (name, half, _) in enumerate(transistors):
+        if name == "q2":
+            load_current[half] += values[f"ic{index}"]
+        elif name == "q3":
+            load_current[half] += values[f"ib{index}"]
+    rc_ohm = sum(values[f"vrc{half}"] / load_current[half] for half in (0, 1)) / 2
+    feedback_farad = sum(values[f"cap{index}"] for index in range(len(capacitors))) / 2
+    return OperatingPoint(found, counts, rc_ohm, feedback_farad)
+
+
+def rc_capacitance(header, cell, folder):
+    chain = load_chain(cell, 0)
+    values = run(chain_deck(header, chain, HALVES[0]["c2"]), folder, ("y",))
+    return complex(values["y"]).imag / (2 * math.pi * devices.LOW_HZ)
+
+
+def parameters(source, characterised, counts, rc_ohm, rc_farad, feedback_farad, caps):
+    """The half circuit of the model from the devices, the load resistor and the wiring."""
+    q1, q2, q3 = (characterised[name].scaled(counts[name]) for name in ("q1", "q2", "q3"))
+    input_ground = caps.ground["in"] + caps.pair("in", "c2") + caps.pair("in", "out")
+    input_miller = caps.pair("in", "c1")
+    c_pi1 = q1.c_pi + input_ground
+    c_mu1 = q1.c_mu + input_miller
+    load_input = c_pi1 + 2 * c_mu1
+    load_ohm = q1.r_pi + q1.r_b
+    # Q2 collector to emitter wiring is put to ground at both ends.
+    emitter_collector = caps.pair("c1", "c2")
+    return model.Parameters(
+        R_S=source,
+        r_b1=q1.r_b,
+        r_pi1=q1.r_pi,
+        C_pi1=c_pi1,
+        C_mu1=c_mu1,
+        g_m1=q1.gm,
+        r_o1=q1.r_o,
+        C_P1=q1.c_cs + caps.ground["c1"] + emitter_collector,
+        g_m2=q2.gm,
+        r_pi2=q2.r_pi,
+        C_pi2=q2.c_pi,
+        r_o2=q2.r_o,
+        R_C=rc_ohm,
+        C_C=q2.c_mu + q2.c_cs + q3.c_mu + rc_farad + caps.ground["c2"] + emitter_collector + caps.pair("in", "c2"),
+        g_m3=q3.gm,
+        r_pi3=q3.r_pi,
+        C_pi3=q3.c_pi + caps.pair("c2", "out"),
+        R_L=1 / (1 / q3.r_o + 1 / load_ohm),
+        C_L=load_input + caps.ground["out"] + caps.pair("in", "out"),
+        C=feedback_farad + caps.pair("c1", "out"),
+    )
+
+
+def call(function, *arguments):
+    return function(*arguments)
+
+
+def detail_jobs(header, bias, cell, folder):
+    """The runs that characterise the devices at the bias and the load resistor, as jobs for call()."""
+    jobs = [(devices.characterise, bias.devices[name], header, Path(folder) / name) for name in GROUPS]
+    return jobs + [(rc_capacitance, header, cell, Path(folder) / "rc")]
+
+
+def assemble(circuit, cell, bias, details, feedback_farad):
+    characterised = dict(zip(GROUPS, details[: len(GROUPS)]))
+    rc_farad = details[len(GROUPS)]
+    return parameters(source_ohm(circuit), characterised, bias.counts, bias.rc_ohm, rc_farad, feedback_farad, half_caps(cell))
+
+
+def compare(where, variant, simulated, predicted):
+    return Comparison(where, variant, simulated, model.predict(predicted), model.poles(predicted))
+
+
+def bench(netlist_path, header_path, folder):
+    """The model bench: the model against ngspice on one netlist at one corner."""
+    netlist_path, folder = Path(netlist_path).resolve(), Path(folder)
+    try:
+        header = Path(header_path).read_text()
+        cell = read_cell(netlist_path.read_text(), CELL)
+    except OSError as error:
+        raise InputError(f"{error.filename} cannot be read: {error.strerror}") from None
+    circuit = testbench()
+    bias, simulated = spread(
+        call,
+        [
+            (operating_point, header, netlist_path, circuit, cell, folder / "op"),
+            (simulate, header, netlist_path, circuit, folder / "ac"),
+        ],
+    )
+    details = spread(call, detail_jobs(header, bias, cell, folder))
+    return compare("bench", "C", simulated, assemble(circuit, cell, bias, details, bias.feedback_farad))
+
+
+def doubled(text):
+    """The schematic with every feedback capacitor repeated, which doubles C exactly."""
+    lines, count = [], 0
+    for line in text.splitlines():
+        lines.append(line)
+        if re.match(r"^XC[pn]\s", line):
+            words = line.split()
+            lines.append(" ".join([words[0] + "twin"] + words[1:]))
+            count += 1
+    if count != 2:
+        raise InputError(f"the schematic has {count} feedback capacitors, not one a side")
+    return "\n".join(lines) + "\n"
+
+
+def study(records, folder):
+    """The model against ngspice on the schematic at the nine pairings, at C, twice C and without C."""
+    folder = Path(folder)
+    staged = record.load(Path(records) / f"{CELL}.json")
+    plain = record.load(Path(records) / f"{PLAIN}.json")
+    if staged["cell"] != CELL or plain["cell"] != PLAIN:
+        raise InputError(f"the records in {records} are not {CELL} and {PLAIN}")
+    texts = {
+        "C": netlist.render(staged, "cedar-peak predict"),
+        "2C": doubled(netlist.render(staged, "cedar-peak predict")),
+        "0": netlist.render(plain, "cedar-peak predict"),
+    }
+    paths = {}
+    for variant, text in texts.items():
+        paths[variant] = (folder / f"cells_{variant}.spice").resolve()
+        record.write_text(paths[variant], text)
+    circuit = testbench()
+    circuits = {"C": circuit, "2C": circuit, "0": re.sub(rf"\b{CELL}\b", PLAIN, circuit)}
+    cells = {variant: read_cell(texts[variant], PLAIN if variant == "0" else CELL) for variant in VARIANTS}
+    headers = {name: corners.header(corner) for name, corner in corners.pairings().items()}
+
+    # The bias is that of pcf_stage for all three, since C carries no dc.
+    first = []
+    for name, header in headers.items():
+        first.append((operating_point, header, paths["C"], circuit, cells["C"], folder / name / "op"))
+        first += [(simulate, header, paths[variant], circuits[variant], folder / name / f"ac_{variant}") for variant in VARIANTS]
+    done = iter(spread(call, first))
+    biases, simulated = {}, {}
+    for name in headers:
+        biases[name] = next(done)
+        for variant in VARIANTS:
+            simulated[name, variant] = next(done)
+
+    second = []
+    for name, header in headers.items():
+        second += detail_jobs(header, biases[name], cells["C"], folder / name)
+    done = iter(spread(call, second))
+    comparisons = []
+    for name in headers:
+        details = [next(done) for _ in range(len(GROUPS) + 1)]
+        for variant in VARIANTS:
+            feedback_farad = {"C": 1.0, "2C": 2.0, "0": 0.0}[variant] * biases[name].feedback_farad
+            predicted = assemble(circuits[variant], cells[variant], biases[name], details, feedback_farad)
+            comparisons.append(compare(name, variant, simulated[name, variant], predicted))
+    return comparisons
+
+
+def pending_keys(path=PENDING):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"pending list {path} cannot be read: {error.strerror}") from None
+    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
+
+
+def judge(comparisons, listed):
+    """Misses that signoff/pending lacks, and rows of this study there that no longer miss."""
+    misses = {comparison.key for comparison in comparisons if comparison.misses()}
+    ours = {key for key in listed if key.startswith("miss:predict:")}
+    return sorted(misses - ours), sorted(ours - misses)
+
+
+def worst(comparisons):
+    """The comparisons with the largest bandwidth error and the largest peaking error."""
+    if not comparisons:
+        raise InputError("there is no comparison to judge")
+    return max(comparisons, key=lambda entry: entry.bw_error_pct), max(comparisons, key=lambda entry: entry.peaking_error_pct)
+
+
+def table(comparisons):
+    lines = [
+        "| pairing | C | bw ngspice GHz | bw model GHz | bw error % | peaking ngspice dB | peaking model dB | peaking error % | result |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for entry in comparisons:
+        lines.append(
+            f"| {entry.where} | {entry.variant} | {entry.simulated.bw_ghz:.2f} | {entry.predicted.bw_ghz:.2f} | {entry.bw_error_pct:.1f} "
+            f"| {entry.simulated.peaking_db:.2f} | {entry.predicted.peaking_db:.2f} | {entry.peaking_error_pct:.1f} "
+            f"| {'miss' if entry.misses() else 'within 20%'} |"
+        )
+    return "\n".join(lines) + "\n"
+
+
+def describe_poles(poles):
+    """Each pole, or each pair once, as frequency in GHz and quality factor."""
+    words = []
+    for pole in poles:
+        if pole.imag < 0:
+            continue
+        hertz = abs(pole) / (2 * math.pi) / 1e9
+        if pole.imag > 0:
+            words.append(f"{hertz:.1f} GHz Q={abs(pole) / (-2 * pole.real):.2f}")
+        else:
+            words.append(f"{hertz:.1f} GHz")
+    return ", ".join(words)
