@@ -39,8 +39,10 @@ Both cells have the ports below.
 | `cedar-peak size --source 50` | the sizing records cells/pcf_stage.json and cells/cdp_stage.json, from a first sizing in code |
 | `cedar-peak netlist` | cells/pcf_stage.spice and cells/cdp_stage.spice from the records |
 | `cedar-peak layout` | build/gds/pcf_stage.gds and build/gds/cdp_stage.gds |
+| `cedar-peak devices --ic-ma 0.25 --vce 0.6 --corner tt` | gm, r_pi, C_pi, C_mu, C_CS, r_o and r_b of one npn13G2 instance, from ngspice |
+| `cedar-peak predict` | the model of the PCF paper against ngspice on the schematic at the nine pairings of cornerHBT and cornerRES, in build/predict/study.md |
 
-The records and schematics are committed. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. Bad input, such as a source resistance of zero or less, an unknown option, a garbled record or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.
+The records and schematics are committed. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. `make study` runs `cedar-peak predict` on the records under build/cells, and fails when a pairing misses the model's 20% limits without a row in signoff/pending. doc/model.md describes the model and its accuracy. Bad input, such as a source resistance of zero or less, an unknown option or corner, a garbled record or netlist, a failed ngspice run or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.
 
 ## Sign-off
 
@@ -50,9 +52,10 @@ signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy
 |---|---|
 | dc | idd_ma, vce_max_v, vce_min_v, mos_v_max_v, standby_mos_v_max_v |
 | ac | gain_db, bw_ghz, peaking_db |
+| model | bw_error_pct, peaking_error_pct, from `cedar-peak predict` on the extracted netlist |
 
 Every row, bench, fault and cell of the specification that is not met or not built yet has a row in signoff/pending, with its reason. No release is cut while that list holds a row.
 
 ## Documents
 
-doc/design_review.rst holds the project's table of the design review's findings and what covers each.
+doc/pcf_stage.md describes the stage, doc/model.md its small-signal model, and doc/design_review.rst holds the project's table of the design review's findings and what covers each.

@@ -64,6 +64,7 @@ Each signal net stays in the one routing gap between the rows that it joins, and
 | dc | mos_v_max_v | largest \|V_DS\|, \|V_GS\| or \|V_GD\| of the sg13_lv_nmos sources and the mirror |
 | dc | standby_mos_v_max_v | the same at a second operating point with no current into ibias |
 | ac | gain_db, bw_ghz, peaking_db | .ac from 10 MHz to 200 GHz at 50 points a decade, 50 ohm a side, identical-stage load with 20 fF a side |
+| model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the model of doc/model.md against the ac bench's circuit |
 
 The load stage has its own supply and ibias. The input common mode follows the stage's own output common mode through a behavioural source in the bench.
 
@@ -82,4 +83,4 @@ The table gives the worst figure at each corner on the extracted netlist. Where 
 | MOS stress | V | 0.53 at 3.135 V | 0.579 at 3.135 V | 0.487 at 3.135 V | 0.579 at 3.135 V | 0.487 at 3.135 V |
 | MOS stress, ibias at zero | V | 0.804 at 3.465 V | 0.815 at 3.465 V | 0.766 at 3.465 V | 0.825 at 3.465 V | 0.759 at 3.465 V |
 
-The offset, psrr, step, neighbour, model and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 26,034 um2 of bounding box against 20,000 um2.
+The model rows are met at every corner, with the figures in doc/model.md. The offset, psrr, step, neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 26,034 um2 of bounding box against 20,000 um2.

@@ -1,0 +1,134 @@
+# Small-signal model of the PCF stage
+
+## Design
+
+cedar_peak/model.py codes the ac model of "A wideband amplifier topology based on positive capacitive feedback" (Section 3). Q1 is the transadmittance stage, with the transconductance G_mo of equation (2) and the output admittance Y_o of equation (3). Q2 and Q3 form the transimpedance stage, whose open-loop transimpedance TZ_OL is equation (4), built from the admittance Y_i into the Q2 emitter (5), the common-base gain A_V (6) and the follower gain A_B (7). The loop is closed through C as the paper's feedback analysis does, with C loading both the Q2 emitter and the output in TZ_OL and feeding back sC times the output voltage into the Q2 emitter:
+
+TZ_CL = TZ_OL / (1 - sC TZ_OL), and the differential gain is G_mo TZ_CL.
+
+sympy derives this once per process as a ratio of two polynomials in s, and numpy evaluates them on the grid of the ac bench (10 MHz to 200 GHz, 50 points a decade). The gain at 100 MHz, the -3 dB frequency and the peaking are read from that grid with the definitions of the ac bench. The closed-loop poles are the roots of the denominator, less the factors that the numerator cancels. With C = 0 the same code models cdp_stage.
+
+Every element of the paper's half circuit is all instances of a group together, so g_m1 is eight times the gm of one Q1 instance in the committed sizing.
+
+## Device values
+
+`cedar-peak devices` reads gm, r_pi, C_pi, C_mu, C_CS, r_o and r_b of one npn13G2 instance from ngspice at a collector current, V_CE, Nx and corner. A second instance, fed a base current at the collector voltage, is stepped to the collector current, and the measured instance is then driven from fixed sources at the V_BE found. The values come from its y-parameters with the emitter and substrate grounded.
+
+| value | read from |
+|---|---|
+| gm | Re y21 at 1 GHz |
+| r_pi | 1 / Re y11 at 1 GHz |
+| C_mu | -Im y12 / omega at 1 GHz |
+| C_pi | Im y11 / omega - C_mu at 1 GHz |
+| C_CS | the substrate current with the collector driven, at 1 GHz |
+| r_o | 1 / Re y22 at 1 GHz |
+| r_b | Re of 1 / y11 at 30 GHz, less what r_pi and C_pi leave there |
+
+1 GHz lies above the thermal pole of a self-heated instance (rth times cth is about 5 ns) and far under its transit frequency, so these are the isothermal values that hold over the band. The values are terminal values, so the emitter resistance of the VBIC card is inside gm, r_pi and C_pi.
+
+Each run has its own folder and one ngspice thread, and the runs of a command are spread over the cores.
+
+## From a netlist to the model
+
+`cedar-peak predict` builds the model's parameters for one netlist of pcf_stage at one corner in four steps.
+
+1. An operating point of the ac bench's circuit gives each instance's collector current and V_CE, read by instance name from the netlist, and the capacitance of each cap_cmim C. Rc is the drop from vcc to c2p over the Q2 collector currents and the Q3 base currents, so it includes any wiring resistance on that path.
+2. Q1, Q2 and Q3 are characterised at the mean bias of their group. The load resistor is driven alone at its c2 end to give its capacitance there.
+3. The wiring capacitors of an extracted netlist are mapped onto the half circuit. A capacitor to any other net counts to ground. A capacitor between two nets of one half lies between those nodes. A capacitor between a net of one half and a net of the other sees the sum of the two half-circuit voltages, so with its mirror image it puts twice its value to ground at each end and its value negatively between them. The two halves are averaged.
+4. The paper's elements are assembled as the table gives.
+
+| element | made of |
+|---|---|
+| R_S | the source resistor of the ac bench |
+| r_b1, r_pi1, g_m1, r_o1 | the Q1 instances of one half |
+| C_pi1 | the Q1 C_pi, with the input net's wiring to ground |
+| C_mu1 | the Q1 C_mu, with the wiring from the input to c1 |
+| C_P1 | the Q1 C_CS, with the wiring of c1 to ground and from c1 to c2 |
+| r_pi2, C_pi2, g_m2, r_o2 | the Q2 instances of one half |
+| R_C | the load resistor from the operating point |
+| C_C | C_mu and C_CS of Q2, C_mu of Q3, the load resistor's own capacitance and the wiring of c2 |
+| r_pi3, C_pi3, g_m3 | the Q3 instances of one half, with the wiring from c2 to the output in C_pi3 |
+| R_L | r_o of Q3 in parallel with r_pi1 + r_b1 of the load stage |
+| C_L | C_pi1 + 2 C_mu1 of the load stage, with the output net's wiring |
+| C | the cap_cmim, with the wiring from the output to c1 |
+
+The model leaves out what the paper's half circuit has no place for. These are the base resistances of Q2 and Q3, the follower sink behind its series rppd, the wiring resistance of the signal path, and the excess phase of gm. Wiring from c1 to c2 goes to ground at both ends. Equation (6) has G_o, the Q1 output conductance, beside g_m2 in its numerator, and the code follows the paper. That term is under 0.02% of g_m2 at the sized bias.
+
+## Accuracy
+
+The acceptance study runs the schematic at the nine pairings of cornerHBT and cornerRES, at 27 C with typical MOS and capacitor models, at the sized C (16.6 fF from the operating point), at twice C (each C repeated) and without C (cdp_stage). The -3 dB frequency must agree within 20% of ngspice's, and the peaking within 20% of the larger of ngspice's peaking and 1 dB. The study writes its table to build/predict/study.md and fails when a miss is not listed in signoff/pending, or when a listed miss no longer misses. The table below came from `make study` at commit dcf2f78.
+
+| pairing | C | bw ngspice GHz | bw model GHz | bw error % | peaking ngspice dB | peaking model dB | peaking error % | result |
+|---|---|---|---|---|---|---|---|---|
+| hbt_typ-res_typ | C | 36.67 | 43.03 | 17.3 | 0.40 | 0.40 | 0.6 | within 20% |
+| hbt_typ-res_typ | 2C | 35.29 | 44.64 | 26.5 | 5.36 | 6.21 | 15.9 | miss |
+| hbt_typ-res_typ | 0 | 28.07 | 29.84 | 6.3 | 0.00 | 0.00 | 0.5 | within 20% |
+| hbt_typ-res_bcs | C | 37.20 | 43.64 | 17.3 | 0.20 | 0.16 | 3.2 | within 20% |
+| hbt_typ-res_bcs | 2C | 36.47 | 45.74 | 25.4 | 4.10 | 5.00 | 22.2 | miss |
+| hbt_typ-res_bcs | 0 | 28.69 | 30.53 | 6.4 | 0.00 | 0.00 | 0.5 | within 20% |
+| hbt_typ-res_wcs | C | 36.07 | 42.36 | 17.4 | 0.62 | 0.64 | 1.2 | within 20% |
+| hbt_typ-res_wcs | 2C | 34.17 | 43.52 | 27.4 | 6.73 | 7.46 | 10.9 | miss |
+| hbt_typ-res_wcs | 0 | 27.44 | 29.13 | 6.1 | 0.00 | 0.00 | 0.5 | within 20% |
+| hbt_bcs-res_typ | C | 43.52 | 51.29 | 17.9 | 0.88 | 0.94 | 6.7 | within 20% |
+| hbt_bcs-res_typ | 2C | 40.07 | 51.44 | 28.4 | 9.36 | 9.97 | 6.4 | miss |
+| hbt_bcs-res_typ | 0 | 32.50 | 34.20 | 5.2 | 0.01 | 0.00 | 0.6 | within 20% |
+| hbt_bcs-res_bcs | C | 44.35 | 52.19 | 17.7 | 0.57 | 0.61 | 4.2 | within 20% |
+| hbt_bcs-res_bcs | 2C | 41.53 | 52.96 | 27.5 | 7.16 | 8.13 | 13.5 | miss |
+| hbt_bcs-res_bcs | 0 | 33.29 | 35.07 | 5.4 | 0.01 | 0.00 | 0.5 | within 20% |
+| hbt_bcs-res_wcs | C | 42.64 | 50.36 | 18.1 | 1.19 | 1.27 | 6.5 | within 20% |
+| hbt_bcs-res_wcs | 2C | 38.79 | 49.95 | 28.8 | 12.53 | 12.33 | 1.6 | miss |
+| hbt_bcs-res_wcs | 0 | 31.72 | 33.32 | 5.0 | 0.01 | 0.00 | 0.6 | within 20% |
+| hbt_wcs-res_typ | C | 31.14 | 36.52 | 17.3 | 0.13 | 0.09 | 3.8 | within 20% |
+| hbt_wcs-res_typ | 2C | 31.15 | 38.86 | 24.7 | 3.25 | 4.01 | 23.3 | miss |
+| hbt_wcs-res_typ | 0 | 24.45 | 26.27 | 7.5 | 0.00 | 0.00 | 0.4 | within 20% |
+| hbt_wcs-res_bcs | C | 31.50 | 36.89 | 17.1 | 0.03 | 0.00 | 2.6 | within 20% |
+| hbt_wcs-res_bcs | 2C | 31.99 | 39.66 | 24.0 | 2.43 | 3.14 | 29.4 | miss |
+| hbt_wcs-res_bcs | 0 | 24.95 | 26.83 | 7.5 | 0.00 | 0.00 | 0.4 | within 20% |
+| hbt_wcs-res_wcs | C | 30.73 | 36.04 | 17.3 | 0.28 | 0.25 | 2.2 | within 20% |
+| hbt_wcs-res_wcs | 2C | 30.31 | 38.02 | 25.4 | 4.12 | 4.85 | 17.5 | miss |
+| hbt_wcs-res_wcs | 0 | 23.95 | 25.69 | 7.3 | 0.00 | 0.00 | 0.4 | within 20% |
+
+The model predicts too high a bandwidth everywhere, by about 6% without C, 17% to 18% at the sized C and 24% to 29% at twice C. All nine pairings at twice C miss the bandwidth limit, and three of them miss the peaking limit too. Each miss has a row in signoff/pending.
+
+`python3 tools/half_circuit.py build/half_circuit` at commit dcf2f78 splits the error at tt. It runs the model's own elements as a linear ngspice circuit, once with C as the paper's one-way feedback network and once as a plain capacitor, then once more with C_mu1 between the Q1 base and collector in place of the Miller split.
+
+| pcf_stage schematic at tt | gain dB | bandwidth GHz | peaking dB |
+|---|---|---|---|
+| equations (2) to (7) in numpy | 17.26 | 43.03 | 0.40 |
+| the same elements in ngspice, C one way | 17.26 | 43.03 | 0.40 |
+| the same elements in ngspice | 17.26 | 42.35 | 0.28 |
+| C_mu1 between Q1 base and collector | 17.26 | 39.92 | 0.06 |
+| the transistors in ngspice | 17.26 | 36.67 | 0.40 |
+
+The derivation therefore matches its own circuit exactly. The feedback analysis, which drops the current that C carries forward from c1 to the output, costs 2%. The Miller split of C_mu1 costs another 6%, and the rest, about 9%, lies in the transistors themselves, beyond the hybrid-pi values of 1 GHz and the elements that the half circuit leaves out.
+
+## Model bench
+
+The `model` bench of signoff/pcf_stage.toml runs `python3 -m cedar_peak predict --netlist "$SIGNOFF_NETLIST" --header "$SIGNOFF_HEADER" --folder "$SIGNOFF_DIR"` on the extracted netlist at each sign-off corner. It prints bw_error_pct and peaking_error_pct for the model_bandwidth and model_peaking rows, and the two responses beside them. The table below came from `make all` and `signoff run signoff/pcf_stage.toml` at commit dcf2f78, which ended SIGNOFF OPEN with both model rows met at every corner.
+
+| corner | bw ngspice GHz | bw model GHz | bw error % | peaking ngspice dB | peaking model dB | peaking error % | closed-loop poles |
+|---|---|---|---|---|---|---|---|
+| tt | 25.89 | 28.54 | 10.2 | 0.005 | 0.000 | 0.5 | 29.9 GHz Q=0.93, 34.3 GHz, 82.2 GHz |
+| slow_hot | 19.40 | 21.49 | 10.8 | 0.003 | 0.000 | 0.3 | 22.5 GHz Q=0.90, 29.2 GHz, 56.6 GHz |
+| fast_cold | 32.77 | 35.95 | 9.7 | 0.008 | 0.000 | 0.8 | 38.8 GHz Q=0.94, 39.0 GHz, 115.3 GHz |
+| gain_low | 19.28 | 21.30 | 10.5 | 0.002 | 0.000 | 0.2 | 25.2 GHz Q=0.82, 29.0 GHz, 56.7 GHz |
+| peak_high | 32.76 | 36.32 | 10.9 | 0.237 | 0.209 | 2.8 | 34.6 GHz Q=1.07, 39.1 GHz, 115.1 GHz |
+
+On the extracted netlist the wiring capacitance, which the model takes exactly, sets more of the response, so the error is about half of that on the schematic. The bench's ngspice bandwidth equals that of the ac bench at every corner to four figures.
+
+## Second opinions
+
+The tests compare each kind of figure that signoff does not simulate again with a hand calculation or a second simulation.
+
+| figure | compared with | test |
+|---|---|---|
+| gm of one instance at 0.1 mA | I_C/(n V_T) with the emitter resistance of the VBIC card, within 10% | tests/test_devices.py |
+| C_pi of one instance at 0.1 mA | gm tau_f plus the forward-biased base-emitter junction and its overlap, within 15% | tests/test_devices.py |
+| -3 dB frequency of the model | a single pole R_C C_C, and the input pole of equation (2), within 1% | tests/test_model.py |
+| sense of the feedback through C | the pole at R_C (C_C - C) with ideal Q2 and Q3, within 1% | tests/test_model.py |
+| gain, bandwidth and peaking of the model | the same elements as a linear ngspice circuit, within 0.5% and 0.02 dB | tests/test_model.py |
+| the figures of a response | a single pole and a second-order pair of quality factor 1 | tests/test_model.py |
+
+## Speed
+
+`python3 tools/model_speed.py build/speed` at commit dcf2f78 measured one model evaluation (the response and the poles) at 0.565 ms, as the mean of 1,000, and one ngspice .ac of the schematic in its bench at 0.492 s, as the mean of 3. One ngspice run takes as long as about 870 model evaluations. The sympy derivation takes 2.4 s once in each process.
