@@ -64,6 +64,17 @@ def render(record, command):
     return re.sub(r"\n{3,}", "\n\n", text)
 
 
+def statements(text):
+    """The lines of a SPICE text with continuations joined and comments and blank lines left out."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
 def instances(text):
     """(name, nets, model, parameters) of each instance line of a rendered netlist."""
     found = []

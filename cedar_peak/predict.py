@@ -71,12 +71,7 @@ def base(net):
 
 def read_cell(text, name):
     """The instances and wiring capacitors of one subcircuit of a schematic or an extracted netlist."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
+    lines = netlist.statements(text)
     start = next((index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]), None)
     if start is None:
         raise InputError(f"the netlist holds no subcircuit {name}")
@@ -463,6 +458,18 @@ def study(records, folder):
             predicted = assemble(circuits[variant], cells[variant], biases[name], details, feedback_farad)
             comparisons.append(compare(name, variant, simulated[name, variant], predicted))
     return comparisons
+
+
+def schematic_parameters(corner_name, folder):
+    """The model's parameters of the committed schematic of pcf_stage at one corner, with what made them."""
+    folder = Path(folder)
+    header = corners.header(corners.find(corner_name))
+    schematic = Path("cells") / f"{CELL}.spice"
+    cell = read_cell(schematic.read_text(), CELL)
+    circuit = testbench()
+    bias = operating_point(header, schematic.resolve(), circuit, cell, folder / "op")
+    details = spread(call, detail_jobs(header, bias, cell, folder))
+    return assemble(circuit, cell, bias, details, bias.feedback_farad), header, schematic.resolve(), circuit
 
 
 def pending_keys(path=PENDING):

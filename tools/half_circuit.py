@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from cedar_peak import corners, model, predict, spice
+from cedar_peak import model, predict, spice
 
 
 def deck(parameters, miller=True, feedforward=True):
@@ -60,13 +60,7 @@ def simulate(parameters, folder, miller=True, feedforward=True):
 
 def main(folder):
     folder = Path(folder)
-    header = corners.header(corners.find("tt"))
-    schematic = Path("cells/pcf_stage.spice").resolve()
-    cell = predict.read_cell(schematic.read_text(), predict.CELL)
-    circuit = predict.testbench()
-    bias = predict.operating_point(header, schematic, circuit, cell, folder / "op")
-    details = spice.spread(predict.call, predict.detail_jobs(header, bias, cell, folder))
-    parameters = predict.assemble(circuit, cell, bias, details, bias.feedback_farad)
+    parameters, header, schematic, circuit = predict.schematic_parameters("tt", folder)
     rows = [
         ("equations (2) to (7) in numpy", model.predict(parameters)),
         ("the same elements in ngspice, C one way", simulate(parameters, folder / "one_way", feedforward=False)),

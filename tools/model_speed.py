@@ -2,7 +2,7 @@ import sys
 import time
 from pathlib import Path
 
-from cedar_peak import corners, model, predict, spice
+from cedar_peak import model, predict
 
 EVALUATIONS = 1000
 SIMULATIONS = 3
@@ -10,13 +10,7 @@ SIMULATIONS = 3
 
 def main(folder):
     folder = Path(folder)
-    header = corners.header(corners.find("tt"))
-    schematic = Path("cells/pcf_stage.spice").resolve()
-    cell = predict.read_cell(schematic.read_text(), predict.CELL)
-    circuit = predict.testbench()
-    bias = predict.operating_point(header, schematic, circuit, cell, folder / "op")
-    details = spice.spread(predict.call, predict.detail_jobs(header, bias, cell, folder))
-    parameters = predict.assemble(circuit, cell, bias, details, bias.feedback_farad)
+    parameters, header, schematic, circuit = predict.schematic_parameters("tt", folder)
 
     start = time.perf_counter()
     model.derivation()

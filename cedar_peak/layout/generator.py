@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ..netlist import LABELLED, PORTS
+from ..netlist import LABELLED, PORTS, statements
 from ..record import InputError, load
 
 PINS = {"npn13G2": ("c", "b", "e", "bn"), "rppd": ("1", "2", "bn"), "cap_cmim": ("plus", "minus"), "sg13_lv_nmos": ("d", "g", "s", "b")}
@@ -103,12 +103,7 @@ def read_netlist(path):
         text = open(path).read()
     except OSError as error:
         raise LayoutError(f"cannot read the netlist {path}: {error.strerror}") from error
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
+    lines = statements(text)
     heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
     if len(heads) != 1 or not any(line.lower().startswith(".ends") for line in lines):
         raise LayoutError(f"{path} holds no single .subckt with its .ends")
