@@ -64,7 +64,7 @@ def deck(bias, header):
     current. The steps shrink the error by half or better even in high injection, so thirty of
     them settle it. The measured instance is then driven from fixed sources at the V_BE that
     this gives, so the ac runs see the device alone. A loop of an amplifier from collector to
-    base would settle in one operating point, but it does not converge at 125 C. The base
+    base, tried first, failed to converge at many biases at 125 C. The base
     current is kept in a variable, because a vector made by let is lost at the next operating
     point.
     """

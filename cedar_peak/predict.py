@@ -132,14 +132,14 @@ def load_chain(cell, half):
         step = [
             instance
             for instance in cell.instances
-            if instance.model == "rppd" and instance.name not in used and net in instance.nets[:2]
+            if instance.model == "rppd" and instance.name not in used and base(net) in map(base, instance.nets[:2])
         ]
         if len(step) != 1:
             raise InputError(f"{cell.name}: no single rppd path from {HALVES[half]['c2']} to vcc")
         instance = step[0]
         used.add(instance.name)
         chain.append(instance)
-        net = instance.nets[1] if instance.nets[0] == net else instance.nets[0]
+        net = instance.nets[1] if base(instance.nets[0]) == base(net) else instance.nets[0]
     return chain
 
 

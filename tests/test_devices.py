@@ -88,6 +88,17 @@ def test_garbled_or_missing_output_fails(text, message):
         spice.parse(text, devices.NAMES, "fixture")
 
 
+@pytest.mark.parametrize("ratio, reached", [(1.00099, True), (0.99901, True), (1.00101, False), (0.99899, False)])
+def test_bias_just_inside_and_past_its_tolerance(ratio, reached):
+    values = spice.parse(PRINTED, devices.NAMES, "fixture")
+    bias = devices.Bias(values["ic"] * ratio, 0.606)
+    if reached:
+        devices.hybrid_pi(values, bias, "fixture")
+    else:
+        with pytest.raises(SimulationError, match="bias steps gave"):
+            devices.hybrid_pi(values, bias, "fixture")
+
+
 def test_bias_not_reached_fails():
     values = spice.parse(PRINTED, devices.NAMES, "fixture")
     with pytest.raises(SimulationError, match="bias steps gave"):

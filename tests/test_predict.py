@@ -98,6 +98,17 @@ def test_groups_of_an_extracted_netlist():
     assert [instance.name for instance in predict.load_chain(cell, 1)] == ["x10"]
 
 
+def test_load_resistor_is_found_through_pieces_of_its_nets():
+    text = EXTRACTED.replace("X9 c2p vcc vee", "X9 c2p__2 vcc__1 vee")
+    assert [instance.name for instance in predict.load_chain(predict.read_cell(text, "pcf_stage"), 0)] == ["x9"]
+
+
+def test_missing_load_resistor_fails():
+    text = EXTRACTED.replace("X9 c2p vcc vee rppd l=1.87u w=4u b=0\n", "")
+    with pytest.raises(InputError, match="no single rppd path from c2p to vcc"):
+        predict.load_chain(predict.read_cell(text, "pcf_stage"), 0)
+
+
 def test_unequal_halves_fail():
     text = EXTRACTED.replace("X2 c1n inn tail vee npn13g2 nx=1\n", "")
     with pytest.raises(InputError, match="Q1 has 1 and 0"):
