@@ -88,6 +88,10 @@ def command_predict(arguments):
         if not (arguments.netlist and arguments.header):
             raise InputError("--netlist and --header go together")
         found = predict.bench(arguments.netlist, arguments.header, arguments.folder)
+        if not (math.isfinite(found.bw_error_pct) and math.isfinite(found.peaking_error_pct)):
+            raise predict.StudyError(
+                f"no bandwidth to compare, {found.predicted.bw_ghz:.4g} GHz from the model and {found.simulated.bw_ghz:.4g} GHz from ngspice"
+            )
         figures = {
             "bw_error_pct": found.bw_error_pct,
             "peaking_error_pct": found.peaking_error_pct,

@@ -61,7 +61,9 @@ class Comparison:
         return f"miss:predict:{self.where}:{self.variant}"
 
     def misses(self):
-        return self.bw_error_pct > LIMIT_PCT or self.peaking_error_pct > LIMIT_PCT
+        """True past either limit, and also where a response has no -3 dB frequency to compare."""
+        errors = (self.bw_error_pct, self.peaking_error_pct)
+        return not all(math.isfinite(error) and error <= LIMIT_PCT for error in errors)
 
 
 def base(net):

@@ -58,6 +58,11 @@ def test_peaking_error_just_inside_and_past_20_percent(simulated, predicted, mis
     assert found.misses() is misses
 
 
+@pytest.mark.parametrize("simulated, predicted", [(float("nan"), 10.0), (10.0, float("nan"))])
+def test_response_without_a_bandwidth_misses(simulated, predicted):
+    assert comparison(simulated, predicted).misses()
+
+
 def test_peaking_error_is_taken_over_one_db_when_smaller():
     assert comparison(10.0, 10.0, 0.1, 0.3).peaking_error_pct == pytest.approx(20.0)
     assert comparison(10.0, 10.0, 4.0, 4.8).peaking_error_pct == pytest.approx(20.0)
@@ -249,3 +254,12 @@ def test_study_gate(tmp_path, monkeypatch, capsys, listed, code, message):
     assert cli.main(["predict", "--folder", str(tmp_path / "runs"), "--pending", str(pending)]) == code
     assert message in capsys.readouterr().err
     assert "| hbt_wcs-res_bcs | 2C | 10.00 | 13.00 | 30.0 |" in (tmp_path / "runs" / "study.md").read_text()
+
+
+def test_bench_without_a_bandwidth_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(predict, "bench", lambda netlist, header, folder: comparison(float("nan"), 10.0))
+    arguments = ["predict", "--netlist", "cells/pcf_stage.spice", "--header", "header.spice", "--folder", str(tmp_path)]
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr()
+    assert "no bandwidth to compare" in error.err
+    assert "bw_error_pct" not in error.out
