@@ -13,24 +13,14 @@ class Parser(argparse.ArgumentParser):
         raise InputError(message)
 
 
-def positive_ohm(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"--source takes a resistance in ohm, not '{text}'") from None
-    if not value > 0 or value == float("inf"):
-        raise argparse.ArgumentTypeError(f"--source must be greater than zero ohm, not {text}")
-    return value
-
-
-def positive(unit):
+def positive(quantity, unit):
     def read(text):
         try:
             value = float(text)
         except ValueError:
-            raise argparse.ArgumentTypeError(f"'{text}' is not a number of {unit}") from None
+            raise argparse.ArgumentTypeError(f"takes a {quantity} in {unit}, not '{text}'") from None
         if not (value > 0 and math.isfinite(value)):
-            raise argparse.ArgumentTypeError(f"{text} {unit} is not greater than zero")
+            raise argparse.ArgumentTypeError(f"must be greater than zero {unit}, not {text}")
         return value
 
     return read
@@ -109,12 +99,7 @@ def command_predict(arguments):
 
     listed = predict.pending_keys(arguments.pending)
     comparisons = predict.study(arguments.records, arguments.folder)
-    text = predict.table(comparisons)
-    bandwidth, peaking = predict.worst(comparisons)
-    text += f"\nLargest bandwidth error {bandwidth.bw_error_pct:.1f}% at {bandwidth.where}, {bandwidth.variant}.\n"
-    text += f"Largest peaking error {peaking.peaking_error_pct:.1f}% at {peaking.where}, {peaking.variant}.\n"
-    text += "\nClosed-loop poles of the model:\n\n"
-    text += "".join(f"- {entry.where}, {entry.variant}: {predict.describe_poles(entry.poles)}\n" for entry in comparisons)
+    text = predict.report(comparisons)
     record.write_text(Path(arguments.folder) / "study.md", text)
     print(text, end="")
     unlisted, stale = predict.judge(comparisons, listed)
@@ -137,7 +122,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     size = commands.add_parser("size", help="write the sizing records cells/pcf_stage.json and cells/cdp_stage.json")
-    size.add_argument("--source", type=positive_ohm, default=50.0, help="source resistance a side, in ohm (default 50)")
+    size.add_argument("--source", type=positive("resistance", "ohm"), default=50.0, help="source resistance a side, in ohm (default 50)")
     size.add_argument("--out", default="cells", help="folder of the records (default cells)")
     size.set_defaults(run=command_size)
 
@@ -148,8 +133,8 @@ def parser():
     spice.set_defaults(run=command_netlist)
 
     characterise = commands.add_parser("devices", help="small-signal values of npn13G2 from ngspice operating points")
-    characterise.add_argument("--ic-ma", type=positive("mA"), nargs="+", required=True, help="collector currents of one instance, in mA")
-    characterise.add_argument("--vce", type=positive("V"), required=True, help="collector-emitter voltage, in V")
+    characterise.add_argument("--ic-ma", type=positive("current", "mA"), nargs="+", required=True, help="collector currents of one instance, in mA")
+    characterise.add_argument("--vce", type=positive("voltage", "V"), required=True, help="collector-emitter voltage, in V")
     characterise.add_argument("--nx", type=int, default=1, help="emitter count Nx of the instance (default 1)")
     characterise.add_argument("--corner", nargs="+", default=["tt"], help="corners of the specification or pairings such as hbt_wcs-res_bcs")
     characterise.add_argument("--limits", default=str(corners.LIMITS), help="the specification that names the corners")

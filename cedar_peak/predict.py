@@ -510,6 +510,16 @@ def table(comparisons):
     return "\n".join(lines) + "\n"
 
 
+def report(comparisons):
+    """The study's table, its largest errors and the model's poles, as build/predict/study.md holds them."""
+    bandwidth, peaking = worst(comparisons)
+    text = table(comparisons)
+    text += f"\nLargest bandwidth error {bandwidth.bw_error_pct:.1f}% at {bandwidth.where}, {bandwidth.variant}.\n"
+    text += f"Largest peaking error {peaking.peaking_error_pct:.1f}% at {peaking.where}, {peaking.variant}.\n"
+    text += "\nClosed-loop poles of the model:\n\n"
+    return text + "".join(f"- {entry.where}, {entry.variant}: {describe_poles(entry.poles)}\n" for entry in comparisons)
+
+
 def describe_poles(poles):
     """Each pole, or each pair once, as frequency in GHz and quality factor."""
     words = []
