@@ -33,10 +33,10 @@ def own(top, layer, datatype=0):
     return [polygon for polygon in top.polygons if polygon.layer == layer and polygon.datatype == datatype]
 
 
-def test_every_port_and_bench_net_is_labelled_on_metal(built):
+def test_every_net_is_labelled_on_metal(built):
     top = built["top"]
     nets = {net for instance in built["instances"] for net in instance.nets.values()}
-    wanted = [net for net in (*PORTS, *LABELLED) if net in nets]
+    wanted = sorted(nets)
     found = {}
     for label in top.labels:
         if label.layer in METALS and label.texttype in TEXT_TYPES:

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ..netlist import LABELLED, PORTS, statements
+from ..netlist import PORTS, statements
 from ..record import InputError, load
 
 PINS = {"npn13G2": ("c", "b", "e", "bn"), "rppd": ("1", "2", "bn"), "cap_cmim": ("plus", "minus"), "sg13_lv_nmos": ("d", "g", "s", "b")}
@@ -696,10 +696,12 @@ def guard_ring(drawing, box, spines, tracks, anchors):
 
 
 def label(drawing, labels, tracks, nets):
-    """Text on Metal3 over the first track of each port and bench-read net; ports get a pin box as well."""
-    for net in [*PORTS, *LABELLED]:
+    """Text on Metal3 over the first track of every net, so that benches and the current check can name it; ports get a pin box as well."""
+    for net in [*PORTS, *sorted(nets - set(PORTS))]:
         if net not in nets:
             continue
+        if net not in tracks:
+            raise LayoutError(f"the net {net} has no track to carry its label")
         index, track_y, low, high = min(tracks[net], key=lambda track: track[0])
         x = snap((low + high) / 2)
         labels.append((net, "Metal3", x, track_y, net in PORTS))
