@@ -10,7 +10,10 @@ from .spice import SimulationError, run, spread
 # shorts r_pi.
 LOW_HZ = 1e9
 BASE_HZ = 30e9
-FIRST_BETA = 100
+FIRST_VBE = 0.6
+STEP_VOLT = 0.02
+LARGEST_STEP = 0.1
+LEAST_SLOPE = 2
 BIAS_STEPS = 30
 BIAS_TOLERANCE = 0.001
 
@@ -59,18 +62,21 @@ NAMES = ("ic", "y11", "y21", "z11", "y12", "y22", "ysub")
 def deck(bias, header):
     """One npn13G2 at the bias, with its y-parameters printed.
 
-    A second instance, fed a base current at the collector voltage, is brought to the collector
-    current by steps that scale the base current by the wanted over the present collector
-    current. The steps shrink the error by half or better even in high injection, so thirty of
-    them settle it. The measured instance is then driven from fixed sources at the V_BE that
-    this gives, so the ac runs see the device alone. A loop of an amplifier from collector to
-    base, tried first, failed to converge at many biases at 125 C. The base
-    current is kept in a variable, because a vector made by let is lost at the next operating
+    A second instance, driven at its base from a voltage source at the collector voltage, is
+    brought to the collector current by Newton steps of V_BE on the log of the collector
+    current, with the slope taken from the last two steps. The slope is held at or under
+    1/STEP_VOLT, which lies under the thermal voltage at every corner, so a step never
+    overshoots for a slope misread, and no step is larger than LARGEST_STEP. In quasi-saturation
+    the slope falls to a few per volt, which plain steps of the thermal voltage crossed too
+    slowly. Each operating point has its base voltage fixed, which converges where a base
+    current source did not (0.23 mA at 0.5 V and 125 C). The measured instance is then driven
+    from fixed sources at the V_BE that this gives, so the ac runs see the device alone. The
+    voltage is kept in a variable, because a vector made by let is lost at the next operating
     point.
     """
     return f"""* npn13G2 at {bias.ic_a * 1e3:.6g} mA, {bias.vce_v:.6g} V, Nx={bias.nx}
 {header}
-ifind 0 bfind dc {bias.ic_a / FIRST_BETA:.9g}
+vbfind bfind 0 dc {FIRST_VBE:g}
 vcfind cfind 0 dc {bias.vce_v:.9g}
 xfind cfind bfind 0 0 npn13G2 Nx={bias.nx}
 vc c 0 dc {bias.vce_v:.9g} ac 0
@@ -78,12 +84,35 @@ vb b 0 dc 0 ac 0
 vs s 0 dc 0
 xq c b 0 s npn13G2 Nx={bias.nx}
 .control
-set base = {bias.ic_a / FIRST_BETA:.9g}
+set vbe = {FIRST_VBE:g}
+set lastvbe = 0
+set lastlog = 0
 repeat {BIAS_STEPS}
-  alter ifind dc = $base
+  alter vbfind dc = $vbe
   op
-  let next = $base * {bias.ic_a:.9g} / @q.xfind.qnpn13g2[ic]
-  set base = "$&next"
+  let logic = ln(abs(@q.xfind.qnpn13g2[ic]))
+  let moved = $vbe - $lastvbe
+  if abs(moved) < 1e-9
+    let moved = 1e-9
+  end
+  let slope = (logic - $lastlog) / moved
+  if slope < {LEAST_SLOPE:g}
+    let slope = {1 / STEP_VOLT:g}
+  end
+  if slope > {1 / STEP_VOLT:g}
+    let slope = {1 / STEP_VOLT:g}
+  end
+  let step = (ln({bias.ic_a:.9g}) - logic) / slope
+  if step > {LARGEST_STEP:g}
+    let step = {LARGEST_STEP:g}
+  end
+  if step < -{LARGEST_STEP:g}
+    let step = -{LARGEST_STEP:g}
+  end
+  set lastvbe = "$vbe"
+  set lastlog = "$&logic"
+  let next = $vbe + step
+  set vbe = "$&next"
 end
 let vbe = v(bfind)
 alter vb dc = $&vbe

@@ -156,12 +156,25 @@ def test_q2_sits_under_the_q3_of_its_half(built):
     assert q2 and all(one in q3 for one in q2)
 
 
-def test_rc_and_c_sit_at_the_ends_of_the_q2_row(built):
+def test_c_sits_at_the_ends_of_the_q2_row(built):
     placed = built["made"]["placed"]
     row = {one.row for one in placed if one.instance.group == "Q2"}
-    assert {one.row for one in placed if one.instance.group in ("RC", "C")} == row
+    capacitors = [one for one in placed if one.instance.group == "C"]
+    if not capacitors:
+        return
+    assert {one.row for one in capacitors} == row
     widest = max(abs(one.x) for one in placed if one.instance.group == "Q2")
-    assert all(abs(one.x) > widest for one in placed if one.instance.group in ("RC", "C"))
+    assert all(abs(one.x) > widest for one in capacitors)
+
+
+def test_rc_sits_upside_down_beside_the_axis_of_the_q3_row(built):
+    placed = built["made"]["placed"]
+    loads = [one for one in placed if one.instance.group == "RC"]
+    q3 = [one for one in placed if one.instance.group == "Q3"]
+    assert loads and all(one.instance.flipped for one in loads)
+    assert {one.row for one in loads} == {one.row for one in q3}
+    assert max(abs(one.x) for one in loads) < min(abs(one.x) for one in q3)
+    assert sorted(one.x for one in loads) == sorted(-one.x for one in loads)
 
 
 def test_tail_runs_over_the_q1_row(built):
@@ -171,10 +184,21 @@ def test_tail_runs_over_the_q1_row(built):
     assert any(bottom < track[1] < top for track in made["tracks"]["tail"])
 
 
-def test_supplies_take_a_spine_each_side(built):
+def test_split_supplies_take_a_spine_on_their_own_side(built):
     spines = built["made"]["spines"]
-    for net in ("vee", "vcc"):
-        assert spines[f"{net}:left"][0] < 0 < spines[f"{net}:right"][0]
+    assert spines["vee:left"][0] < 0 < spines["vee:right"][0]
+    for name, (x, _) in spines.items():
+        if name.endswith(":left"):
+            assert x < 0
+        if name.endswith(":right"):
+            assert x > 0
+
+
+def test_each_supply_port_sits_on_its_whole_track(built):
+    made = built["made"]
+    for net in ("vcc", "vee"):
+        assert len(made["tracks"][net]) == 1
+        assert [label for label in made["labels"] if label[0] == net][0][3] == made["tracks"][net][0][1]
 
 
 def pin(net, access, direction):

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 from collections import Counter, defaultdict
@@ -24,8 +25,8 @@ PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)
 
 GRID = 5
 GAP = 600
-VERTICAL = 400
-TRACK = 500
+VERTICAL = 380
+TRACK = 680
 TRACK_WIDE = 1500
 SPINE = 500
 SPINE_WIDE = 2000
@@ -33,7 +34,9 @@ SPACE = 500
 SPACE_SIGNAL = 2500
 ROW_SPACE = 1000
 M2_SPACE = 210
-M4_SPACE = 210
+M2_SPACE_WIDE = 240
+M4_SPACE = 240
+WIDE_METAL = 390
 VIA = 190
 VIA_PITCH = 480
 RING = 800
@@ -42,6 +45,19 @@ CONTACT = 160
 CONTACT_PITCH = 400
 TAP_WIDTH = "0.78u"
 ROW_LIMIT = 60000
+ENCLOSURE = 60
+EDGE = 5
+EMITTER_UP = 500
+
+# dc limits of the SG13G2 Process Specification, Section 2.15, in mA and mA/um
+CUT_LIMIT = 0.4
+METAL_LIMIT = 2.0
+
+# The record's currents are typical; gain_low at 3.465 V draws about a fifth more, so cuts and widths take a quarter more.
+MARGIN = 1.25
+SIGNAL_CUTS = 2
+SIGNAL_TERMINALS = ("e", "b", "plus", "minus")
+HEAD_ROWS = 2
 
 
 class LayoutError(RuntimeError):
@@ -58,6 +74,7 @@ class Instance:
     side: str = ""
     cell: str = ""
     dummy: bool = False
+    flipped: bool = False
 
 
 @dataclass
@@ -74,6 +91,7 @@ class Row:
     name: str
     middle: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
+    inner: int = 0
 
 
 @dataclass
@@ -87,6 +105,11 @@ class Pin:
     tie: int = None
     terminal: str = ""
     run: str = ""
+    current: float = 0.0
+    width: int = VERTICAL
+    cuts: list = field(default_factory=list)
+    pads: list = field(default_factory=list)
+    sense: int = 0
 
 
 def snap(value):
@@ -142,7 +165,60 @@ def read_record(path):
         record = load(path)
     except InputError as error:
         raise LayoutError(str(error)) from error
-    return {"cell": record["cell"], "q1_dummies": record["layout"]["q1_dummies"], "q3_dummies": record["layout"]["q3_dummies"]}
+    return {
+        "cell": record["cell"], "q1_dummies": record["layout"]["q1_dummies"], "q3_dummies": record["layout"]["q3_dummies"],
+        "currents": branch_currents(record),
+    }
+
+
+def branch_currents(record):
+    """Typical dc current of one device of each group, in mA, from the record."""
+    try:
+        tail, follower = record["tail_ma"], record["follower_ma"]
+        return {
+            "Q1": tail / 2 / record["q1"]["count"], "Q2": tail / 2 / record["q2"]["count"], "RC": tail / 2,
+            "Q3": follower / record["q3"]["count"], "RS": follower, "QS": follower / record["sink"]["cascode"]["count"],
+            "MS": follower / record["sink"]["mos"]["count"], "QT": tail / record["tail"]["cascode"]["count"],
+            "MT": tail / record["tail"]["mos"]["count"], "MR": record["ibias_ua"] / 1000,
+        }
+    except (KeyError, TypeError, ZeroDivisionError) as error:
+        raise LayoutError(f"the record gives no branch currents: {error!r}") from error
+
+
+def terminal_current(instance, terminal, currents):
+    """The dc current through one terminal; bases, gates, taps and bias devices carry too little to size anything."""
+    if terminal in ("b", "g", "tie", "bn") or instance.dummy:
+        return 0.0
+    return currents.get(instance.group, 0.0)
+
+
+def sense(instance, terminal):
+    """+1 where the dc current enters the device at this terminal, -1 where it leaves."""
+    if instance.model == "npn13G2":
+        return -1 if terminal == "e" else 1
+    if instance.model == "sg13_lv_nmos":
+        return -1 if terminal == "s" else 1
+    if instance.model == "rppd":
+        return 1 if terminal == "1" else -1
+    return 0
+
+
+def needed(current, limit):
+    """Width in nm that carries the current with the margin."""
+    return 10 * -(-int(current * MARGIN / limit * 1000) // 10)
+
+
+def cut_count(current, least=1):
+    return max(least, -(-round(current * MARGIN * 1000) // round(CUT_LIMIT * 1000)))
+
+
+def fitting(size, margin=ENCLOSURE):
+    """How many cuts fit side by side in a metal of this size, margin in from its edges."""
+    return max(0, 1 + (size - 2 * margin - VIA) // VIA_PITCH)
+
+
+def span(count):
+    return VIA + (count - 1) * VIA_PITCH + 2 * ENCLOSURE
 
 
 def variant(model, parameters):
@@ -282,7 +358,8 @@ class Planner:
         return rows
 
     def beside_q2(self):
-        """Side passives on a net of Q2, the ones on its collectors first, as pairs for the ends of the Q2 row."""
+        """Side passives on a net of Q2: the load resistors between vcc and its collectors, and the rest as pairs for the
+        ends of the Q2 row."""
         q2 = self.groups.get("Q2", [])
         nets = {net for one in q2 for pin, net in one.nets.items() if pin != BODY[one.model]} - set(SUPPLIES)
         collectors = {one.nets["c"] for one in q2}
@@ -291,18 +368,31 @@ class Planner:
         for one in chosen:
             self.groups[one.group].remove(one)
         pairs, _ = self.halves(chosen, "Q2 row")
-        return sorted(pairs, key=lambda pair: not collectors & set(pair[0].nets.values()))
+        loads = [pair for pair in pairs if pair[0].model == "rppd" and pair[0].nets["1"] == "vcc" and pair[0].nets["2"] in collectors]
+        return loads, [pair for pair in pairs if pair not in loads]
 
     def rows(self):
         q1 = self.groups.get("Q1", [])
         self.limit = max(ROW_LIMIT, (len(q1) + self.record["q1_dummies"]) * (self.width(q1[0]) + GAP) if q1 else 0)
-        ends = self.beside_q2()
+        loads, ends = self.beside_q2()
         core = self.centroid("Q1", self.record["q1_dummies"])
         # Q2 takes the centroid order of Q3 with no dummies, so with equal counts each Q2 sits under the Q3 of its half.
         q2 = self.centroid("Q2", 0) or [Row("Q2")]
         q2[0].pairs += ends
+        q3 = self.centroid("Q3", self.record["q3_dummies"])
+        # The load resistors sit upside down beside the Q3 row's axis, their vcc heads up with the Q3 collectors and their
+        # collector heads down in the gap of the Q2 collectors; the Q2 row leaves the same room at its axis.
+        if loads and q3:
+            for pair in loads:
+                for one in pair:
+                    one.flipped = True
+            q3[0].pairs = loads + q3[0].pairs
+            q2[0].inner = sum(self.width(pair[0]) + GAP for pair in loads)
+        elif loads:
+            q2[0].pairs += loads
         core += q2 if q2[0].pairs else []
-        core += self.centroid("Q3", self.record["q3_dummies"])
+        core += q3
+
 
         def rest(test):
             return [one for group in sorted(self.groups) for one in self.groups[group] if test(one)]
@@ -324,7 +414,7 @@ def place(rows, facts):
         for one, size in zip(row.middle, widths):
             placed.append(Placed(one, left - facts[one.cell]["box"][0], 0, False, index))
             left += size + GAP
-        edge = snap(total / 2) + GAP if row.middle else GAP // 2
+        edge = (snap(total / 2) + GAP if row.middle else GAP // 2) + row.inner
         for left_one, right_one in row.pairs:
             box = facts[left_one.cell]["box"]
             placed.append(Placed(left_one, -edge - box[2], 0, False, index))
@@ -334,26 +424,117 @@ def place(rows, facts):
 
 
 def world(one, x, y):
-    return (one.x - x if one.mirrored else one.x + x), one.y + y
+    return (one.x - x if one.mirrored else one.x + x), (one.y - y if one.instance.flipped else one.y + y)
 
 
-def pins(placed, facts):
-    """Each terminal to route. A dummy npn leaves by its collector alone, with its base and emitter tied to it in Metal2."""
+def world_box(one, box):
+    (x0, y0), (x1, y1) = world(one, box[0], box[1]), world(one, box[2], box[3])
+    return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def height_range(one, facts):
+    """The bottom and top of a placed device's box, relative to its origin."""
+    box = facts[one.instance.cell]["box"]
+    return (-box[3], -box[1]) if one.instance.flipped else (box[1], box[3])
+
+
+def window(instance, name, terminal, terminals, emitter_half):
+    """The x range of a Metal1 terminal, in the cell's own frame, where its cuts may sit clear of the emitter's vertical."""
+    left, _, right, _ = terminal["box"]
+    if instance.model != "npn13G2":
+        return left, right
+    if name == "c" and instance.group not in EMITTER_DOWN:
+        return left, min(right, EMITTER_UP - emitter_half - M2_SPACE_WIDE)
+    if name == "b" and instance.group in EMITTER_DOWN:
+        return max(left, emitter_half + M2_SPACE_WIDE), right
+    return left, right
+
+
+def cut_array(instance, name, terminal, count, low, high):
+    """Via1 cuts of a Metal1 terminal in the cell's own frame, then rows outward, away from the device, on a Metal1 pad.
+
+    A resistor head or a source bar takes as many columns as it holds, for the least resistance, and a head that carries
+    current takes HEAD_ROWS rows, since its cuts are in series with the resistor. An npn terminal keeps one
+    column at its usual access, where the verticals of the rows above and below are planned around it, and takes two from
+    the outer end of its strip only when it needs more than two cuts.
+    """
+    columns = fitting(high - low)
+    if columns < 1:
+        raise LayoutError(f"{instance.name} has no room for a cut on its terminal {name}")
+    middle = (low + high) // 2
+    if instance.model == "npn13G2":
+        columns = 1 if count <= 2 else min(2, columns)
+        middle = terminal["access"] if columns == 1 else low + span(columns) // 2
+    elif instance.model not in ("rppd", "sg13_lv_nmos") or name == "g":
+        columns = min(columns, count)
+    rows = -(-count // columns)
+    if instance.model == "rppd" and count > 1:
+        rows = max(rows, HEAD_ROWS)
+    _, bottom, _, top = terminal["box"]
+    step = VIA_PITCH if terminal["direction"] == "up" else -VIA_PITCH
+    first = (bottom + top) // 2
+    cuts = []
+    for row in range(rows):
+        for column in range(columns):
+            x = middle + (column - (columns - 1) / 2) * VIA_PITCH
+            y = first + row * step
+            cuts.append((snap(x - VIA / 2), snap(y - VIA / 2), snap(x + VIA / 2), snap(y + VIA / 2)))
+    pads = []
+    if rows > 1:
+        xs = [cut[0] for cut in cuts] + [cut[2] for cut in cuts]
+        ys = [cut[1] for cut in cuts] + [cut[3] for cut in cuts]
+        pads.append((min(xs) - ENCLOSURE, min(min(ys) - ENCLOSURE, bottom), max(xs) + ENCLOSURE, max(max(ys) + ENCLOSURE, top)))
+    return cuts, pads
+
+
+def pins(placed, facts, currents=None, signal=(), rows_at=None):
+    """Each terminal to route, with its current, its vertical's width and the Via1 cuts of a Metal1 terminal.
+
+    A vertical is as wide as its current needs, its Via1 cuts need, and the Via2 cuts need where it meets its track, whose
+    rows rows_at gives for the net. A dummy npn leaves by its collector alone, with its base and emitter tied to it in Metal2.
+    """
+    rows_at = rows_at or (lambda net: 1)
+
+    def vertical(net, current, name=""):
+        count = cut_count(current, SIGNAL_CUTS if net in signal and name in SIGNAL_TERMINALS else 1)
+        return max(VERTICAL, needed(current, METAL_LIMIT), span(-(-count // max(1, rows_at(net)))))
+
     found = []
     for one in placed:
         terminals = facts[one.instance.cell]["terminals"]
         tied = one.instance.dummy and one.instance.model == "npn13G2"
+        flows = {name: terminal_current(one.instance, name, currents or {}) for name in terminals}
+        emitter_half = vertical(one.instance.nets["e"], flows["e"], "e") // 2 if "e" in terminals else 0
         for name, terminal in terminals.items():
             if tied and name != "c":
                 continue
-            left, bottom, right, top = terminal["box"]
-            (x0, y0), (x1, y1) = world(one, left, bottom), world(one, right, top)
-            box = (min(x0, x1), y0, max(x0, x1), y1)
-            direction = "down" if name == "e" and one.instance.group in EMITTER_DOWN else terminal["direction"]
-            access, _ = world(one, (left + right) // 2 if direction != terminal["direction"] else terminal["access"], 0)
-            tie = world(one, 0, (terminals["b"]["box"][1] + terminals["b"]["box"][3]) // 2)[1] if tied else None
             net = one.instance.nets[name]
-            found.append(Pin(net, terminal["layer"], box, access, direction, one.row, tie, name, net))
+            current = flows[name]
+            least = SIGNAL_CUTS if net in signal and name in SIGNAL_TERMINALS else 1
+            left, bottom, right, top = terminal["box"]
+            direction = "down" if name == "e" and one.instance.group in EMITTER_DOWN else terminal["direction"]
+            if one.instance.flipped:
+                direction = {"up": "down", "down": "up"}[direction]
+            cuts, pads = [], []
+            if terminal["layer"] == "Metal1":
+                low, high = window(one.instance, name, terminal, terminals, emitter_half)
+                cuts, pads = cut_array(one.instance, name, terminal, cut_count(current, least), low, high)
+                xs = [cut[0] for cut in cuts] + [cut[2] for cut in cuts]
+                local, size = (min(xs) + max(xs)) // 2, max(xs) - min(xs) + 2 * ENCLOSURE
+            elif name == "e":
+                local, size = (0 if direction == "down" else EMITTER_UP), 0
+            else:
+                local, size = terminal["access"], 0
+            size = max(size, vertical(net, current, name))
+            if tied:
+                local, size, cuts, pads = terminal["access"], VERTICAL, [], []
+
+            box = world_box(one, (left, bottom, right, top))
+            access, _ = world(one, local, 0)
+
+            tie = world(one, 0, (terminals["b"]["box"][1] + terminals["b"]["box"][3]) // 2)[1] if tied else None
+            found.append(Pin(net, terminal["layer"], box, access, direction, one.row, tie, name, net, current, size,
+                             [world_box(one, cut) for cut in cuts], [world_box(one, pad) for pad in pads], sense(one.instance, name)))
     return found
 
 
@@ -364,9 +545,9 @@ class Drawing:
     def box(self, layer, left, bottom, right, top):
         self.shapes[layer].append(tuple(snap(value) for value in (left, bottom, right, top)))
 
-    def vias(self, layer, left, bottom, right, top, margin=60):
-        """An array of vias in the box, margin in from its edges."""
-        counts = [max(1, 1 + (size - 2 * margin - VIA) // VIA_PITCH) for size in (right - left, top - bottom)]
+    def vias(self, layer, left, bottom, right, top, margin=ENCLOSURE, margin_y=None):
+        """An array of vias in the box, margin in from its sides and margin_y from its top and bottom."""
+        counts = [max(1, fitting(size, edge)) for size, edge in ((right - left, margin), (top - bottom, margin if margin_y is None else margin_y))]
         for i in range(counts[0]):
             for j in range(counts[1]):
                 x = (left + right) / 2 + (i - (counts[0] - 1) / 2) * VIA_PITCH
@@ -374,12 +555,15 @@ class Drawing:
                 self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
-def width(net):
-    return TRACK_WIDE if net in WIDE else TRACK
+def width(run, currents=None):
+    """A track's width: the base width of its net, or what its current needs on Metal3."""
+    base = TRACK_WIDE if run.split(":")[0] in WIDE else TRACK
+    return max(base, needed((currents or {}).get(run, 0.0), METAL_LIMIT))
 
 
-def spine_width(net):
-    return SPINE_WIDE if net in WIDE else SPINE
+def spine_width(run, currents=None):
+    base = SPINE_WIDE if run.split(":")[0] in WIDE else SPINE
+    return max(base, needed((currents or {}).get(run, 0.0), METAL_LIMIT))
 
 
 def mirror_key(net, placed_by_net):
@@ -392,12 +576,19 @@ def constraints(gap):
     A vertical rises from the row below to its track and another falls from the row above to its own; where two of
     different nets share an x, the rising one's track must be the lower one or the two would overlap in Metal2.
     """
-    rising = {net: [pin.access for pin in members if pin.direction == "up"] for net, members in gap.items()}
-    falling = {net: [pin.access for pin in members if pin.direction == "down"] for net, members in gap.items()}
+    rising = {net: [(pin.access, pin.width) for pin in members if pin.direction == "up"] for net, members in gap.items()}
+    falling = {net: [(pin.access, pin.width) for pin in members if pin.direction == "down"] for net, members in gap.items()}
     under = {}
     for net in gap:
-        under[net] = {other for other in gap if other != net and any(abs(a - b) < VERTICAL + M2_SPACE for a in rising[other] for b in falling[net])}
+        under[net] = {
+            other for other in gap
+            if other != net and any(abs(a - b) < (size + other_size) // 2 + spacing(size, other_size) for a, size in rising[other] for b, other_size in falling[net])
+        }
     return under, rising, falling
+
+
+def spacing(size, other):
+    return M2_SPACE_WIDE if max(size, other) > WIDE_METAL else M2_SPACE
 
 
 def order(gap, index):
@@ -457,7 +648,7 @@ def feed(gaps, signal):
     return fed
 
 
-def place_spines(gaps, signal, sides, users, extent, fed):
+def place_spines(gaps, signal, sides, users, extent, fed, currents=None):
     """Metal4 spines of the runs that use more than one gap: beside their outermost pin for a one-sided net that crosses
     one row, in the side margins for the others, and one each side for the two halves of a split supply."""
     used = defaultdict(list)
@@ -466,12 +657,12 @@ def place_spines(gaps, signal, sides, users, extent, fed):
             used[run].append(index)
     split = {run.split(":")[0] for run in used if ":" in run}
     spined = [run for run in used if ":" in run or (run not in split and (len(used[run]) > 1 or run == "vee"))]
-    spines = {run: (pin.access, spine_width(run)) for run, pin in fed.items()}
+    spines = {run: (pin.access, spine_width(run, currents)) for run, pin in fed.items()}
     spined = [run for run in spined if run not in spines]
     for run in spined:
         if run in signal and max(used[run]) - min(used[run]) == 1:
             accesses = [pin.access for index in used[run] for pin in gaps[index][run]]
-            spines[run] = (min(accesses) if sides[run] == {"p"} else max(accesses), spine_width(run))
+            spines[run] = (min(accesses) if sides[run] == {"p"} else max(accesses), spine_width(run, currents))
     margin = [run for run in spined if run not in spines]
 
     def side(run):
@@ -486,7 +677,7 @@ def place_spines(gaps, signal, sides, users, extent, fed):
     for column, sign in ((left + shared[0::2], -1), (right + shared[1::2], 1)):
         offset = extent + 2 * SPACE
         for run in column:
-            size = spine_width(run.split(":")[0])
+            size = spine_width(run, currents)
             spines[run] = (sign * (offset + size // 2), size)
             offset += size + SPACE
     return spines
@@ -499,13 +690,14 @@ def spine_extent(spine, spines, tracks, anchors):
     return min(ys), max(ys)
 
 
-def check_metal4(spines, tracks, anchors, placed, facts):
+def check_metal4(spines, tracks, anchors, placed, facts, currents=None):
     """Spines of different nets, and the Metal4 of the MIM capacitors' terminals, must keep their spacing."""
     shapes = []
     for spine, (x, size) in spines.items():
         low, high = spine_extent(spine, spines, tracks, anchors)
         net = spine.split(":")[0]
-        shapes.append((net, x - size // 2, low - width(net) // 2, x + size // 2, high + width(net) // 2))
+        end = max([width(run, currents) for run in tracks if spine in reaching(run, spines)], default=width(net)) // 2
+        shapes.append((net, x - size // 2, low - end, x + size // 2, high + end))
     for pin in pins([one for one in placed if one.instance.model == "cap_cmim"], facts):
         shapes.append((pin.net, *pin.box))
     for index, (net, *box) in enumerate(shapes):
@@ -523,17 +715,64 @@ def across(rows, found, sides):
         nets = {pin.net for pin in emitters}
         if len(emitters) > 1 and len(nets) == 1 and {"p", "n"} <= sides[emitters[0].net]:
             box = emitters[0].box
-            runs[index] = (emitters[0].net, (box[1] + box[3]) // 2, sorted(pin.access for pin in emitters))
+            reach = min(pin.box[3] - pin.box[1] for pin in emitters) // 2 - ENCLOSURE
+            runs[index] = (emitters[0].net, (box[1] + box[3]) // 2, sorted(pin.access for pin in emitters), reach)
+    found_before = found
     found = [pin for pin in found if not (pin.terminal == "e" and pin.row in runs)]
-    for index, (net, y, xs) in runs.items():
+    for index, (net, y, xs, _) in runs.items():
         below = any(pin.net == net and pin.row + (pin.direction == "up") == index for pin in found)
         above = any(pin.net == net and pin.row + (pin.direction == "up") == index + 1 for pin in found)
         if below or above:
-            found.append(Pin(net, "Metal2", (-250, y - 250, 250, y + 250), 0, "down" if below else "up", index, None, "axis", net))
+            current = sum(pin.current for pin in emitters_of(found_before, index))
+            size = max(VERTICAL, needed(current, METAL_LIMIT))
+            found.append(Pin(net, "Metal2", (-size // 2, y - 250, size // 2, y + 250), 0, "down" if below else "up", index, None, "axis", net, current, size))
     return runs, found
 
 
-def route(rows, placed, facts, drawing):
+def emitters_of(found, index):
+    return [pin for pin in found if pin.row == index and pin.terminal == "e"]
+
+
+def split_supplies(found):
+    """Supplies split into a left and a right run, whole in the gap that draws the most current, where the port is."""
+    for net in SUPPLIES:
+        drawn = defaultdict(float)
+        for pin in found:
+            if pin.net == net:
+                drawn[pin.row + (pin.direction == "up")] += pin.current
+        whole = max(sorted(drawn), key=lambda index: drawn[index]) if drawn else None
+        for pin in found:
+            if pin.net == net and len(drawn) > 1 and pin.row + (pin.direction == "up") != whole:
+                pin.run = f"{net}:{'left' if pin.access < 0 else 'right'}"
+    return found
+
+
+def run_currents(found):
+    """The largest current that any wire of a run carries. A run in one gap is one bar, so the largest sum of its pins'
+    currents from either end is exact. A run over several gaps is held to all its pins' current for a supply, and to half
+    of it elsewhere, where as much flows in as out."""
+    members, total = defaultdict(list), defaultdict(float)
+    for pin in found:
+        members[pin.run].append(pin)
+        total[pin.run] += pin.current
+        if pin.run != pin.net:
+            total[pin.net] += pin.current
+    flows = {}
+    for run, value in total.items():
+        net = run.split(":")[0]
+        pins_of = members.get(run, [])
+        if net not in SUPPLIES and pins_of and len({pin.row + (pin.direction == "up") for pin in pins_of}) == 1:
+            running, largest = 0.0, 0.0
+            for pin in sorted(pins_of, key=lambda one: one.access):
+                running += pin.sense * pin.current
+                largest = max(largest, abs(running))
+            flows[run] = largest
+        else:
+            flows[run] = value if net in SUPPLIES else value / 2
+    return flows
+
+
+def route(rows, placed, facts, drawing, currents=None):
     """Stack gaps and rows, and draw tracks, verticals and spines. Returns each net's tracks, the spines and the block's box.
 
     A gap lies between two rows and takes the rising terminals of the row below and the falling ones of the row above,
@@ -546,14 +785,14 @@ def route(rows, placed, facts, drawing):
                 users[net].add((one.instance.name, one.instance.side, pin))
     sides = {net: {side for _, side, _ in users[net]} for net in set(users) | {"vee"}}
     signal = {net for net, found_sides in sides.items() if found_sides in ({"p"}, {"n"})}
-    overs, found = across(rows, pins(placed, facts), sides)
+    # currents of the runs first, then the verticals that their tracks' widths call for
+    _, found = across(rows, split_supplies(pins(placed, facts, currents, signal)), sides)
+    flows = run_currents(found)
 
-    # supplies split into a left and a right run, whole in their topmost gap
-    for net in SUPPLIES:
-        used = sorted({pin.row + (pin.direction == "up") for pin in found if pin.net == net})
-        for pin in found:
-            if pin.net == net and len(used) > 1 and pin.row + (pin.direction == "up") != used[-1]:
-                pin.run = f"{net}:{'left' if pin.access < 0 else 'right'}"
+    def rows_at(net):
+        return fitting(min(width(run, flows) for run in flows if run.split(":")[0] == net), EDGE) if net in flows else 1
+
+    overs, found = across(rows, split_supplies(pins(placed, facts, currents, signal, rows_at)), sides)
 
     gaps = [defaultdict(list) for _ in range(len(rows) + 1)]
     for pin in found:
@@ -563,18 +802,18 @@ def route(rows, placed, facts, drawing):
         box = facts[one.instance.cell]["box"]
         extent = max(extent, abs(one.x + box[0]), abs(one.x + box[2])) if not one.mirrored else max(extent, abs(one.x - box[0]), abs(one.x - box[2]))
     fed = feed(gaps, signal)
-    spines = place_spines(gaps, signal, sides, users, extent, fed)
+    spines = place_spines(gaps, signal, sides, users, extent, fed, flows)
 
     # lanes of each gap, then the row above it
     row_boxes = []
     for index in range(len(rows)):
         members = [one for one in placed if one.row == index]
-        row_boxes.append((min(facts[one.instance.cell]["box"][1] for one in members), max(facts[one.instance.cell]["box"][3] for one in members)))
+        row_boxes.append((min(height_range(one, facts)[0] for one in members), max(height_range(one, facts)[1] for one in members)))
     tracks, y, shift = defaultdict(list), 0, {}
     for index, gap in enumerate(gaps):
         spans = {}
         for run, members in gap.items():
-            xs = [pin.access for pin in members]
+            xs = [edge for pin in members for edge in (pin.access - pin.width // 2 + 250, pin.access + pin.width // 2 - 250)]
             for spine in reaching(run, spines):
                 x, size = spines[spine]
                 xs += [x - size // 2 + 250, x + size // 2 - 250]
@@ -585,7 +824,7 @@ def route(rows, placed, facts, drawing):
         for lane, members in enumerate(stacked):
             near = signal & set(members) or (lane and signal & set(stacked[lane - 1]))
             y += SPACE_SIGNAL if lane and near else SPACE
-            size = max(width(run.split(":")[0]) for run in members)
+            size = max(width(run, flows) for run in members)
             bases.append(y + size // 2)
             y += size
         y = max(y + SPACE, start + ROW_SPACE)
@@ -600,62 +839,66 @@ def route(rows, placed, facts, drawing):
             y += top - bottom
     height = y
     anchors = {run: [(pin.box[1] + pin.box[3]) // 2 + shift[pin.row]] for run, pin in fed.items()}
-    check_metal4(spines, tracks, anchors, placed, facts)
+    check_metal4(spines, tracks, anchors, placed, facts, flows)
 
-    for index, (net, over_y, xs) in overs.items():
+    for index, (net, over_y, xs, reach) in overs.items():
         over_y += shift[index]
-        half = width(net) // 2
+        half = width(net, flows) // 2
+        axis = max(VERTICAL, needed(flows.get(net, 0.0), METAL_LIMIT)) // 2
         low, high = min(xs[0], 0) - 500, max(xs[-1], 0) + 500
         tracks[net].append([len(gaps) + index, over_y, low, high])
         for x in xs:
-            drawing.vias("Via2", x - 500, over_y - half, x + 500, over_y + half)
-        drawing.vias("Via2", -VERTICAL // 2, over_y - half, VERTICAL // 2, over_y + half)
-        drawing.box("Metal2", -VERTICAL // 2, over_y - half - 100, VERTICAL // 2, over_y + half + 100)
+            drawing.vias("Via2", x - 500, over_y - min(half, reach), x + 500, over_y + min(half, reach))
+        drawing.vias("Via2", -axis, over_y - half, axis, over_y + half)
+        drawing.box("Metal2", -axis, over_y - half - 100, axis, over_y + half + 100)
         drawing.box("Metal3", low, over_y - half, high, over_y + half)
 
     for pin in found:
         if any(pin is one for one in fed.values()):
             continue
-        pin.box = (pin.box[0], pin.box[1] + shift[pin.row], pin.box[2], pin.box[3] + shift[pin.row])
+        lift = shift[pin.row]
+        pin.box = (pin.box[0], pin.box[1] + lift, pin.box[2], pin.box[3] + lift)
         if pin.tie is not None:
-            pin.tie += shift[pin.row]
+            pin.tie += lift
         index = pin.row + (pin.direction == "up")
         track_y = next(track for track in tracks[pin.run] if track[0] == index)[1]
+        half_track = width(pin.run, flows) // 2
         middle = (pin.box[1] + pin.box[3]) // 2
-        x0, x1 = pin.access - VERTICAL // 2, pin.access + VERTICAL // 2
-        if pin.layer == "Metal1":
-            drawing.box("Via1", pin.access - VIA // 2, middle - VIA // 2, pin.access + VIA // 2, middle + VIA // 2)
-            start = middle - 100 if pin.direction == "up" else middle + 100
-        else:
-            start = middle
+        x0, x1 = pin.access - pin.width // 2, pin.access + pin.width // 2
+        start = middle
+        if pin.cuts:
+            cuts = [(left, bottom + lift, right, top + lift) for left, bottom, right, top in pin.cuts]
+            for cut in cuts:
+                drawing.box("Via1", *cut)
+            for left, bottom, right, top in pin.pads:
+                drawing.box("Metal1", left, bottom + lift, right, top + lift)
+            start = min(cut[1] for cut in cuts) - 5 if pin.direction == "up" else max(cut[3] for cut in cuts) + 5
         if pin.tie is not None:
+            drawing.box("Via1", pin.access - VIA // 2, middle - VIA // 2, pin.access + VIA // 2, middle + VIA // 2)
             drawing.box("Via1", pin.access - VIA // 2, pin.tie - VIA // 2, pin.access + VIA // 2, pin.tie + VIA // 2)
             start = pin.tie - 100
-        reach = width(pin.net) // 2 - 5 if pin.net in WIDE else 145
-        end = track_y + reach if pin.direction == "up" else track_y - reach
+        # The track's cuts sit EDGE in from its sides, where the track's length gives the endcap, so the vertical runs to its far side.
+        end = track_y + half_track if pin.direction == "up" else track_y - half_track
         drawing.box("Metal2", x0, min(start, end), x1, max(start, end))
-        if pin.net in WIDE:
-            drawing.vias("Via2", x0, track_y - width(pin.net) // 2, x1, track_y + width(pin.net) // 2)
-        else:
-            drawing.box("Via2", pin.access - VIA // 2, track_y - VIA // 2, pin.access + VIA // 2, track_y + VIA // 2)
+        drawing.vias("Via2", x0, track_y - half_track, x1, track_y + half_track, margin_y=EDGE)
 
     for run, runs in tracks.items():
-        half = width(run.split(":")[0]) // 2
+        half = width(run, flows) // 2
         for index, track_y, low, high in runs:
             if index >= len(gaps):
                 continue
             for spine in reaching(run, spines):
                 x, size = spines[spine]
-                drawing.vias("Via3", x - size // 2, track_y - half, x + size // 2, track_y + half)
+                drawing.vias("Via3", x - size // 2, track_y - half, x + size // 2, track_y + half, margin_y=EDGE)
             drawing.box("Metal3", low, track_y - half, high, track_y + half)
 
     box = [-extent, 0, extent, height]
     for spine, (x, size) in spines.items():
         low, high = spine_extent(spine, spines, tracks, anchors)
-        half = width(spine.split(":")[0]) // 2
-        drawing.box("Metal4", x - size // 2, low - half, x + size // 2, high + half)
+        end = max(width(run, flows) for run in tracks if spine in reaching(run, spines)) // 2
+        drawing.box("Metal4", x - size // 2, low - end, x + size // 2, high + end)
         box = [min(box[0], x - size // 2), 0, max(box[2], x + size // 2), height]
-    return tracks, spines, box, anchors
+    return tracks, spines, box, anchors, flows
 
 
 def guard_ring(drawing, box, spines, tracks, anchors):
@@ -695,7 +938,7 @@ def guard_ring(drawing, box, spines, tracks, anchors):
     return outer
 
 
-def label(drawing, labels, tracks, nets):
+def label(drawing, labels, tracks, nets, flows=None):
     """Text on Metal3 over the first track of every net, so that benches and the current check can name it; ports get a pin box as well."""
     for net in [*PORTS, *sorted(nets - set(PORTS))]:
         if net not in nets:
@@ -706,7 +949,7 @@ def label(drawing, labels, tracks, nets):
         x = snap((low + high) / 2)
         labels.append((net, "Metal3", x, track_y, net in PORTS))
         if net in PORTS:
-            half = width(net) // 2
+            half = width(net, flows) // 2
             drawing.box(("pin", "Metal3"), x - 250, track_y - half, x + 250, track_y + half)
 
 
@@ -728,12 +971,12 @@ def layout(record_path, netlist_path, devices_json):
     rows = Planner(instances, record, facts).rows()
     placed = place(rows, facts)
     drawing, labels = Drawing(), []
-    tracks, spines, box, anchors = route(rows, placed, facts, drawing)
+    tracks, spines, box, anchors, flows = route(rows, placed, facts, drawing, record["currents"])
     ring = guard_ring(drawing, box, spines, tracks, anchors)
     nets = {net for one in instances for net in one.nets.values()}
-    label(drawing, labels, tracks, nets)
+    label(drawing, labels, tracks, nets, flows)
     return {"record": record, "instances": instances, "rows": rows, "placed": placed, "drawing": drawing, "labels": labels, "ring": ring,
-            "tracks": tracks, "spines": spines}
+            "tracks": tracks, "spines": spines, "flows": flows, "facts": facts}
 
 
 def build(record_path, netlist_path, devices_gds, devices_json, out_gds):
@@ -748,7 +991,10 @@ def build(record_path, netlist_path, devices_gds, devices_json, out_gds):
         if one.instance.cell not in cells:
             raise LayoutError(f"{devices_gds} has no cell {one.instance.cell}")
         origin = (one.x / 1000, one.y / 1000)
-        top.add(gdstk.Reference(cells[one.instance.cell], origin, rotation=3.141592653589793 if one.mirrored else 0, x_reflection=one.mirrored))
+        # gdstk reflects y first and then rotates: a mirror in x is a reflection and a half turn, a flip in y the
+        # reflection alone, and both the half turn alone.
+        turned = one.mirrored != one.instance.flipped
+        top.add(gdstk.Reference(cells[one.instance.cell], origin, rotation=math.pi if one.mirrored else 0, x_reflection=turned))
     for layer, boxes in made["drawing"].shapes.items():
         number, datatype = PIN[layer[1]] if isinstance(layer, tuple) else LAYER[layer]
         for left, bottom, right, top_y in boxes:

@@ -24,6 +24,10 @@ LAYERS = {
     "TopMetal1": (126, 0),
 }
 
+STACK_SIDE = 3
+STACK_PITCH = 480
+STACK_PAD = 190 + (STACK_SIDE - 1) * STACK_PITCH + 120
+
 PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "cap_cmim": "cmim", "sg13_lv_nmos": "nmos", "ptap1": "ptap1"}
 
 
@@ -50,11 +54,17 @@ def add(cell, layout, name, left, bottom, right, top):
 
 
 def via_stack(cell, layout, x, y, lowest, highest):
-    """Vias from metal lowest to metal highest at (x, y), each metal a 0.5 um square."""
+    """A STACK_SIDE by STACK_SIDE array of vias from metal lowest to metal highest at (x, y), each metal a square pad around
+    it. One cut of 9 ohm a level put about 30 ohm in series with the PCF capacitor, so every level takes the array."""
+    half = STACK_PAD // 2
     for level in range(lowest, highest + 1):
-        add(cell, layout, f"Metal{level}", x - 250, y - 250, x + 250, y + 250)
+        add(cell, layout, f"Metal{level}", x - half, y - half, x + half, y + half)
     for level in range(lowest, highest):
-        add(cell, layout, f"Via{level}", x - 95, y - 95, x + 95, y + 95)
+        for column in range(STACK_SIDE):
+            for row in range(STACK_SIDE):
+                middle_x = x + (2 * column - STACK_SIDE + 1) * STACK_PITCH // 2
+                middle_y = y + (2 * row - STACK_SIDE + 1) * STACK_PITCH // 2
+                add(cell, layout, f"Via{level}", middle_x - 95, middle_y - 95, middle_x + 95, middle_y + 95)
 
 
 def terminal(layer_name, box, access, direction):
@@ -96,16 +106,18 @@ def cmim_terminals(cell, layout):
     bottom_plate = boxes(cell, layout, "Metal5")[0]
     plate = boxes(cell, layout, "TopMetal1")[0]
     middle = plate.center().x
+    half = STACK_PAD // 2
     tab = bottom_plate.top + 300
-    add(cell, layout, "Metal5", middle - 310, tab, middle + 310, tab + 620)
-    add(cell, layout, "TopVia1", middle - 210, tab + 100, middle + 210, tab + 520)
-    add(cell, layout, "TopMetal1", middle - 820, plate.top - 500, middle + 820, tab + 940)
-    via_stack(cell, layout, middle, tab + 310, 2, 5)
-    low = bottom_plate.bottom - 1000
-    add(cell, layout, "Metal5", middle - 310, low - 250, middle + 310, bottom_plate.bottom + 100)
-    via_stack(cell, layout, middle, low, 2, 5)
-    top = pya.Box(middle - 250, tab + 60, middle + 250, tab + 560)
-    bottom = pya.Box(middle - 250, low - 250, middle + 250, low + 250)
+    upper = tab + half
+    add(cell, layout, "Metal5", middle - half, tab, middle + half, tab + STACK_PAD)
+    add(cell, layout, "TopVia1", middle - 210, upper - 210, middle + 210, upper + 210)
+    add(cell, layout, "TopMetal1", middle - 820, plate.top - 500, middle + 820, upper + 630)
+    via_stack(cell, layout, middle, upper, 2, 5)
+    lower = bottom_plate.bottom - 500 - half
+    add(cell, layout, "Metal5", middle - half, lower - half, middle + half, bottom_plate.bottom + 100)
+    via_stack(cell, layout, middle, lower, 2, 5)
+    top = pya.Box(middle - half, upper - half, middle + half, upper + half)
+    bottom = pya.Box(middle - half, lower - half, middle + half, lower + half)
     return {"plus": terminal("Metal2", top, middle, "up"), "minus": terminal("Metal2", bottom, middle, "down")}
 
 
