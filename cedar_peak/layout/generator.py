@@ -49,8 +49,9 @@ ENCLOSURE = 60
 EDGE = 5
 EMITTER_UP = 500
 
-# dc limits of the SG13G2 Process Specification, Section 2.15, in mA and mA/um
+# dc limits of the SG13G2 Process Specification, Section 2.15, in mA and mA/um, Metal1 and Metal2 to Metal5
 CUT_LIMIT = 0.4
+METAL1_LIMIT = 1.0
 METAL_LIMIT = 2.0
 
 # The record's currents are typical; gain_low at 3.465 V draws about a fifth more, so cuts and widths take a quarter more.
@@ -519,6 +520,12 @@ def pins(placed, facts, currents=None, signal=(), rows_at=None):
             if terminal["layer"] == "Metal1":
                 low, high = window(one.instance, name, terminal, terminals, emitter_half)
                 cuts, pads = cut_array(one.instance, name, terminal, cut_count(current, least), low, high)
+                # The kit's contact bar spans the collector strip and the cuts sit at one end of it, so the strip
+                # carries the current along its length and is widened outward to carry it.
+                if one.instance.model == "npn13G2" and name == "c" and current > 0:
+                    grow = needed(current, METAL1_LIMIT) - (top - bottom)
+                    if grow > 0:
+                        pads.append((left, bottom, right, top + grow) if terminal["direction"] == "up" else (left, bottom - grow, right, top))
                 xs = [cut[0] for cut in cuts] + [cut[2] for cut in cuts]
                 local, size = (min(xs) + max(xs)) // 2, max(xs) - min(xs) + 2 * ENCLOSURE
             elif name == "e":
@@ -898,7 +905,7 @@ def route(rows, placed, facts, drawing, currents=None):
         end = max(width(run, flows) for run in tracks if spine in reaching(run, spines)) // 2
         drawing.box("Metal4", x - size // 2, low - end, x + size // 2, high + end)
         box = [min(box[0], x - size // 2), 0, max(box[2], x + size // 2), height]
-    return tracks, spines, box, anchors, flows
+    return tracks, spines, box, anchors, flows, found
 
 
 def guard_ring(drawing, box, spines, tracks, anchors):
@@ -971,12 +978,12 @@ def layout(record_path, netlist_path, devices_json):
     rows = Planner(instances, record, facts).rows()
     placed = place(rows, facts)
     drawing, labels = Drawing(), []
-    tracks, spines, box, anchors, flows = route(rows, placed, facts, drawing, record["currents"])
+    tracks, spines, box, anchors, flows, routed = route(rows, placed, facts, drawing, record["currents"])
     ring = guard_ring(drawing, box, spines, tracks, anchors)
     nets = {net for one in instances for net in one.nets.values()}
     label(drawing, labels, tracks, nets, flows)
     return {"record": record, "instances": instances, "rows": rows, "placed": placed, "drawing": drawing, "labels": labels, "ring": ring,
-            "tracks": tracks, "spines": spines, "flows": flows, "facts": facts}
+            "tracks": tracks, "spines": spines, "flows": flows, "facts": facts, "pins": routed}
 
 
 def build(record_path, netlist_path, devices_gds, devices_json, out_gds):
