@@ -117,6 +117,26 @@ def command_layout(arguments):
         print(f"wrote {path}")
 
 
+def command_extract(arguments):
+    from . import extract
+
+    extract.main(arguments.cells, arguments.corner, arguments.extractor, arguments.kpex, arguments.root, arguments.limits)
+
+
+def command_currents(arguments):
+    from . import currents
+
+    kit_root()
+    if arguments.cell not in CELLS:
+        raise InputError(f"unknown cell '{arguments.cell}'; the cells are {', '.join(CELLS)}")
+    netlist = arguments.netlist or f"build/pex/{arguments.cell}.spice"
+    gds = arguments.gds or f"build/gds/{arguments.cell}.gds"
+    text, failing = currents.check(arguments.cell, netlist, gds, arguments.limits, arguments.folder)
+    print(text, end="")
+    if failing:
+        raise currents.CheckError(currents.violation(failing))
+
+
 def parser():
     top = Parser(prog="cedar-peak", description="Sizing and views of the PCF cascode gain stage on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -153,6 +173,23 @@ def parser():
     draw.add_argument("cells", nargs="*", help="cells to draw (default both)")
     draw.add_argument("--root", default=".", help="project folder (default the current one)")
     draw.set_defaults(run=command_layout)
+
+    pex = commands.add_parser("extract", help="extract build/gds/NAME.gds and run the ac and dc benches on its netlist")
+    pex.add_argument("cells", nargs="+", help="cells to extract")
+    pex.add_argument("--corner", nargs="+", default=["tt", "slow_hot"], help="corners of the specification (default tt slow_hot)")
+    pex.add_argument("--extractor", choices=("auto", "kpex", "estimate"), default="auto", help="klayout-pex, the own estimate, or auto: kpex where installed (default auto)")
+    pex.add_argument("--kpex", help="the kpex command (default build/kpex-venv/bin/kpex)")
+    pex.add_argument("--limits", help="the specification that names the corners (default signoff/pcf_stage.limits.toml)")
+    pex.add_argument("--root", default=".", help="project folder (default the current one)")
+    pex.set_defaults(run=command_extract)
+
+    density = commands.add_parser("currents", help="hold every branch of the layout to the kit's current-density limits")
+    density.add_argument("cell", help="the cell to check")
+    density.add_argument("--netlist", help="the extracted netlist (default build/pex/CELL.spice)")
+    density.add_argument("--gds", help="the layout (default build/gds/CELL.gds)")
+    density.add_argument("--limits", default=str(corners.LIMITS), help="the specification that names the corners")
+    density.add_argument("--folder", default="build/currents", help="run folders and the report (default build/currents)")
+    density.set_defaults(run=command_currents)
     return top
 
 
