@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CELLS := pcf_stage cdp_stage
 SOURCE_OHM := 50
+EXTRACT_CORNERS := tt slow_hot fast_cold gain_low peak_high
 
-.PHONY: setup all records netlists layouts test study signoff clean
+.PHONY: setup all records netlists layouts extract currents compare test study signoff clean
 
 all: records netlists layouts
 
@@ -20,6 +21,15 @@ netlists: records
 
 layouts: setup
 	$(PYTHON) -m cedar_peak layout $(CELLS)
+
+extract: layouts
+	$(PYTHON) -m cedar_peak extract $(CELLS) --corner $(EXTRACT_CORNERS)
+
+currents: setup
+	@for cell in $(CELLS); do $(PYTHON) -m cedar_peak currents $$cell || exit 1; done
+
+compare: setup
+	$(PYTHON) -m cedar_peak compare pcf_stage
 
 test: setup
 	$(PYTHON) -m pytest -q

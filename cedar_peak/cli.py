@@ -123,6 +123,17 @@ def command_extract(arguments):
     extract.main(arguments.cells, arguments.corner, arguments.extractor, arguments.kpex, arguments.root, arguments.limits)
 
 
+def command_compare(arguments):
+    from . import compare
+
+    text, (unlisted, stale) = compare.compare(arguments.cell, arguments.values, arguments.pex, arguments.limits, arguments.pending)
+    print(text, end="")
+    if unlisted:
+        raise compare.InputError(f"{len(unlisted)} rows hold on one netlist and not on the other without a row in {arguments.pending}: {', '.join(unlisted)}")
+    if stale:
+        raise compare.InputError(f"{arguments.pending} lists {len(stale)} rows of the comparison that no longer disagree: {', '.join(stale)}")
+
+
 def command_currents(arguments):
     from . import currents
 
@@ -182,6 +193,14 @@ def parser():
     pex.add_argument("--limits", help="the specification that names the corners (default signoff/pcf_stage.limits.toml)")
     pex.add_argument("--root", default=".", help="project folder (default the current one)")
     pex.set_defaults(run=command_extract)
+
+    both = commands.add_parser("compare", help="the rows on the sign-off netlist against the design-loop netlist, corner by corner")
+    both.add_argument("cell", help="the cell to compare")
+    both.add_argument("--values", default="build/signoff/pcf_stage/spec/values.csv", help="the sign-off's figures (default build/signoff/pcf_stage/spec/values.csv)")
+    both.add_argument("--pex", default="build/pex", help="the folder of the design-loop tables (default build/pex)")
+    both.add_argument("--limits", default=str(corners.LIMITS), help="the specification that holds the rows")
+    both.add_argument("--pending", default=str(predict.PENDING), help="the pending list that must name every disagreement")
+    both.set_defaults(run=command_compare)
 
     density = commands.add_parser("currents", help="hold every branch of the layout to the kit's current-density limits")
     density.add_argument("cell", help="the cell to check")

@@ -15,6 +15,9 @@ BODY = {"npn13G2": "bn", "rppd": "bn", "sg13_lv_nmos": "b"}
 WIDE = ("vcc", "vee", "tail", "taild", "outp", "outn")
 SUPPLIES = ("vcc", "vee")
 EMITTER_DOWN = ("Q1", "Q2")
+# The cascode's collector rises at its middle into the gap under the Q3 row, where only nets of its own half fall.
+COLLECTOR_MIDDLE = ("Q2",)
+BAR_INSET = 100
 
 LAYER = {
     "Activ": (1, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -52,6 +55,7 @@ EMITTER_UP = 500
 # dc limits of the SG13G2 Process Specification, Section 2.15, in mA and mA/um, Metal1 and Metal2 to Metal5
 CUT_LIMIT = 0.4
 METAL1_LIMIT = 1.0
+METAL1_NARROW = 0.36
 METAL_LIMIT = 2.0
 
 # The record's currents are typical; gain_low at 3.465 V draws about a fifth more, so cuts and widths take a quarter more.
@@ -202,6 +206,15 @@ def sense(instance, terminal):
     if instance.model == "rppd":
         return 1 if terminal == "1" else -1
     return 0
+
+
+def lengthwise(current, box, cuts):
+    """The largest current along a strip whose contact bar, BAR_INSET in from each end, feeds it evenly and whose cuts
+    take it: the share of the bar beyond the cuts on either side."""
+    low, high = box[0] + BAR_INSET, box[2] - BAR_INSET
+    first, last = min(cut[0] for cut in cuts), max(cut[2] for cut in cuts)
+    beyond = max(high - max(last, low), min(first, high) - low, 0)
+    return current * beyond / (high - low)
 
 
 def needed(current, limit):
@@ -466,6 +479,8 @@ def cut_array(instance, name, terminal, count, low, high):
     if instance.model == "npn13G2":
         columns = 1 if count <= 2 else min(2, columns)
         middle = terminal["access"] if columns == 1 else low + span(columns) // 2
+        if name == "c" and instance.group in COLLECTOR_MIDDLE and columns == 1:
+            middle = (low + high) // 2
     elif instance.model not in ("rppd", "sg13_lv_nmos") or name == "g":
         columns = min(columns, count)
     rows = -(-count // columns)
@@ -520,11 +535,12 @@ def pins(placed, facts, currents=None, signal=(), rows_at=None):
             if terminal["layer"] == "Metal1":
                 low, high = window(one.instance, name, terminal, terminals, emitter_half)
                 cuts, pads = cut_array(one.instance, name, terminal, cut_count(current, least), low, high)
-                # The kit's contact bar spans the collector strip and the cuts sit at one end of it, so the strip
-                # carries the current along its length and is widened outward to carry it.
+                # The kit's contact bar spans the collector strip, so the share of the current that enters beyond the
+                # cuts runs along the strip, which is widened outward where a narrow strip cannot carry it.
                 if one.instance.model == "npn13G2" and name == "c" and current > 0:
-                    grow = needed(current, METAL1_LIMIT) - (top - bottom)
-                    if grow > 0:
+                    along = lengthwise(current, terminal["box"], cuts)
+                    grow = needed(along, METAL1_LIMIT) - (top - bottom)
+                    if along * MARGIN > METAL1_NARROW and grow > 0:
                         pads.append((left, bottom, right, top + grow) if terminal["direction"] == "up" else (left, bottom - grow, right, top))
                 xs = [cut[0] for cut in cuts] + [cut[2] for cut in cuts]
                 local, size = (min(xs) + max(xs)) // 2, max(xs) - min(xs) + 2 * ENCLOSURE
