@@ -122,3 +122,42 @@ def devices(tmp_path):
     from cedar_peak.layout import device_cells
 
     return device_cells(ROOT / "cells" / "pcf_stage.spice", tmp_path)[1]
+
+
+STRIP = (-925, 1010, 925, 1250)
+
+
+def test_a_strip_carries_the_share_of_its_bar_beyond_the_cuts():
+    bar = STRIP[2] - STRIP[0] - 2 * generator.BAR_INSET
+    assert generator.lengthwise(1.0, STRIP, [(-95, 0, 95, 0)]) == pytest.approx((bar / 2 - 95) / bar)
+    assert generator.lengthwise(1.0, STRIP, [(-865, 0, -195, 0)]) == pytest.approx((825 + 195) / bar)
+    assert generator.lengthwise(1.0, STRIP, [(195, 0, 865, 0)]) == pytest.approx((825 + 195) / bar)
+    assert generator.lengthwise(1.0, STRIP, [(-825, 0, 825, 0)]) == 0.0
+
+
+def collector(current, group):
+    facts = {"npn13G2_nx1": {"box": [-3350, -3330, 3350, 3780], "terminals": {
+        "c": {"layer": "Metal1", "box": list(STRIP), "access": -625, "direction": "up"},
+        "b": {"layer": "Metal1", "box": [-975, -1260, 975, -1020], "access": 775, "direction": "down"},
+        "e": {"layer": "Metal2", "box": [-745, -785, 745, 770], "access": 0, "direction": "up"}}}}
+    nets = {"c": "vcc", "b": "vb", "e": "tail", "bn": "vee"}
+    one = generator.Placed(Instance(f"X{group}0", "npn13G2", nets, {}, group, "", "npn13G2_nx1"), 0, 0, False, 0)
+    return next(pin for pin in generator.pins([one], facts, {group: current}) if pin.terminal == "c")
+
+
+def collector_pads(current, group):
+    return [pad for pad in collector(current, group).pads if pad[0] == STRIP[0] and pad[2] == STRIP[2]]
+
+
+def test_a_collector_strip_is_widened_only_past_the_narrow_limit():
+    narrow = generator.METAL1_NARROW / generator.MARGIN
+    share = generator.lengthwise(1.0, STRIP, [(-720, 0, -530, 0)])
+    assert collector_pads(0.99 * narrow / share, "Q3") == []
+    (pad,) = collector_pads(1.01 * narrow / share, "Q3")
+    assert pad[3] - pad[1] >= generator.needed(1.01 * narrow, generator.METAL1_LIMIT)
+
+
+def test_the_cascode_collector_rises_at_its_middle():
+    assert collector(0.5, "Q2").access == 0
+    assert collector(0.5, "Q3").access == -625
+    assert collector_pads(0.5, "Q2") == [] and len(collector_pads(0.5, "Q3")) == 1
