@@ -62,25 +62,21 @@ NAMES = ("ic", "y11", "y21", "z11", "y12", "y22", "ysub")
 def deck(bias, header):
     """One npn13G2 at the bias, with its y-parameters printed.
 
-    A second instance, driven at its base from a voltage source at the collector voltage, is
-    brought to the collector current by Newton steps of V_BE on the log of the collector
-    current, with the slope taken from the last two steps. The slope is held at or under
+    The instance is brought to the collector current by Newton steps of V_BE on the log of the
+    collector current, with the slope taken from the last two steps. The slope is held at or under
     1/STEP_VOLT, which lies under the thermal voltage at every corner, so a step never
     overshoots for a slope misread, and no step is larger than LARGEST_STEP. In quasi-saturation
     the slope falls to a few per volt, which plain steps of the thermal voltage crossed too
     slowly. Each operating point has its base voltage fixed, which converges where a base
-    current source did not (0.23 mA at 0.5 V and 125 C). The measured instance is then driven
-    from fixed sources at the V_BE that this gives, so the ac runs see the device alone. The
-    voltage is kept in a variable, because a vector made by let is lost at the next operating
-    point.
+    current source did not (0.23 mA at 0.5 V and 125 C). The ac runs then drive the same
+    instance from the same fixed sources. A second instance brought up from zero at the found
+    V_BE did not converge at 0.228 mA and 0.515 V at slow_hot. The voltage is kept in a
+    variable, because a vector made by let is lost at the next operating point.
     """
     return f"""* npn13G2 at {bias.ic_a * 1e3:.6g} mA, {bias.vce_v:.6g} V, Nx={bias.nx}
 {header}
-vbfind bfind 0 dc {FIRST_VBE:g}
-vcfind cfind 0 dc {bias.vce_v:.9g}
-xfind cfind bfind 0 0 npn13G2 Nx={bias.nx}
+vb b 0 dc {FIRST_VBE:g} ac 0
 vc c 0 dc {bias.vce_v:.9g} ac 0
-vb b 0 dc 0 ac 0
 vs s 0 dc 0
 xq c b 0 s npn13G2 Nx={bias.nx}
 .control
@@ -88,9 +84,9 @@ set vbe = {FIRST_VBE:g}
 set lastvbe = 0
 set lastlog = 0
 repeat {BIAS_STEPS}
-  alter vbfind dc = $vbe
+  alter vb dc = $vbe
   op
-  let logic = ln(abs(@q.xfind.qnpn13g2[ic]))
+  let logic = ln(abs(@q.xq.qnpn13g2[ic]))
   let moved = $vbe - $lastvbe
   if abs(moved) < 1e-9
     let moved = 1e-9
@@ -114,8 +110,6 @@ repeat {BIAS_STEPS}
   let next = $vbe + step
   set vbe = "$&next"
 end
-let vbe = v(bfind)
-alter vb dc = $&vbe
 op
 let ic = @q.xq.qnpn13g2[ic]
 print ic

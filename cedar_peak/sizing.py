@@ -38,7 +38,14 @@ SEGMENT_UM = 20.0
 REFERENCE_BYPASS_FF = 1000.0
 
 SINK_DROP_V = 0.85
-SINK_WIDTH_UM = 2.0
+
+# rppd heads and bodies by Sections 2.8 and 2.15 of the SG13G2 Process Specification; the kit's head holds one row of
+# contacts, as many as fit at 0.34 um pitch in its width less 0.26 um.
+RPPD_MA_PER_UM = 1.2
+CONTACT_MA = 0.3
+CONTACT_PITCH_UM = 0.34
+HEAD_END_UM = 0.26
+CURRENT_MARGIN = 1.25
 
 MOS_FINGER_UM = 2.5
 MOS_L_UM = 0.5
@@ -58,6 +65,17 @@ def rppd_length(ohm, width_um):
 
 def rppd_ohm(width_um, length_um):
     return RPPD_SHEET_OHM * length_um / width_um + 2 * RPPD_HEAD_OHM_UM / width_um
+
+
+def rppd_width(current_ma):
+    """The narrowest rppd, in steps of 0.1 um, whose body and contact heads carry the current with the margin."""
+    contacts = math.ceil(round(current_ma * CURRENT_MARGIN / CONTACT_MA, 9))
+    width = max(contacts * CONTACT_PITCH_UM + HEAD_END_UM, current_ma * CURRENT_MARGIN / RPPD_MA_PER_UM)
+    return math.ceil(round(width * 10, 9)) / 10
+
+
+def head_contacts(width_um):
+    return math.floor(round((width_um - HEAD_END_UM) / CONTACT_PITCH_UM, 9))
 
 
 def cmim_side(farad_ff):
@@ -110,7 +128,7 @@ def size(source_ohm, cell="pcf_stage"):
         "rc": resistor(rc_ohm, RC_WIDTH_UM),
         "c": {"w_um": cmim_side(FEEDBACK_FF), "l_um": cmim_side(FEEDBACK_FF)},
         "sink": {
-            "series": resistor(SINK_DROP_V / (FOLLOWER_MA * 1e-3), SINK_WIDTH_UM),
+            "series": resistor(SINK_DROP_V / (FOLLOWER_MA * 1e-3), rppd_width(FOLLOWER_MA)),
             "cascode": {"count": math.ceil(FOLLOWER_MA / CASCODE_MA), "nx": 1},
             "mos": mos(FOLLOWER_MA),
         },

@@ -41,6 +41,18 @@ def test_resistor_sizes_give_back_their_resistance():
     assert part["count"] * sizing.rppd_ohm(part["w_um"], part["l_um"]) == pytest.approx(2400.0, rel=0.01)
 
 
+@pytest.mark.parametrize("ma, width, contacts", [(2.16, 3.4, 9), (2.17, 3.7, 10), (0.23, 0.6, 1), (0.25, 1.0, 2)])
+def test_rppd_width_gives_each_head_the_contacts_its_current_needs(ma, width, contacts):
+    # 9 contacts of 0.3 mA hold 2.7 mA, which is 2.16 mA with the 1.25 margin
+    assert sizing.rppd_width(ma) == pytest.approx(width)
+    assert sizing.head_contacts(width) == contacts
+
+
+def test_follower_sink_resistor_heads_carry_the_follower_current(sized):
+    width = sized["sink"]["series"]["w_um"]
+    assert sizing.head_contacts(width) * sizing.CONTACT_MA >= sized["follower_ma"] * sizing.CURRENT_MARGIN
+
+
 def test_cmim_side_against_hand_calculation():
     assert sizing.cmim_side(37.5) == pytest.approx(5.0, abs=0.01)
 
