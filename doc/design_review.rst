@@ -81,6 +81,36 @@ Second review
      - Not built yet. The neighbour bench is to report the peak V_CE, the peak MOS voltages and the pin-to-pin supply range over its transient, held to the breakdown and mos_stress limits and to 3.3 V within 5%, with damped decoupling sized for that.
      - Pending rows ``pcf_stage:spec:neighbour`` and ``unbuilt:bench:neighbour_stress``. The 4.1 V figures came from ``signoff sim signoff/pcf_stage.toml dc --schematic --corner tt --at vdd=4.1`` and the same at slow_hot, on the schematic of commit 6002026.
 
+Third review
+------------
+
+The third review read the wiring and offset-loop changes of the plan. Entry 12 belongs to the offset loop and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A current-density check that reads one corner sees the least current of the rppd-set branches.
+     - medium
+     - ``cedar-peak currents`` takes the operating point at every corner at 3.465 V and holds each branch at its largest current. In this design the mirrors set every large branch, and the largest currents came at fast_cold.
+     - ``make currents`` in CI on both cells, and ``test_a_branch_is_held_at_its_larger_corner`` in ``test_currents.py`` with unequal currents in both orders.
+   * - 11
+     - The check leaves out rppd bodies and cannot read the kit's contact bars.
+     - medium
+     - The check holds each rppd body to 1.2 mA/um of its width, counts a contact bar as its length over the 0.34 um contact pitch, and fails on any cut it cannot classify. The check found the follower sink rppd of 2 um with five contacts a head carrying 1.94 mA against 1.5 mA, so the sizing now takes each rppd width from its head contacts as well as its body (3.4 um, nine contacts).
+     - The tests of ``test_currents.py`` (a case just past each limit, a contact shape of no known size) and ``test_rppd_width_gives_each_head_the_contacts_its_current_needs`` in ``test_sizing.py``. The planted single-cut case is the fault ``single_cut_rc_feed`` of the sign-off run.
+   * - 13
+     - The switch of sign-off to wire resistance cannot land alone, because the bandwidth row met with capacitance only fails with resistance.
+     - medium
+     - The via arrays sized from the record's branch currents, the supply straps, the load resistors beside the follower axis and the 3 by 3 via stacks of every cap_cmim terminal landed together with ``parasitics = "rc"`` for both cells.
+     - The sign-off run with resistance, and the attempts in "pcf_stage and cdp_stage", Section Wiring. klayout-pex's netlist misses the bandwidth row at slow_hot and gain_low, which stands in ``miss:extract:pcf_stage:bandwidth:slow_hot`` and ``miss:extract:pcf_stage:bandwidth:gain_low``.
+
 Differences from the plan
 -------------------------
 

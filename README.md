@@ -57,7 +57,22 @@ signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy
 | ac | gain_db, bw_ghz, peaking_db |
 | model | bw_error_pct, peaking_error_pct, from `cedar-peak predict` on the extracted netlist |
 
+The sign-off run also plants the fault single_cut_rc_feed, a patch under tests/faults/ that leaves the vcc head of one load resistor on a single Via1 cut, and `cedar-peak currents` must fail on that copy.
+
 Every row, bench, fault and cell of the specification that is not met or not built yet has a row in signoff/pending, with its reason. No release is cut while that list holds a row.
+
+## Tools
+
+The scripts in tools/ give second opinions and are run by hand.
+
+| script | output |
+|---|---|
+| `python3 tools/corner_table.py FILE` | the worst figure of each row at each corner, from a sign-off values file |
+| `python3 tools/feed_resistance.py` | the resistance from the vcc port to one Rc head by hand, against both extractions |
+| `python3 tools/wire_sensitivity.py` | the bandwidth on klayout-pex's netlist with the wire resistance of one net taken out at a time |
+| `python3 tools/currents_schematic.py pcf_stage` | the branch currents of the extracted netlist against the schematic at tt |
+| `python3 tools/half_circuit.py FOLDER` | the model's half circuit as linear ngspice elements, for splitting the model's error |
+| `python3 tools/model_speed.py FOLDER` | the time of one model evaluation against one ngspice .ac run |
 
 ## Documents
 

@@ -43,9 +43,9 @@ The feedback capacitance was set by hand in the sizing code and the cell rebuilt
 
 ## Layout
 
-`cedar-peak layout` writes build/gds/NAME.gds. KLayout instantiates the SG13_dev PCells for the record's sizes, and a gdstk generator places them in rows that are mirror images about the vertical axis, with Q1 and Q3 in common centroids and a dummy at each end of each row. A contacted ptap guard ring on vee surrounds the cell. The ports and the nets that the benches read are labelled on metal in the top cell.
+`cedar-peak layout` writes build/gds/NAME.gds. KLayout instantiates the SG13_dev PCells for the record's sizes, and a gdstk generator places them in rows that are mirror images about the vertical axis, with Q1 and Q3 in common centroids and a dummy at each end of each row. A contacted ptap guard ring on vee surrounds the cell. Every net is labelled on metal in the top cell, and the ports also carry pin shapes.
 
-Each signal net stays in the one routing gap between the rows that it joins, and none uses a side spine. Q2 sits under the Q3 of its half, Rc and C sit at the ends of the Q2 row, and tail runs on Metal3 over the Q1 emitters. The first layout routed every net through channels and side spines, and the wiring on c2p and c2n alone cost 4.5 GHz at slow_hot. The routing attempts below were each run with `signoff run signoff/pcf_stage.toml --only drc,lvs,pex,spec` at C of 11 fF, and the capacitance is the sum of the extracted wiring on the net.
+Each signal net stays in the one routing gap between the rows that it joins, and none uses a side spine. Q2 sits under the Q3 of its half, and its collector rises at its middle into the gap under the Q3 row. Each Rc stands upside down in the Q3 row beside the vertical axis, with its vcc head next to the supply strap above. Each C sits at the outer end of the Q2 row, and tail runs on Metal3 over the Q1 emitters. The first layout routed every net through channels and side spines, and the wiring on c2p and c2n alone cost 4.5 GHz at slow_hot. The routing attempts below were each run with `signoff run signoff/pcf_stage.toml --only drc,lvs,pex,spec` at C of 11 fF, and the capacitance is the sum of the extracted wiring on the net.
 
 | attempt | commit | change | bandwidth at slow_hot | c2p | c1p |
 |---|---|---|---|---|---|
@@ -54,6 +54,61 @@ Each signal net stays in the one routing gap between the rows that it joins, and
 | 2 | 7f2c989 | tail over the Q1 emitters, vcc and vee spines on both sides | 18.3 GHz | 10.7 fF | 24.8 fF |
 | 3 | af1468d | quarter-row centroid blocks for Q1, out spines from the C terminal, 2.5 um signal clearance | 18.5 GHz | 10.6 fF | 24.9 fF |
 | 4 | 68e7ec3 | emitters leave clear of the collector vertical | 18.6 GHz | 10.6 fF | 24.9 fF |
+
+
+## Wiring
+
+The generator sizes every via array and every wire from the record's branch currents, with a margin of 1.25 over the limits of the SG13G2 Process Specification, Section 2.15, so a change of current in the record re-sizes them. Those limits are 0.4 mA for each Via1 to Via4 cut, 1 mA/um of Metal1 and 2 mA/um of Metal2 to Metal5, for 11 years at 105 C.
+
+| branch | current of one device | devices |
+|---|---|---|
+| Q1 | 0.25 mA | eight a side |
+| Q2, Q3 | 0.5 mA | four a side each |
+| Rc, follower sink rppd | 2 mA | one a side each |
+| sink cascode, sink sg13_lv_nmos | 1 mA | two a side each |
+| tail cascode, tail sg13_lv_nmos | 1 mA | four each |
+| mirror reference | 0.1 mA | one |
+
+Each supply runs as a wide strap along every routing gap that it feeds. It enters each gap from the strap of the gap that draws the most current, where its port label sits. Rc and each Q3 collector are fed straight from the vcc strap, and every mirror source is strapped to vee. A resistor head that carries current takes two rows of Via1 cuts, and the emitter, base and feedback terminals of a one-sided signal net take at least two cuts, for their resistance. The kit's contact bar feeds an npn13G2 collector strip along its whole length, so a strip is widened outward where the share of its current that runs past the cuts needs it. Each cap_cmim terminal rises through a 3 by 3 via array at every level. The follower sink rppd is 3.4 um wide, because each of its heads needs nine contacts of 0.3 mA for its 2 mA with the margin, and the sizing takes every rppd width from its contacts as well as from its body.
+
+The attempts below were each measured with `signoff run signoff/pcf_stage.toml` on Magic's extraction with resistance, at 16 fF. The first layout met the bandwidth row only on the extraction of capacitance alone, which gave 19.4 GHz at slow_hot, 13.9 dB at gain_low and 0.24 dB of peaking at peak_high. With resistance the same layout gave 16.0 dB at gain_low and 0.985 dB of peaking at peak_high, so wire resistance added gain, ate bandwidth and starved the mirrors.
+
+| attempt | commit | change | bandwidth at slow_hot | gain at tt | supply current at tt |
+|---|---|---|---|---|---|
+| 0 | 6d2a870 | first layout, single cuts | 17.77 GHz | not recorded | 7.1 mA to 7.35 mA over the corners |
+| 1 | not committed alone | via arrays and widths from the branch currents, supply port on the busiest strap | 17.33 GHz | 17.71 dB | 7.98 mA |
+| 2 | not committed alone | signal tracks of 0.68 um, track widths from the running sum of their currents | 17.47 GHz | 17.68 dB | 7.96 mA |
+| 3 | not committed alone | Rc upside down beside the vertical axis in the Q3 row | 17.90 GHz | 17.56 dB | 7.96 mA |
+| 4 | not committed alone | two rows of cuts on each resistor head | 17.90 GHz | 17.48 dB | not recorded |
+| 5 | 3f842e0 | 3 by 3 via arrays on every cap_cmim terminal | 18.39 GHz | 17.48 dB | 7.96 mA |
+| 6 | 2ede549 | collector strips widened, Q2 collector at its middle | 18.41 GHz | 17.48 dB | 7.96 mA |
+| 7 | 255caa4 | follower sink rppd 3.4 um wide | 18.35 GHz | 17.48 dB | 7.96 mA |
+
+Attempt 5 found the largest single cost. With one cut a level, Magic put 36.8 ohm in series with C on the c1p side and 14.6 ohm on the outn side. The schematic gives 17.26 dB and 8.00 mA at tt, so the wired stage at attempt 7 lies within 0.3 dB of gain and 0.5% of supply current of it.
+
+## Extraction
+
+Sign-off extracts both cells with Magic, resistance included (`parasitics = "rc"`). The design loop extracts them again with klayout-pex 0.11.1 in its 2.5D engine, RC mode, through `cedar-peak extract`, and runs the ac and dc benches on that netlist at all five corners. `cedar-peak compare pcf_stage` sets the two side by side and fails where they disagree on a row.
+
+| corner | bandwidth, Magic | bandwidth, klayout-pex | gain, Magic | gain, klayout-pex | supply current, Magic | supply current, klayout-pex |
+|---|---|---|---|---|---|---|
+| tt | 24.2 GHz | 21.67 GHz | 17.48 dB | 17.35 dB | 7.964 mA | 7.904 mA |
+| slow_hot | 18.35 GHz | 16.45 GHz | 15.56 dB | 15.43 dB | 7.657 mA | 7.593 mA |
+| fast_cold | 30.28 GHz | 27.17 GHz | 19.09 dB | 18.92 dB | 8.162 mA | 8.096 mA |
+| gain_low | 18.33 GHz | 16.7 GHz | 14.11 dB | 14 dB | 7.778 mA | 7.72 mA |
+| peak_high | 30.02 GHz | 26.33 GHz | 20.56 dB | 20.37 dB | 8.088 mA | 8.02 mA |
+
+The figures come from `make extract`, `signoff run signoff/pcf_stage.toml` and `make compare` at commit 255caa4. The two agree on gain, peaking and supply current at every corner, and disagree on the bandwidth row at slow_hot and gain_low, which klayout-pex misses. Magic extracts no resistance in the wires to an npn13G2, while klayout-pex puts resistance in every signal wire and about a tenth more capacitance. `python3 tools/wire_sensitivity.py` takes the wire resistance out of the klayout-pex netlist net by net. At commit 255caa4, with it gone from every signal net the bandwidth at slow_hot rises from 16.45 GHz to 17.69 GHz, and c1p and c1n cost the most (16.94 GHz with theirs alone taken out), then outp and outn (16.86 GHz) and the inputs (16.80 GHz). Both misses stand in signoff/pending. klayout-pex replaces each cap_cmim by a fixed capacitor of its typical value, so its runs do not follow the capacitor corners, and its peaking at peak_high stays near zero where Magic's gives 0.215 dB.
+
+`python3 tools/feed_resistance.py` computes the resistance from the vcc port to the vcc head of one Rc by hand from the drawn strap, cuts and contact bar. At commit 255caa4 it gave 2.54 ohm, against 2.62 ohm from Magic's netlist and 1.85 ohm from klayout-pex's, so Magic's resistance on that path is explained by the drawing.
+
+## Current density
+
+`cedar-peak currents CELL` holds every contact group, via group, wire and rppd body of build/gds/CELL.gds to the limits of the SG13G2 Process Specification, Sections 2.15 and 2.8. It takes the branch currents from an operating point of the klayout-pex netlist in the dc bench at 3.465 V at every corner, with a 0 V probe on every device terminal, and holds each branch at its largest current. A net's current is parted over its via groups by Kirchhoff's current law, or as a network of 9 ohm a cut where the net has loops. A drawn wire carries the running sum of its flows along its length. The report, build/currents/CELL/report.md, gives every element with its margin, and the command fails on any violation. `make currents` runs it on both cells in CI.
+
+At commit 255caa4 the least margin is 15.0% on both cells, at the four-contact collector bar of a tail cascode carrying 1.02 mA at fast_cold, and no element exceeds its limit. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, so the check tries `.options klu`, then a shunt of 1e12 ohm and then 1e9 ohm at every node, and the report names the setting that converged at each corner.
+
+`python3 tools/currents_schematic.py pcf_stage` runs the same probes on the schematic at tt and sets each branch of the extracted netlist beside it. At commit 255caa4 every branch lies within 2% of the schematic's, the farthest being the vb reference at 0.218 mA against 0.221 mA, so the check reads the currents that the schematic sets. The fault `single_cut_rc_feed` of the sign-off run leaves one Rc's vcc head on a single Via1 cut, and the check must name that cut.
 
 ## Benches
 
@@ -64,23 +119,23 @@ Each signal net stays in the one routing gap between the rows that it joins, and
 | dc | mos_v_max_v | largest \|V_DS\|, \|V_GS\| or \|V_GD\| of the sg13_lv_nmos sources and the mirror |
 | dc | standby_mos_v_max_v | the same at a second operating point with no current into ibias |
 | ac | gain_db, bw_ghz, peaking_db | .ac from 10 MHz to 200 GHz at 50 points a decade, 50 ohm a side, identical-stage load with 20 fF a side |
-| model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the model of doc/model.md against the ac bench's circuit |
+| model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the model of "Small-signal model of the PCF stage" against the ac bench's circuit |
 
 The load stage has its own supply and ibias. The input common mode follows the stage's own output common mode through a behavioural source in the bench.
 
 ## Results
 
-The table gives the worst figure at each corner on the extracted netlist. Where a row holds at three supplies, the worst supply is named. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `make all` and `signoff run signoff/pcf_stage.toml` at commit 71d1e8d, which ended SIGNOFF OPEN with drc, lvs, pex and rebuilt passing for both cells.
+The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `make all` and `signoff run signoff/pcf_stage.toml` at commit 255caa4, which ended SIGNOFF OPEN with drc, lvs, pex, rebuilt, lock and the fault passing for both cells.
 
 | figure | unit | tt | slow_hot | fast_cold | gain_low | peak_high |
 |---|---|---|---|---|---|---|
-| gain | dB | 17.3 | 15.4 | 18.8 | 13.9 | 20.3 |
-| bandwidth | GHz | 25.9 | 19.4 | 32.8 | 19.3 | 32.8 |
-| peaking | dB | 0.0055 | 0.00302 | 0.00808 | 0.0025 | 0.237 |
-| supply current | mA | 8 | 7.69 | 8.2 | 7.8 | 8.14 |
-| least V_CE | V | 0.604 at 3.135 V | 0.513 at 3.135 V | 0.645 at 3.135 V | 0.5 at 3.135 V | 0.67 at 3.135 V |
-| largest V_CE | V | 1.11 at 3.465 V | 1.29 at 3.465 V | 1.14 at 3.465 V | 1.31 at 3.465 V | 1.18 at 3.465 V |
-| MOS stress | V | 0.53 at 3.135 V | 0.579 at 3.135 V | 0.487 at 3.135 V | 0.579 at 3.135 V | 0.487 at 3.135 V |
-| MOS stress, ibias at zero | V | 0.804 at 3.465 V | 0.815 at 3.465 V | 0.766 at 3.465 V | 0.825 at 3.465 V | 0.759 at 3.465 V |
+| gain | dB | 17.5 | 15.6 | 19.1 | 14.1 | 20.6 |
+| bandwidth | GHz | 24.2 | 18.3 | 30.3 | 18.3 | 30 |
+| peaking | dB | 0.00562 | 0.00307 | 0.00824 | 0.00251 | 0.215 |
+| supply current | mA | 7.96 | 7.66 | 8.16 | 7.78 | 8.09 |
+| least V_CE | V | 0.606 at 3.135 V | 0.514 at 3.135 V | 0.647 at 3.135 V | 0.5 at 3.135 V | 0.631 at 3.135 V |
+| largest V_CE | V | 1.12 at 3.465 V | 1.27 at 3.465 V | 1.14 at 3.465 V | 1.29 at 3.465 V | 1.19 at 3.465 V |
+| MOS stress | V | 0.533 at 3.465 V | 0.582 at 3.465 V | 0.5 at 3.465 V | 0.582 at 3.465 V | 0.489 at 3.465 V |
+| MOS stress, ibias at zero | V | 0.819 at 3.465 V | 0.829 at 3.465 V | 0.782 at 3.465 V | 0.841 at 3.465 V | 0.772 at 3.465 V |
 
-The model rows are met at every corner, with the figures in doc/model.md. The offset, psrr, step, neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 26,034 um2 of bounding box against 20,000 um2.
+The model rows are met at every corner, with the figures in "Small-signal model of the PCF stage". The offset, psrr, step, neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 29,136 um2 of bounding box against 20,000 um2. On klayout-pex's netlist the bandwidth row is missed at slow_hot and gain_low, as the Extraction section gives.
