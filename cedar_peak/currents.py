@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 
 from . import corners, spice
-from .netlist import PORTS, statements
+from .netlist import PORTS, instance, statements
 from .record import InputError, write_text
 from .wiring import CheckError, read, read_kit
 
@@ -163,16 +163,13 @@ def read_netlist(path, cell):
             continue
         if kind != "X":
             raise InputError(f"{path}: cannot read the line '{line[:80]}'")
-        plain = [word for word in words[1:] if "=" not in word]
-        model = plain[-1] if plain else ""
-        if model not in TERMINALS:
-            raise InputError(f"{path}: {words[0]} uses '{model}', which the check does not know")
-        if len(plain) - 1 != len(TERMINALS[model]):
-            raise InputError(f"{path}: {words[0]} has {len(plain) - 1} nodes, and {model} has {len(TERMINALS[model])}")
-        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        try:
+            model, nodes, parameters = instance(words, TERMINALS)
+        except ValueError as error:
+            raise InputError(f"{path}: {error}") from None
         if parameters.get("m", "1") != "1":
             raise InputError(f"{path}: {words[0]} has m={parameters['m']}; the check takes one device a line")
-        devices.append(Device(words[0], model, dict(zip(TERMINALS[model], plain[:-1])), parameters))
+        devices.append(Device(words[0], model, nodes, parameters))
     if not any(device.model in PROBED for device in devices):
         raise InputError(f"{path} holds no npn13G2, sg13_lv_nmos or rppd")
     return Netlist(path, cell, devices, body)

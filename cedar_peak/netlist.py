@@ -64,6 +64,17 @@ def render(record, command):
     return re.sub(r"\n{3,}", "\n\n", text)
 
 
+def instance(words, terminals):
+    """Model, nodes by terminal and parameters of one kit device line; a ValueError says what is wrong with it."""
+    plain = [word for word in words[1:] if "=" not in word]
+    model = plain[-1] if plain else ""
+    if model not in terminals:
+        raise ValueError(f"{words[0]} uses {model or 'no model'}, which is none of {', '.join(terminals)}")
+    if len(plain) - 1 != len(terminals[model]):
+        raise ValueError(f"{words[0]} has {len(plain) - 1} nodes, and {model} has {len(terminals[model])}")
+    return model, dict(zip(terminals[model], plain[:-1])), dict(word.split("=", 1) for word in words[1:] if "=" in word)
+
+
 def statements(text):
     """The lines of a SPICE text with continuations joined and comments and blank lines left out."""
     lines = []

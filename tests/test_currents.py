@@ -400,7 +400,7 @@ def test_the_bench_probes_each_port_of_the_stage():
 
 
 @pytest.mark.parametrize("text, message", [
-    (NETLIST.replace("X$2 outp.P0.Metal2 inp.P0.Metal2", "X$2 outp.P0.Metal2"), "X\\$2 uses 'vee'|X\\$2 has"),
+    (NETLIST.replace("X$2 outp.P0.Metal2 inp.P0.Metal2", "X$2 outp.P0.Metal2"), "X\\$2 uses vee|X\\$2 has"),
     (NETLIST.replace("Rext_1 tail.P0.Metal1 tail.$4.Metal2 2.79", "Rext_1 tail.P0.Metal1 2.79"), "cannot read the line"),
     (NETLIST.replace(".ENDS stage\n", ""), "no single .subckt"),
     (NETLIST.replace("vcc vee\n", "vcc\n", 1), "not stage with the ports"),

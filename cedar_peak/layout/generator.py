@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ..netlist import PORTS, statements
+from ..netlist import PORTS, instance as kit_instance, statements
 from ..record import InputError, load
 
 PINS = {"npn13G2": ("c", "b", "e", "bn"), "rppd": ("1", "2", "bn"), "cap_cmim": ("plus", "minus"), "sg13_lv_nmos": ("d", "g", "s", "b")}
@@ -145,16 +145,13 @@ def read_netlist(path):
         words = line.split()
         if not words[0].upper().startswith("X"):
             raise LayoutError(f"{path}: {words[0]} is no subcircuit instance of a kit device")
-        plain = [word for word in words[1:] if "=" not in word]
-        model = plain[-1] if plain else ""
-        if model not in PINS:
-            raise LayoutError(f"{path}: {words[0]} uses {model or 'no model'}, which the layout does not draw")
-        if len(plain) - 1 != len(PINS[model]):
-            raise LayoutError(f"{path}: {words[0]} has {len(plain) - 1} nodes, and {model} has {len(PINS[model])}")
-        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        try:
+            model, nets, parameters = kit_instance(words, PINS)
+        except ValueError as error:
+            raise LayoutError(f"{path}: {error}") from None
         if any(key.lower() == "m" for key in parameters):
             raise LayoutError(f"{path}: {words[0]} has m=; write one instance a device")
-        instance = Instance(words[0], model, dict(zip(PINS[model], plain[:-1])), parameters)
+        instance = Instance(words[0], model, nets, parameters)
         match = re.fullmatch(r"X([A-Z][A-Z0-9]*?)([pn]?)(\d*)", words[0])
         instance.group, instance.side = (match.group(1), match.group(2)) if match else (words[0][1:], "")
         if instance.nets.get(BODY.get(model), "vee") != "vee":
