@@ -17,10 +17,13 @@ FOLDER = Path("build/currents")
 # the top of the 3.3 V within 5 percent range, where the branch currents are largest
 VDD = 3.465
 BENCH_CELL = "pcf_stage"
-# KLU solves these 20,000-element netlists in seconds, where the default sparse solver takes ten minutes a corner. Its
-# operating point fails on some corners from the zero start, and which one changes with a shunt conductance at every
-# node, so the settings are tried in this order. 1e9 ohm at every node draws 3.5 nA from the supply.
-SOLVERS = (".options klu", ".options klu rshunt=1e12", ".options klu rshunt=1e9")
+# KLU solves these 20,000-element netlists in seconds, where the default sparse solver takes ten minutes a corner. A
+# 0 V source in series with each terminal made KLU's operating point fail at corners that changed with the extractor's
+# node order, and 1 mohm probes converged but read their current from a drop near the solver's voltage tolerance. A
+# 1 ohm probe converges at most corners, and which corner fails still changes with the node order, so a shunt at every
+# node comes next: 1e12 ohm (3.5 pA a node), then 1e11 ohm, which each converged at the corners where the first failed.
+PROBE_OHM = 1.0
+SOLVERS = (".options klu", ".options klu rshunt=1e12", ".options klu rshunt=1e11")
 
 TERMINALS = {
     "npn13G2": ("c", "b", "e", "bn"),
@@ -177,11 +180,28 @@ def read_netlist(path, cell):
 
 def probe_names(netlist):
     """(device, terminal) of every probe, in the order of the probe numbers."""
-    return [(device.name, terminal) for device in netlist.devices if device.model in PROBED for terminal in PROBED[device.model]]
+    return [(device.name, terminal) for device in netlist.devices if device.model in PROBED for terminal in probed(device)]
+
+
+def probed(device):
+    """The terminals that carry a probe. An sg13_lv_nmos keeps its probe off the side on its bulk's net, because a probe
+    in series with a mirror's source degenerates it and moved the mirrored currents by 0.8%; that side carries the
+    opposite of the other's current."""
+    if device.model != "sg13_lv_nmos":
+        return PROBED[device.model]
+    found = tuple(terminal for terminal in ("d", "s") if device.net(terminal) != device.net("b"))
+    return found or ("d",)
+
+
+def inferred(device):
+    """The terminal whose current is the opposite of the one probe of an sg13_lv_nmos, or None."""
+    if device.model != "sg13_lv_nmos" or len(probed(device)) != 1:
+        return None
+    return "s" if probed(device) == ("d",) else "d"
 
 
 def probed_subcircuit(netlist):
-    """The extracted cell again, with a 0 V source in series with each probed terminal."""
+    """The extracted cell again, with a PROBE_OHM resistor in series with each probed terminal."""
     lines = [f".subckt {netlist.cell}_probed {' '.join(PORTS)}"]
     probes = iter(range(1, len(probe_names(netlist)) + 1))
     devices = iter(netlist.devices)
@@ -192,10 +212,10 @@ def probed_subcircuit(netlist):
         device = next(devices)
         words = line.split()
         if device.model in PROBED:
-            for terminal in PROBED[device.model]:
+            for terminal in probed(device):
                 number = next(probes)
                 position = 1 + TERMINALS[device.model].index(terminal)
-                lines.append(f"vprobe{number} {words[position]} probe{number} 0")
+                lines.append(f"rprobe{number} {words[position]} probe{number} {PROBE_OHM:g}")
                 words[position] = f"probe{number}"
         lines.append(" ".join(words))
     lines.append(f".ends {netlist.cell}_probed")
@@ -227,7 +247,7 @@ def deck(netlist, header, bench=BENCH, solver=SOLVERS[0]):
     for port in PORTS:
         lines += [f"let port_{port} = i(vdut_{port})", f'echo "port_{port} = $&port_{port}"']
     for number in range(1, len(names) + 1):
-        lines += [f"let probe{number} = i(v.xdut.vprobe{number})", f'echo "probe{number} = $&probe{number}"']
+        lines += [f"let probe{number} = @r.xdut.rprobe{number}[i]", f'echo "probe{number} = $&probe{number}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -291,8 +311,10 @@ def tabulate(netlist, simulated):
             if device.model not in PROBED:
                 continue
             group = group_of(device.model, device.nets)
-            for terminal in PROBED[device.model]:
-                amps = terminals[device.name, terminal]
+            found = [(terminal, terminals[device.name, terminal]) for terminal in probed(device)]
+            if inferred(device):
+                found.append((inferred(device), -found[0][1]))
+            for terminal, amps in found:
                 net = device.net(terminal)
                 branch = Branch(group, terminal_key(device.model, terminal, net))
                 table.add(corner, branch, amps)

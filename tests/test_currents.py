@@ -387,9 +387,22 @@ def test_the_netlist_gives_nets_groups_and_probes(tmp_path):
     assert groups == {Group("sg13_lv_nmos", ("ibias", "tail", "vee"))}
     assert currents.net_of("\\$23.P1.GatPoly") == "$23"
     lines = currents.probed_subcircuit(netlist)
-    assert "vprobe1 vcc.P0.GatPoly probe1 0" in lines
+    assert "rprobe1 vcc.P0.GatPoly probe1 1" in lines
     assert "X$2 probe3 probe4 probe5 vee npn13G2 le=9e-07 we=7e-08 Nx=1 m=1" in lines
-    assert len([line for line in lines if line.startswith("vprobe")]) == 2 + 3 + 2 + 2
+    # each sg13_lv_nmos is probed on its tail side alone, whichever terminal the extractor names drain
+    assert len([line for line in lines if line.startswith("rprobe")]) == 2 + 3 + 1 + 1
+    assert "X$4 vee.P1.nSD ibias.P1.GatPoly probe7 vee sg13_lv_nmos w=2.5e-06 l=5e-07" in lines
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-3, 0.5e-3), (0.5e-3, 0.3e-3)])
+def test_the_side_of_a_mirror_on_its_bulk_carries_the_opposite_current(tmp_path, first, second):
+    netlist = currents.read_netlist(write(tmp_path, NETLIST), "stage")
+    assert [currents.probed(device) for device in netlist.devices if device.model == "sg13_lv_nmos"] == [("d",), ("s",)]
+    amps = {("X$3", "d"): first, ("X$4", "s"): second}
+    table = currents.tabulate(netlist, {"tt": (probes(netlist, amps), {"vee": -(first + second), "tail": first + second})})
+    group = Group("sg13_lv_nmos", ("ibias", "tail", "vee"))
+    assert table.currents["tt"][Branch(group, "vee")] == pytest.approx(-(first + second))
+    assert table.peaks["tt"][Branch(group, "vee")] == pytest.approx(max(first, second))
 
 
 def test_the_bench_probes_each_port_of_the_stage():
@@ -488,5 +501,6 @@ def test_the_probes_of_the_schematic_agree_with_its_operating_point(tmp_path):
     model_tail_ma = spice.run(deck, tmp_path / "tail", ["tail"])["tail"]
 
     # the bench's idd_ma holds the 100 uA into ibias as well
-    assert supply_ma == pytest.approx(idd_ma - 0.1, rel=0.01)
-    assert tail_ma == pytest.approx(model_tail_ma, rel=0.01)
+    # a probe that moved a mirror by 0.8% must fail here
+    assert supply_ma == pytest.approx(idd_ma - 0.1, rel=0.002)
+    assert tail_ma == pytest.approx(model_tail_ma, rel=0.002)
