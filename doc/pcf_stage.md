@@ -104,11 +104,11 @@ The figures come from `make extract`, `signoff run signoff/pcf_stage.toml` and `
 
 ## Current density
 
-`cedar-peak currents CELL` holds every contact group, via group, wire and rppd body of build/gds/CELL.gds to the limits of the SG13G2 Process Specification, Sections 2.15 and 2.8. It takes the branch currents from an operating point of the klayout-pex netlist in the dc bench at 3.465 V at every corner, with a 0 V probe on every device terminal, and holds each branch at its largest current. A net's current is parted over its via groups by Kirchhoff's current law, or as a network of 9 ohm a cut where the net has loops. A drawn wire carries the running sum of its flows along its length. The report, build/currents/CELL/report.md, gives every element with its margin, and the command fails on any violation. `make currents` runs it on both cells in CI.
+`cedar-peak currents CELL` holds every contact group, via group, wire and rppd body of build/gds/CELL.gds to the limits of the SG13G2 Process Specification, Sections 2.15 and 2.8. It takes the branch currents from an operating point of the klayout-pex netlist in the dc bench at 3.465 V at every corner, with a probe of 1 ohm in series with every device terminal, and holds each branch at its largest current. An sg13_lv_nmos is probed only on the side away from its bulk, since a probe in its source degenerates the mirror, and its other side carries the opposite current. A net's current is parted over its via groups by Kirchhoff's current law, or as a network of 9 ohm a cut where the net has loops. A drawn wire carries the running sum of its flows along its length. The report, build/currents/CELL/report.md, gives every element with its margin, and the command fails on any violation. `make currents` runs it on both cells in CI.
 
-At commit 255caa4 the least margin is 15.0% on both cells, at the four-contact collector bar of a tail cascode carrying 1.02 mA at fast_cold, and no element exceeds its limit. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, so the check tries `.options klu`, then a shunt of 1e12 ohm and then 1e9 ohm at every node, and the report names the setting that converged at each corner.
+At commit b9ae088 the least margin is 15.1% on both cells, at the four-contact collector bar of a tail cascode carrying 1.02 mA at fast_cold, and no element exceeds its limit. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries `.options klu`, then a shunt of 1e12 ohm and then 1e11 ohm at every node, and the report names the setting that converged at each corner.
 
-`python3 tools/currents_schematic.py pcf_stage` runs the same probes on the schematic at tt and sets each branch of the extracted netlist beside it. At commit 255caa4 every branch lies within 2% of the schematic's, the farthest being the vb reference at 0.218 mA against 0.221 mA, so the check reads the currents that the schematic sets. The fault `single_cut_rc_feed` of the sign-off run leaves one Rc's vcc head on a single Via1 cut, and the check must name that cut.
+`python3 tools/currents_schematic.py pcf_stage` runs the same probes on the schematic at tt and sets each branch of the extracted netlist beside it. At commit b9ae088 every branch lies within 2.5% of the schematic's. The farthest are the follower sinks, at 1.90 mA and 1.91 mA on the extracted netlist against 1.95 mA on the schematic. On the schematic the probes move no collector current of 0.2 mA or more by over 0.06% from the unprobed operating point. The fault `single_cut_rc_feed` of the sign-off run leaves one Rc's vcc head on a single Via1 cut, and the check must name that cut.
 
 ## Benches
 
