@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 from . import corners, spice
+from .density import CUT_LIMIT_MA, RATED_C, RPPD_MA_PER_UM, wire_limit_ma
 from .netlist import PORTS, instance, statements
 from .record import InputError, write_text
 from .wiring import CheckError, read, read_kit
@@ -35,31 +36,12 @@ TERMINALS = {
 PROBED = {"npn13G2": ("c", "b", "e"), "sg13_lv_nmos": ("d", "s"), "rppd": ("1", "2")}
 NAMES = {"c": "collector", "b": "base", "e": "emitter", "d": "drain", "s": "source", "g": "gate", "1": "terminal 1", "2": "terminal 2"}
 
-# Section 2.15 of the SG13G2 Process Specification, 11 years at 105 C, in mA; wires give (narrow width um, narrow mA, mA/um).
-CUT_LIMIT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
-WIRE_LIMIT = {
-    "Metal1": (0.36, 0.36, 1.0),
-    "Metal2": (0.3, 0.6, 2.0),
-    "Metal3": (0.3, 0.6, 2.0),
-    "Metal4": (0.3, 0.6, 2.0),
-    "Metal5": (0.3, 0.6, 2.0),
-    "TopMetal1": (0.0, 0.0, 15.0),
-    "TopMetal2": (0.0, 0.0, 16.0),
-}
-# Section 2.8, per um of rppd width
-RPPD_MA_PER_UM = 1.2
 CUT_OHM = 9.0
 # The probes leave out gate, bulk and substrate currents, so a net's probed currents balance only to this much.
 BALANCE_RELATIVE = 1e-4
 BALANCE_A = 1e-8
 # devices of one group below this mean current are left out of the reported spread
 SPREAD_A = 1e-6
-RATED_C = 105
-
-
-def wire_limit_ma(layer, width_um):
-    narrow, narrow_ma, per_um = WIRE_LIMIT[layer]
-    return narrow_ma if width_um <= narrow else per_um * width_um
 
 
 @dataclass(frozen=True)

@@ -2,6 +2,8 @@ import math
 
 from scipy import constants
 
+from .density import CUT_LIMIT_MA, MARGIN, RPPD_MA_PER_UM
+
 RPPD_SHEET_OHM = 260.0
 RPPD_HEAD_OHM_UM = 35.0
 CMIM_FF_UM2 = 1.5
@@ -39,13 +41,10 @@ REFERENCE_BYPASS_FF = 1000.0
 
 SINK_DROP_V = 0.85
 
-# rppd heads and bodies by Sections 2.8 and 2.15 of the SG13G2 Process Specification; the kit's head holds one row of
-# contacts, as many as fit at 0.34 um pitch in its width less 0.26 um.
-RPPD_MA_PER_UM = 1.2
-CONTACT_MA = 0.3
+# The kit's rppd head holds one row of contacts, as many as fit at 0.34 um pitch in its width less 0.26 um.
+CONTACT_MA = CUT_LIMIT_MA["Cont"]
 CONTACT_PITCH_UM = 0.34
 HEAD_END_UM = 0.26
-CURRENT_MARGIN = 1.25
 
 MOS_FINGER_UM = 2.5
 MOS_L_UM = 0.5
@@ -69,8 +68,8 @@ def rppd_ohm(width_um, length_um):
 
 def rppd_width(current_ma):
     """The narrowest rppd, in steps of 0.1 um, whose body and contact heads carry the current with the margin."""
-    contacts = math.ceil(round(current_ma * CURRENT_MARGIN / CONTACT_MA, 9))
-    width = max(contacts * CONTACT_PITCH_UM + HEAD_END_UM, current_ma * CURRENT_MARGIN / RPPD_MA_PER_UM)
+    contacts = math.ceil(round(current_ma * MARGIN / CONTACT_MA, 9))
+    width = max(contacts * CONTACT_PITCH_UM + HEAD_END_UM, current_ma * MARGIN / RPPD_MA_PER_UM)
     return math.ceil(round(width * 10, 9)) / 10
 
 

@@ -50,7 +50,7 @@ def test_rppd_width_gives_each_head_the_contacts_its_current_needs(ma, width, co
 
 def test_follower_sink_resistor_heads_carry_the_follower_current(sized):
     width = sized["sink"]["series"]["w_um"]
-    assert sizing.head_contacts(width) * sizing.CONTACT_MA >= sized["follower_ma"] * sizing.CURRENT_MARGIN
+    assert sizing.head_contacts(width) * sizing.CONTACT_MA >= sized["follower_ma"] * sizing.MARGIN
 
 
 def test_cmim_side_against_hand_calculation():

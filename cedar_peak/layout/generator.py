@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from ..density import CUT_LIMIT_MA, MARGIN, WIRE_LIMIT
 from ..netlist import PORTS, instance as kit_instance, statements
 from ..record import InputError, load
 
@@ -52,14 +53,10 @@ ENCLOSURE = 60
 EDGE = 5
 EMITTER_UP = 500
 
-# dc limits of the SG13G2 Process Specification, Section 2.15, in mA and mA/um, Metal1 and Metal2 to Metal5
-CUT_LIMIT = 0.4
-METAL1_LIMIT = 1.0
-METAL1_NARROW = 0.36
-METAL_LIMIT = 2.0
-
-# The record's currents are typical; gain_low at 3.465 V draws about a fifth more, so cuts and widths take a quarter more.
-MARGIN = 1.25
+CUT_LIMIT = CUT_LIMIT_MA["Via1"]
+METAL1_NARROW = WIRE_LIMIT["Metal1"][1]
+METAL1_LIMIT = WIRE_LIMIT["Metal1"][2]
+METAL_LIMIT = WIRE_LIMIT["Metal2"][2]
 SIGNAL_CUTS = 2
 SIGNAL_TERMINALS = ("e", "b", "plus", "minus")
 HEAD_ROWS = 2
