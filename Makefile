@@ -3,7 +3,7 @@ CELLS := pcf_stage cdp_stage
 SOURCE_OHM := 50
 EXTRACT_CORNERS := tt slow_hot fast_cold gain_low peak_high
 
-.PHONY: setup all records netlists layouts extract currents compare test study signoff clean
+.PHONY: setup all records netlists layouts extract currents compare test study signoff wiring frontier clean
 
 all: records netlists layouts
 
@@ -15,6 +15,12 @@ build/setup.done: pyproject.toml tools/install
 
 records: setup
 	$(PYTHON) -m cedar_peak size --source $(SOURCE_OHM) --out build/cells
+
+wiring: setup
+	$(PYTHON) -m cedar_peak wiring build/signoff/pcf_stage/netlists/pcf_stage.spice
+
+frontier: setup
+	$(PYTHON) -m cedar_peak frontier
 
 netlists: records
 	$(PYTHON) -m cedar_peak netlist --records build/cells --out build/cells

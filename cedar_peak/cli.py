@@ -34,13 +34,29 @@ def chosen(arguments):
 
 
 def command_size(arguments):
+    from . import procedure
+
     kit_root()
-    outputs = {}
-    for cell in CELLS:
-        outputs[Path(arguments.out, f"{cell}.json")] = record.dump(sizing.size(arguments.source, cell))
+    done = procedure.size(arguments.source, arguments.folder, arguments.frontier, arguments.wiring, arguments.limits)
+    outputs = {Path(arguments.out, f"{cell}.json"): record.dump(done.records[cell]) for cell in CELLS}
+    outputs[Path(arguments.out, "sizing.md")] = done.report
     for path, text in outputs.items():
         record.write_text(path, text)
         print(f"wrote {path}")
+
+
+def command_wiring(arguments):
+    from . import procedure
+
+    path = Path(arguments.netlist)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"extracted netlist {path} cannot be read: {error.strerror}") from None
+    known = procedure.nets(netlist.render(record.load(Path(arguments.records, "pcf_stage.json")), "cedar-peak wiring"))
+    pairs = procedure.read_wiring(text, path, known)
+    record.write_text(arguments.out, procedure.write_wiring(pairs, arguments.netlist))
+    print(f"wrote {arguments.out}, {len(pairs)} pairs of nets, {sum(pairs.values()) * 1e15:.1f} fF in all")
 
 
 def command_netlist(arguments):
@@ -113,7 +129,7 @@ def command_layout(arguments):
     from . import layout
 
     for cell in chosen(arguments):
-        path = layout.build_cell(cell, root=arguments.root)
+        path = layout.build_cell(cell, root=arguments.root, netlists=arguments.netlists)
         print(f"wrote {path}")
 
 
@@ -148,14 +164,33 @@ def command_currents(arguments):
         raise currents.CheckError(currents.violation(failing))
 
 
+def command_frontier(arguments):
+    from . import frontier
+
+    if arguments.plot:
+        frontier.redraw()
+    else:
+        frontier.main()
+
+
 def parser():
     top = Parser(prog="cedar-peak", description="Sizing and views of the PCF cascode gain stage on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
-    size = commands.add_parser("size", help="write the sizing records cells/pcf_stage.json and cells/cdp_stage.json")
+    size = commands.add_parser("size", help="size the stage and write cells/pcf_stage.json, cells/cdp_stage.json and cells/sizing.md")
     size.add_argument("--source", type=positive("resistance", "ohm"), default=50.0, help="source resistance a side, in ohm (default 50)")
-    size.add_argument("--out", default="cells", help="folder of the records (default cells)")
+    size.add_argument("--out", default="cells", help="folder of the records and the sizing report (default cells)")
+    size.add_argument("--frontier", default="cells/frontier.csv", help="the frontier table that gives the counts (default cells/frontier.csv)")
+    size.add_argument("--wiring", default="cells/pcf_stage.wiring.csv", help="the lumped wiring of the last extraction (default cells/pcf_stage.wiring.csv)")
+    size.add_argument("--limits", default=str(corners.LIMITS), help="the specification that holds the rows")
+    size.add_argument("--folder", default="build/size", help="run folders (default build/size)")
     size.set_defaults(run=command_size)
+
+    lumped = commands.add_parser("wiring", help="write the lumped wiring capacitance of an extracted netlist for the sizing")
+    lumped.add_argument("netlist", help="the extracted netlist, such as build/signoff/pcf_stage/netlists/pcf_stage.spice")
+    lumped.add_argument("--records", default="cells", help="folder of the records (default cells)")
+    lumped.add_argument("--out", default="cells/pcf_stage.wiring.csv", help="the table to write (default cells/pcf_stage.wiring.csv)")
+    lumped.set_defaults(run=command_wiring)
 
     spice = commands.add_parser("netlist", help="write cells/NAME.spice from the sizing records")
     spice.add_argument("cells", nargs="*", help="cells to write (default both)")
@@ -183,6 +218,7 @@ def parser():
     draw = commands.add_parser("layout", help="write build/gds/NAME.gds from the record and the schematic")
     draw.add_argument("cells", nargs="*", help="cells to draw (default both)")
     draw.add_argument("--root", default=".", help="project folder (default the current one)")
+    draw.add_argument("--netlists", default="cells", help="folder of the schematics to draw, inside the project folder (default cells)")
     draw.set_defaults(run=command_layout)
 
     pex = commands.add_parser("extract", help="extract build/gds/NAME.gds and run the ac and dc benches on its netlist")
@@ -209,6 +245,10 @@ def parser():
     density.add_argument("--limits", default=str(corners.LIMITS), help="the specification that names the corners")
     density.add_argument("--folder", default="build/currents", help="run folders and the report (default build/currents)")
     density.set_defaults(run=command_currents)
+
+    frontier = commands.add_parser("frontier", help="offset sigma against klayout-pex bandwidth and gain over the grid of counts and tail current")
+    frontier.add_argument("--plot", action="store_true", help="redraw doc/frontier.svg and the table of doc/frontier.md from cells/frontier.csv without simulating")
+    frontier.set_defaults(run=command_frontier)
     return top
 
 

@@ -2,7 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .record import InputError
+from .record import InputError, read_text
 from .spice import models
 
 LIMITS = Path("signoff/pcf_stage.limits.toml")
@@ -21,15 +21,18 @@ class Corner:
     vdd: float = 3.3
 
 
+def read_table(path, what):
+    """A TOML file of the specification, parsed; one that cannot be read or parsed is named with what it is."""
+    try:
+        return tomllib.loads(read_text(path, what))
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{what} {path} is not TOML: {error}") from None
+
+
 def signoff_corners(path=LIMITS):
     """The corners of the locked specification, by name."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise InputError(f"corner table {path} cannot be read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"corner table {path} is not TOML: {error}") from None
+    table = read_table(path, "corner table")
     found = {}
     for entry in table.get("corner", []):
         try:
@@ -66,18 +69,26 @@ def find(name, path=LIMITS):
     return known[name]
 
 
-def header(corner):
-    """The model and temperature lines of a deck at the corner, in the order the sign-off writes them."""
+def header(corner, seed=None):
+    """The model and temperature lines of a deck at the corner, in the order the sign-off writes them.
+
+    A seed of 1 or more draws one mismatch sample from the kit's mismatch sections, as the sign-off
+    draws sample N with seed N.
+    """
     folder = models()
+    if seed is not None and not (isinstance(seed, int) and seed >= 1):
+        raise InputError(f"a mismatch seed is a whole number of 1 or more, not {seed!r}")
+    end = "_mismatch" if seed else ""
     lines = [
-        f"* {corner.name}",
-        f".lib {folder / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".lib {folder / 'cornerMOShv.lib'} mos_{corner.process}",
-        f".lib {folder / 'cornerRES.lib'} res_{corner.res}",
-        f".lib {folder / 'cornerCAP.lib'} cap_{corner.cap}",
-        f".lib {folder / 'cornerHBT.lib'} hbt_{corner.hbt}",
+        f"* {corner.name}" + (f" sample {seed}" if seed else ""),
+        f".lib {folder / 'cornerMOSlv.lib'} mos_{corner.process}{end}",
+        f".lib {folder / 'cornerMOShv.lib'} mos_{corner.process}{end}",
+        f".lib {folder / 'cornerRES.lib'} res_{corner.res}{end}",
+        f".lib {folder / 'cornerCAP.lib'} cap_{corner.cap}{end}",
+        f".lib {folder / 'cornerHBT.lib'} hbt_{corner.hbt}{end}",
         f".lib {folder / 'cornerDIO.lib'} dio_{corner.process if corner.process in ('tt', 'ss', 'ff') else 'tt'}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
     ]
+    if seed:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"

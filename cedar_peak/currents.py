@@ -24,7 +24,9 @@ BENCH_CELL = "pcf_stage"
 # 1 ohm probe converges at most corners, and which corner fails still changes with the node order, so a shunt at every
 # node comes next: 1e12 ohm (3.5 pA a node), then 1e11 ohm, which each converged at the corners where the first failed.
 PROBE_OHM = 1.0
-SOLVERS = (".options klu", ".options klu rshunt=1e12", ".options klu rshunt=1e11")
+# The balance of each net is held to 1e-4 of its current, so the solver runs at that relative tolerance. At the
+# default of 1e-3 the probes of a follower sink of the plain pair at gain_low disagreed by 0.4 uA in 1.84 mA.
+SOLVERS = (".options klu reltol=1e-4", ".options klu reltol=1e-4 rshunt=1e12", ".options klu reltol=1e-4 rshunt=1e11")
 
 TERMINALS = {
     "npn13G2": ("c", "b", "e", "bn"),

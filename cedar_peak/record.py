@@ -77,12 +77,18 @@ def check(record, schema=SCHEMA, where="record"):
     return record
 
 
-def load(path):
+def read_text(path, what):
+    """The text of an input file; one that cannot be read is named with what it is."""
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except OSError as error:
-        raise InputError(f"sizing record {path} cannot be read: {error.strerror}") from None
+        raise InputError(f"{what} {path} cannot be read: {error.strerror}") from None
+
+
+def load(path):
+    path = Path(path)
+    text = read_text(path, "sizing record")
     try:
         record = json.loads(text)
     except json.JSONDecodeError as error:

@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 from scipy import constants
 
@@ -11,7 +12,7 @@ CMIM_FF_UM2 = 1.5
 VCC_V = 3.3
 IBIAS_UA = 100.0
 TAIL_MA = 4.0
-FOLLOWER_MA = 2.0
+CORE_MA = 8.0
 HOT_C = 125.0
 
 Q1_COUNT = 8
@@ -96,11 +97,38 @@ def mos(current_ma, fingers_per_device=MOS_FINGERS_PER_DEVICE):
     return {"finger_w_um": MOS_FINGER_UM, "l_um": MOS_L_UM, "fingers": fingers // count, "count": count}
 
 
-def size(source_ohm, cell="pcf_stage"):
-    """First sizing of the stage, from the design review's starting point."""
-    side_ma = TAIL_MA / 2
-    gm_hot = side_ma / 1000 / thermal_voltage(HOT_C)
-    rc_ohm = 10 ** (GAIN_TARGET_DB / 20) / (gm_hot * GAIN_EFFICIENCY)
+@dataclass(frozen=True)
+class Point:
+    """One design point of the stage: counts a side, currents, and the load and feedback values."""
+
+    q1: int = Q1_COUNT
+    q3: int = Q3_COUNT
+    q2: int = 0
+    tail_ma: float = TAIL_MA
+    rc_ohm: float = 0.0
+    c_ff: float = FEEDBACK_FF
+
+    @property
+    def follower_ma(self):
+        return round((CORE_MA - self.tail_ma) / 2, 6)
+
+    @property
+    def cascodes(self):
+        return self.q2 or math.ceil(round(self.tail_ma / 2 / DEVICE_MA, 9))
+
+    @property
+    def load_ohm(self):
+        if self.rc_ohm:
+            return self.rc_ohm
+        gm_hot = self.tail_ma / 2 / 1000 / thermal_voltage(HOT_C)
+        return 10 ** (GAIN_TARGET_DB / 20) / (gm_hot * GAIN_EFFICIENCY)
+
+
+def size(source_ohm, cell="pcf_stage", point=Point()):
+    """The record of the stage at a design point; the default point is the first sizing, from the design review."""
+    side_ma = point.tail_ma / 2
+    follower_ma = point.follower_ma
+    rc_ohm = point.load_ohm
 
     vcas_drop_ohm = (VCE1_TARGET_V + VBE_DEVICE_V - VBE_DIODE_V) / (VCAS_UA * 1e-6)
     output_v = VCC_V - side_ma * 1e-3 * rc_ohm - VBE_DEVICE_V
@@ -119,19 +147,19 @@ def size(source_ohm, cell="pcf_stage"):
         "source_ohm": float(source_ohm),
         "vcc_v": VCC_V,
         "ibias_ua": IBIAS_UA,
-        "tail_ma": TAIL_MA,
-        "follower_ma": FOLLOWER_MA,
-        "q1": {"count": Q1_COUNT, "nx": 1},
-        "q2": {"count": math.ceil(side_ma / DEVICE_MA), "nx": 1},
-        "q3": {"count": Q3_COUNT, "nx": 1},
+        "tail_ma": point.tail_ma,
+        "follower_ma": follower_ma,
+        "q1": {"count": point.q1, "nx": 1},
+        "q2": {"count": point.cascodes, "nx": 1},
+        "q3": {"count": point.q3, "nx": 1},
         "rc": resistor(rc_ohm, RC_WIDTH_UM),
-        "c": {"w_um": cmim_side(FEEDBACK_FF), "l_um": cmim_side(FEEDBACK_FF)},
+        "c": {"w_um": cmim_side(point.c_ff), "l_um": cmim_side(point.c_ff)},
         "sink": {
-            "series": resistor(SINK_DROP_V / (FOLLOWER_MA * 1e-3), rppd_width(FOLLOWER_MA)),
-            "cascode": {"count": math.ceil(FOLLOWER_MA / CASCODE_MA), "nx": 1},
-            "mos": mos(FOLLOWER_MA),
+            "series": resistor(SINK_DROP_V / (follower_ma * 1e-3), rppd_width(follower_ma)),
+            "cascode": {"count": math.ceil(round(follower_ma / CASCODE_MA, 9)), "nx": 1},
+            "mos": mos(follower_ma),
         },
-        "tail": {"cascode": {"count": math.ceil(TAIL_MA / CASCODE_MA), "nx": 1}, "mos": mos(TAIL_MA)},
+        "tail": {"cascode": {"count": math.ceil(round(point.tail_ma / CASCODE_MA, 9)), "nx": 1}, "mos": mos(point.tail_ma)},
         "mirror": mos(IBIAS_UA / 1000),
         "reference": {
             "top": resistor(reference_top_ohm, BIAS_WIDTH_UM, SEGMENT_UM),

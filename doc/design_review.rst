@@ -25,18 +25,18 @@ First review
    * - 2
      - Offset and bandwidth do not both close at 125 C.
      - high
-     - Not closed yet. The first sizing takes eight Q1 and four Q3 a side from the review's frontier. The frontier study and, if it needs one, the offset-cancellation loop come with the sizing procedure.
-     - Pending rows ``pcf_stage:spec:offset`` and ``unbuilt:study:frontier``.
+     - The frontier study maps offset sigma against bandwidth and gain over the counts of Q1, Q2 and Q3 and the tail, on klayout-pex extractions of each point. No point meets both rows, so the sizing takes the least offset among the points that meet bandwidth (four Q1, four Q2 and four Q3 a side), and the stage needs the offset-cancellation loop, which is not built yet.
+     - "Offset and bandwidth frontier of pcf_stage", and the offset row of the sign-off run at every corner with 40 samples, which stands in pending row ``pcf_stage:spec:offset``.
    * - 3
      - Gain falls under 12 dB at gain_low with a fixed reference.
      - high
-     - The first sizing sets Rc from the gain at 125 C with a margin of 1 dB over the row.
-     - The gain row of the ac bench at gain_low, in the sign-off run. The full closure with the current budget is pending in ``unbuilt:tool:sizing_procedure``.
+     - ``cedar-peak size`` takes the least whole-ohm Rc that gives the gain row and 0.5 dB at gain_low, inside the 8.0 mA core budget, and checks the supply current at every corner and supply.
+     - The gain and supply_current rows of the sign-off run, and ``test_gain_closure_takes_the_least_whole_ohm`` and ``test_supply_current_just_past_the_row_ends_the_sizing`` in ``test_procedure.py``.
    * - 4
      - The no-cascode fault in the sizing crashes its own build, and a bench that names Q2 voids its runs.
      - high
-     - Two fault entries are planned. The dc and ac benches read only ports and nets that the layout labels, and name no device.
-     - ``test_benches.py`` runs both benches on fixtures that hold no device at all. The faults are pending in ``unbuilt:fault:no_cascode_views`` and ``unbuilt:fault:no_cascode_sizing``.
+     - Two fault entries. ``no_cascode_views`` shorts Q2 out in the netlist generator and draws the layout from that netlist, and must fail the breakdown row. ``no_cascode_sizing`` leaves Q2 out of the sizing's circuit, and ``cedar-peak size`` must stop naming the breakdown check. The benches read only ports and nets that the layout labels, and name no device.
+     - Both [[fault]] entries of the sign-off run, and ``test_benches.py``, which runs the benches on fixtures that hold no device at all.
    * - 5
      - The kit's LU.b rule does not notice a missing guard ring.
      - high
@@ -60,8 +60,8 @@ First review
    * - 9
      - The doubled-C fault could stop the sizing.
      - medium
-     - The fault is planned in the generators, after the sizing.
-     - Pending row ``unbuilt:fault:doubled_c``.
+     - The patch doubles the area of C in the netlist generator, which the layout follows, and the fault's build draws the views from the committed record without sizing again.
+     - The ``doubled_c`` [[fault]] entry of the sign-off run, which must fail the peaking row.
 
 Second review
 -------------
@@ -113,5 +113,9 @@ The third review read the wiring and offset-loop changes of the plan. Entry 12 b
 
 Differences from the plan
 -------------------------
+
+The plan has scipy.optimize search the model and ngspice confirm the chosen point. ``cedar-peak size`` searches ngspice directly, with scipy's brentq for Rc and a bisection over whole femtofarads for C, because the peaking that decides C moves by about 0.15 dB a femtofarad near the target, while the model's bandwidth and peaking at twice C miss ngspice's by more than 20% at several pairings ("Small-signal model of the PCF stage"). Each search takes under ten runs of a few seconds.
+
+The sizing's checks of the plan cover equation (1), the V_CE window and the MOS stress. Entry 17 of the design review, from its reading of the error amplifier in the offset loop, also asks the sizing to check the thermal-node rise of each junction at the hot corners and to report it, which is not built yet and stands in pending row ``unbuilt:check:thermal_rise``.
 
 The plan biases each cascode base from vcc through a divider. In a first schematic run with a plain rppd divider of 60 uA, the base current of the 8 mA of cascodes pulled the bases down to 1.05 V at slow_hot, the source drains fell to 0.25 V, and a sink cascode reached 1.49 V at 3.465 V. The divider's lower leg is therefore an rppd in series with a diode-connected npn13G2, carrying 200 uA, so that the drains sit near the drop across that rppd at every temperature. The bias networks then draw about 0.28 mA instead of the plan's 0.15 mA, within the 10 mA supply row.

@@ -80,3 +80,86 @@ def test_ac_without_a_crossing_gives_no_bandwidth(tmp_path):
     figures = simulate(tmp_path, "ac.sp", "ac_stage.spice", fpole="1e12")
     assert math.isnan(figures["bw_ghz"])
     assert figures["errors"] > 0
+
+
+@pytest.mark.parametrize("offset, gain, expected", [("40m", 4, 10), ("-40m", 4, -10), ("40m", -4, -10)])
+def test_offset_against_hand_calculation(tmp_path, offset, gain, expected):
+    figures = simulate(tmp_path, "offset.sp", "offset_stage.spice", offset=offset, gain=gain)
+    assert figures["vos_mv"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_offset_divides_by_the_gain_at_100_mhz(tmp_path):
+    figures = simulate(tmp_path, "offset.sp", "offset_stage.spice", offset="40m", gain=4, fpole="100e6")
+    assert figures["vos_mv"] == pytest.approx(40 / (4 / math.sqrt(2)), rel=1e-4)
+
+
+def test_offset_without_gain_gives_no_figure(tmp_path):
+    figures = simulate(tmp_path, "offset.sp", "offset_stage.spice", gain=0)
+    assert math.isnan(figures["vos_mv"])
+    assert figures["errors"] > 0
+
+
+@pytest.mark.parametrize("low, high", [(0.02, 0.01), (0.01, 0.02)])
+def test_psrr_finds_the_least_at_either_end(tmp_path, low, high):
+    figures = simulate(tmp_path, "psrr.sp", "psrr_stage.spice", low=low, high=high)
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(4 / 0.02), abs=0.01)
+
+
+def test_psrr_against_hand_calculation(tmp_path):
+    figures = simulate(tmp_path, "psrr.sp", "psrr_stage.spice", gain=5, low=0.01, high=0)
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(5 / 0.01), abs=0.01)
+
+
+def test_psrr_counts_a_coupling_just_above_the_floor(tmp_path):
+    figures = simulate(tmp_path, "psrr.sp", "psrr_stage.spice", low="2.5e-9", high=0, corner="1e12")
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(4 / 2.5e-9), abs=0.01)
+
+
+def test_psrr_fails_just_under_the_floor(tmp_path):
+    figures = simulate(tmp_path, "psrr.sp", "psrr_stage.spice", low="1.5e-9", high=0, corner="1e12")
+    assert "psrr_db" not in figures
+    assert figures["errors"] > 0
+
+
+def test_psrr_without_mismatch_fails(tmp_path):
+    figures = simulate(tmp_path, "psrr.sp", "psrr_stage.spice", low=0, high=0)
+    assert "psrr_db" not in figures
+    assert figures["errors"] > 0
+
+
+@pytest.mark.parametrize("quality", [1, 3])
+def test_step_overshoot_against_hand_calculation(tmp_path, quality):
+    figures = simulate(tmp_path, "step.sp", "ac_stage.spice", quality=quality, fpole="20e9")
+    damping = 1 / (2 * quality)
+    expected = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+    assert figures["overshoot_pct"] == pytest.approx(expected, rel=0.01)
+    assert figures["final"] == pytest.approx(4 * 0.02, rel=1e-3)
+
+
+def test_step_without_overshoot_gives_zero(tmp_path):
+    figures = simulate(tmp_path, "step.sp", "ac_stage.spice", quality=0.5, fpole="20e9")
+    assert figures["overshoot_pct"] == 0
+
+
+def test_step_still_ringing_at_the_end_gives_no_figure(tmp_path):
+    figures = simulate(tmp_path, "step.sp", "ac_stage.spice", quality=3.3, fpole="20e9")
+    assert "overshoot_pct" not in figures
+    assert figures["errors"] > 0
+
+
+def test_step_without_gain_gives_no_figure(tmp_path):
+    figures = simulate(tmp_path, "step.sp", "ac_stage.spice", gain=0)
+    assert "overshoot_pct" not in figures
+    assert figures["errors"] > 0
+
+
+@pytest.mark.parametrize("gain", [1.1, -1.1])
+def test_step_just_over_unity_gain_gives_the_overshoot(tmp_path, gain):
+    figures = simulate(tmp_path, "step.sp", "ac_stage.spice", gain=gain, quality=1, fpole="20e9")
+    assert figures["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi / math.sqrt(3)), rel=0.01)
+
+
+def test_step_just_under_unity_gain_gives_no_figure(tmp_path):
+    figures = simulate(tmp_path, "step.sp", "ac_stage.spice", gain=0.9, quality=1, fpole="20e9")
+    assert "overshoot_pct" not in figures
+    assert figures["errors"] > 0

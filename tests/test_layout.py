@@ -301,3 +301,14 @@ def test_missing_tool_or_kit_raises(tmp_path, monkeypatch, variable, value, mess
     monkeypatch.setenv(variable, str(tmp_path / value))
     with pytest.raises(LayoutError, match=message):
         build_cell("pcf_stage", root=tmp_path)
+
+
+@pytest.mark.xfail(raises=LayoutError, strict=True, reason="listed miss: with two Q2 a side the generator finds no room for a cut on the base of XQ2n1")
+def test_two_cascodes_a_side_at_eight_q1_lay_out(tmp_path):
+    from cedar_peak import netlist, sizing
+
+    (tmp_path / "cells").mkdir()
+    record = sizing.size(50, "pcf_stage", sizing.Point(q1=8, q2=2, q3=4))
+    (tmp_path / "cells" / "pcf_stage.json").write_text(json.dumps(record))
+    (tmp_path / "cells" / "pcf_stage.spice").write_text(netlist.render(record, "test"))
+    build_cell("pcf_stage", root=tmp_path)

@@ -57,9 +57,14 @@ def test_cmim_side_against_hand_calculation():
     assert sizing.cmim_side(37.5) == pytest.approx(5.0, abs=0.01)
 
 
-def test_committed_records_equal_a_fresh_sizing():
-    for cell in record.CELLS:
-        assert json.loads((ROOT / "cells" / f"{cell}.json").read_text()) == sizing.size(50, cell)
+def test_committed_records_are_the_sizing_of_a_whole_ohm_and_whole_femtofarad_point():
+    pcf = json.loads((ROOT / "cells" / "pcf_stage.json").read_text())
+    counts = {"q1": pcf["q1"]["count"], "q3": pcf["q3"]["count"], "q2": pcf["q2"]["count"], "tail_ma": pcf["tail_ma"]}
+    farad_ff = round(pcf["c"]["w_um"] * pcf["c"]["l_um"] * sizing.CMIM_FF_UM2)
+    found = [ohm for ohm in range(40, 401) if sizing.size(50, "pcf_stage", sizing.Point(**counts, rc_ohm=float(ohm), c_ff=float(farad_ff))) == pcf]
+    assert len(found) == 1
+    point = sizing.Point(**counts, rc_ohm=float(found[0]), c_ff=float(farad_ff))
+    assert json.loads((ROOT / "cells" / "cdp_stage.json").read_text()) == sizing.size(50, "cdp_stage", point)
 
 
 @pytest.mark.parametrize("path", [("q1", "count"), ("rc", "w_um"), ("vcas", "top"), ("layout",)])
@@ -151,7 +156,9 @@ def test_netlist_leaves_earlier_output_when_a_record_is_garbled(tmp_path):
     assert earlier.read_text() == "earlier\n"
 
 
-def test_size_writes_both_records(tmp_path):
-    assert cli.main(["size", "--source", "200", "--out", str(tmp_path)]) == 0
-    assert record.load(tmp_path / "pcf_stage.json")["source_ohm"] == 200.0
-    assert "c" not in record.load(tmp_path / "cdp_stage.json")
+def test_size_writes_both_records_and_the_report(tmp_path):
+    out = tmp_path / "records"
+    assert cli.main(["size", "--source", "200", "--out", str(out), "--folder", str(tmp_path / "runs")]) == 0
+    assert record.load(out / "pcf_stage.json")["source_ohm"] == 200.0
+    assert "c" not in record.load(out / "cdp_stage.json")
+    assert "Sizing of pcf_stage at 200 ohm" in (out / "sizing.md").read_text()

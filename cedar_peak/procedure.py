@@ -1,0 +1,408 @@
+import csv
+import dataclasses
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy import optimize
+
+from . import corners, netlist, sizing
+from .record import InputError, read_text
+from .spice import SimulationError, run, spread
+
+BENCHES = Path("benches")
+FRONTIER = Path("cells/frontier.csv")
+WIRING = Path("cells/pcf_stage.wiring.csv")
+
+GAIN_MARGIN_DB = 0.5
+LEAST_RC_OHM = 40.0
+MOST_RC_OHM = 400.0
+RC_STEP_OHM = 1.0
+RC_STEPS = 20
+
+PEAKING_TARGET_DB = 0.8
+
+# The design aims under the 2 mV row because a 40-sample sigma spreads by about 11%.
+OFFSET_AIM_MV = 1.7
+OVERSHOOT_TARGET_PCT = 15.0
+LEAST_C_FF = 4
+MOST_C_FF = 60
+
+# The input follows the output common mode in the benches, so V_OUT - V_IN at the Q1 bases is only the
+# base current's drop in the 50 ohm source, well under a millivolt.
+EQUATION_TOLERANCE_V = 0.01
+
+SUPPLIES = (3.135, 3.3, 3.465)
+GAIN_CORNER = "gain_low"
+BANDWIDTH_CORNER = "slow_hot"
+PEAKING_CORNER = "peak_high"
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def limits(path=corners.LIMITS):
+    """The bounds of the specification's rows, by row name."""
+    table = corners.read_table(path, "specification")
+    rows = {row.get("name"): row for row in table.get("spec", [])}
+    for name, bound in (("gain", "min"), ("bandwidth", "min"), ("supply_current", "max"), ("breakdown", "max"), ("headroom", "min"), ("mos_stress", "max"), ("standby_stress", "max")):
+        if not isinstance(rows.get(name, {}).get(bound), (int, float)):
+            raise InputError(f"specification {path} has no {bound} for the row {name}")
+    return rows
+
+
+def schematic(record):
+    return netlist.render(record, "cedar-peak size")
+
+
+def bench_body(bench, source_ohm, cell="pcf_stage"):
+    """A deck of the benches folder without its title, on the cell, with the record's source resistance a side."""
+    path = BENCHES / bench
+    body = read_text(path, "bench").split("\n", 1)[-1]
+    body, count = re.subn(r"(?m)^(rsource[pn] \S+ \S+) \S+$", lambda match: f"{match.group(1)} {source_ohm:g}", body)
+    if count != 2:
+        raise InputError(f"bench {path} has not one source resistor a side")
+    return re.sub(r"(?m)^(x\w+ .*) pcf_stage$", lambda match: f"{match.group(1)} {cell}", body)
+
+
+def deck(bench, record, corner):
+    """A bench deck on the record's schematic at the corner."""
+    return f"* {bench} of the sizing at {corner.name}\n{corners.header(corner)}{schematic(record)}\n{bench_body(bench, record['source_ohm'], record['cell'])}"
+
+
+def ac(record, corner, folder):
+    return run(deck("ac.sp", record, corner), folder, ("gain_db", "bw_ghz", "peaking_db"))
+
+
+def gain_db(point, source_ohm, corner, folder):
+    record = sizing.size(source_ohm, "pcf_stage", point)
+    return run(deck("ac.sp", record, corner), folder, ("gain_db",))["gain_db"]
+
+
+def close_gain(point, source_ohm, folder, rows=None):
+    """The design point with the least whole-ohm Rc that gives the gain row and its margin at gain_low."""
+    rows = rows or limits()
+    target = rows["gain"]["min"] + GAIN_MARGIN_DB
+    corner = corners.find(GAIN_CORNER)
+    folder = Path(folder)
+    evaluations = iter(range(1000))
+
+    def short(ohm):
+        return gain_db(dataclasses.replace(point, rc_ohm=ohm), source_ohm, corner, folder / f"gain{next(evaluations)}") - target
+
+    if short(MOST_RC_OHM) < 0:
+        raise SizingError(f"gain check fails at {GAIN_CORNER}: Rc of {MOST_RC_OHM:g} ohm gives under {target:g} dB with {point.q1} Q1 a side")
+    if short(LEAST_RC_OHM) >= 0:
+        ohm = LEAST_RC_OHM
+    else:
+        ohm = math.ceil(optimize.brentq(short, LEAST_RC_OHM, MOST_RC_OHM, xtol=RC_STEP_OHM / 4))
+    for _ in range(RC_STEPS):
+        if short(ohm) >= 0:
+            return dataclasses.replace(point, rc_ohm=float(ohm))
+        ohm += RC_STEP_OHM
+    raise SizingError(f"gain check fails at {GAIN_CORNER}: no Rc within {RC_STEPS} ohm of the search's root gives {target:g} dB")
+
+
+@dataclass(frozen=True)
+class Finding:
+    check: str
+    corner: str
+    vdd: float
+    device: str
+    value: float
+    limit: float
+    unit: str = "V"
+
+    def describe(self):
+        side = "under" if self.check == "headroom" else "over"
+        return (
+            f"{self.check} check fails at {self.corner}, {self.vdd:g} V: {self.device} has {self.value:.4g} {self.unit}, "
+            f"{side} the limit of {self.limit:g} {self.unit}"
+        )
+
+
+def base_net(name):
+    """The schematic net of an extracted net piece, such as c1n__label14xn0 (Magic) or c1n.$151.Metal3 (klayout-pex)."""
+    return name.split("__", 1)[0].split(".", 1)[0]
+
+
+def read_wiring(text, where, known):
+    """The capacitance of the extracted wiring between each pair of schematic nets, in F."""
+    pairs = {}
+    inside = False
+    for line in netlist.statements(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "pcf_stage"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or words[0][0] not in "Cc":
+            continue
+        if len(words) < 4:
+            raise InputError(f"{where}: the capacitor line '{line}' has no value")
+        first, second = (base_net(word) for word in words[1:3])
+        if first == second or first not in known or second not in known:
+            continue
+        key = tuple(sorted((first, second)))
+        pairs[key] = pairs.get(key, 0.0) + spice_number(words[3], where)
+    if not pairs:
+        raise InputError(f"{where} holds no wiring capacitance of the cell pcf_stage between nets of its schematic")
+    return pairs
+
+
+def spice_number(text, where):
+    from .spice import number
+
+    try:
+        return number(text)
+    except InputError:
+        raise InputError(f"{where}: '{text}' is not a capacitance") from None
+
+
+def nets(text):
+    """The nets of a rendered schematic, ports included."""
+    found = set(netlist.PORTS)
+    for _, connected, _, _ in netlist.instances(text):
+        found.update(connected)
+    return found
+
+
+def write_wiring(pairs, source):
+    lines = [f"# generated by `cedar-peak wiring {source}`; the lumped wiring capacitance of that extraction, net to net", "first,second,ff"]
+    lines += [f"{first},{second},{farad * 1e15:.4f}" for (first, second), farad in sorted(pairs.items())]
+    return "\n".join(lines) + "\n"
+
+
+def load_wiring(path):
+    path = Path(path)
+    text = read_text(path, "wiring table")
+    rows = [line for line in text.splitlines() if line and not line.startswith("#")]
+    if not rows or rows[0] != "first,second,ff":
+        raise InputError(f"wiring table {path} does not start with the columns first,second,ff")
+    pairs = {}
+    for number, row in enumerate(csv.reader(rows[1:]), start=2):
+        try:
+            first, second, femto = row
+            value = float(femto)
+        except ValueError:
+            raise InputError(f"wiring table {path}: row {number} is not two nets and a capacitance in fF") from None
+        if not (math.isfinite(value) and value >= 0) or not first or not second:
+            raise InputError(f"wiring table {path}: row {number} is not two nets and a capacitance in fF")
+        pairs[(first, second)] = value * 1e-15
+    if not pairs:
+        raise InputError(f"wiring table {path} has no rows")
+    return pairs
+
+
+def wired(text, pairs):
+    """The schematic with the lumped wiring capacitance of the last extraction across its nets."""
+    known = nets(text)
+    missing = sorted({net for pair in pairs for net in pair} - known)
+    if missing:
+        raise InputError(f"the wiring table names nets that the schematic does not have: {', '.join(missing)}")
+    lines = [f"CW{index} {first} {second} {farad:.6g}" for index, ((first, second), farad) in enumerate(sorted(pairs.items()))]
+    head, end = text.rsplit(".ends", 1)
+    return head + "* lumped wiring of the last extraction, for the sizing only\n" + "\n".join(lines) + "\n.ends" + end
+
+
+def wired_deck(bench, record, corner, pairs):
+    text = wired(schematic(record), pairs)
+    return f"* {bench} of the sizing at {corner.name}, with wiring\n{corners.header(corner)}{text}\n{bench_body(bench, record['source_ohm'], record['cell'])}"
+
+
+def peaking_db(point, source_ohm, pairs, folder):
+    record = sizing.size(source_ohm, "pcf_stage", point)
+    return run(wired_deck("ac.sp", record, corners.find(PEAKING_CORNER), pairs), folder, ("peaking_db",))["peaking_db"]
+
+
+def overshoot_pct(point, source_ohm, pairs, folder):
+    record = sizing.size(source_ohm, "pcf_stage", point)
+    return run(wired_deck("step.sp", record, corners.find(PEAKING_CORNER), pairs), folder, ("overshoot_pct",))["overshoot_pct"]
+
+
+def pick_feedback(point, source_ohm, pairs, folder):
+    """The point with the largest whole-fF C whose peaking and overshoot at peak_high stay under the targets."""
+    folder = Path(folder)
+
+    def holds(farad_ff):
+        trial = dataclasses.replace(point, c_ff=float(farad_ff))
+        return peaking_db(trial, source_ohm, pairs, folder / f"peaking{farad_ff}") < PEAKING_TARGET_DB
+
+    if not holds(LEAST_C_FF):
+        raise SizingError(f"peaking check fails at {PEAKING_CORNER}: even {LEAST_C_FF} fF of C peaks {PEAKING_TARGET_DB:g} dB or more")
+    low, high = LEAST_C_FF, MOST_C_FF
+    if holds(high):
+        low = high
+    while high - low > 1:
+        middle = (low + high) // 2
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    for farad_ff in range(low, LEAST_C_FF - 1, -1):
+        trial = dataclasses.replace(point, c_ff=float(farad_ff))
+        if overshoot_pct(trial, source_ohm, pairs, folder / f"step{farad_ff}") < OVERSHOOT_TARGET_PCT:
+            return trial
+    raise SizingError(f"overshoot check fails at {PEAKING_CORNER}: even {LEAST_C_FF} fF of C overshoots {OVERSHOOT_TARGET_PCT:g}%")
+
+
+def operating_deck(record, corner):
+    """The dc bench's circuit with every net of the stage under test printed, biased and with ibias at zero."""
+    circuit = bench_body("dc.sp", record["source_ohm"], record["cell"]).split(".control", 1)[0]
+    text = schematic(record)
+    names = sorted(nets(text))
+    probes = [(net, net if net in netlist.PORTS else f"xdut.{net}") for net in names]
+    lines = ["op", "let supply_ma = -i(vcc) * 1000", 'echo "biased_supply_ma = $&supply_ma"']
+    lines += [f'echo "biased_{net} = $&v({probe})"' for net, probe in probes]
+    lines += ["alter iref dc = 0", "op"] + [f'echo "standby_{net} = $&v({probe})"' for net, probe in probes]
+    control = ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    return f"* operating points of the sizing at {corner.name}, {corner.vdd:g} V\n{corners.header(corner)}{text}\n{circuit}{control}", names
+
+
+def voltages(record, corner, folder):
+    deck_text, names = operating_deck(record, corner)
+    wanted = [f"{state}_{net}" for state in ("biased", "standby") for net in names] + ["biased_supply_ma"]
+    values = run(deck_text, folder, wanted)
+    found = {state: {net: values[f"{state}_{net}"] for net in names} for state in ("biased", "standby")}
+    found["supply_ma"] = values["biased_supply_ma"]
+    return found
+
+
+def findings(text, corner_name, vdd, biased, standby, rows):
+    """Every breach of the dc limits at one corner and supply, in the order equation (1), headroom, breakdown, MOS stress."""
+    found = []
+    for half, output, source in (("p", "outn", "inp"), ("n", "outp", "inn")):
+        residual = biased[output] - biased[source]
+        if abs(residual) > EQUATION_TOLERANCE_V:
+            found.append(Finding("equation (1)", corner_name, vdd, f"half {half} ({output} against {source})", abs(residual), EQUATION_TOLERANCE_V))
+    low, high, stress, standby_stress = (
+        rows["headroom"]["min"], rows["breakdown"]["max"], rows["mos_stress"]["max"], rows["standby_stress"]["max"],
+    )
+    bipolar, unipolar = [], []
+    for name, connected, model, _ in netlist.instances(text):
+        if model == "npn13G2":
+            bipolar.append((name, connected))
+        elif model.startswith("sg13_lv_"):
+            unipolar.append((name, connected))
+    for name, (collector, _, emitter, _) in bipolar:
+        vce = biased[collector] - biased[emitter]
+        if vce < low:
+            found.append(Finding("headroom", corner_name, vdd, name, vce, low))
+    for name, (collector, _, emitter, _) in bipolar:
+        vce = biased[collector] - biased[emitter]
+        if vce > high:
+            found.append(Finding("breakdown", corner_name, vdd, name, vce, high))
+    for check, state, limit in (("mos stress", biased, stress), ("standby stress", standby, standby_stress)):
+        for name, (drain, gate, source, _) in unipolar:
+            largest = max(abs(state[drain] - state[source]), abs(state[gate] - state[source]), abs(state[gate] - state[drain]))
+            if largest > limit:
+                found.append(Finding(check, corner_name, vdd, name, largest, limit))
+    return found
+
+
+def confirm(record, folder, rows=None, names=None):
+    """Equation (1), the V_CE window, the MOS stress and the supply current at every corner and supply; a breach ends the sizing."""
+    rows = rows or limits()
+    table = corners.signoff_corners()
+    chosen = [table[name] for name in (names or table)]
+    points = [dataclasses.replace(corner, vdd=vdd) for corner in chosen for vdd in SUPPLIES]
+    jobs = [(record, point, Path(folder) / f"{point.name}_{point.vdd:g}") for point in points]
+    text = schematic(record)
+    results = spread(voltages, jobs)
+    found = []
+    for point, measured in zip(points, results):
+        found += findings(text, point.name, point.vdd, measured["biased"], measured["standby"], rows)
+        if measured["supply_ma"] > rows["supply_current"]["max"]:
+            found.append(Finding("supply current", point.name, point.vdd, "vcc", measured["supply_ma"], rows["supply_current"]["max"], "mA"))
+    if found:
+        raise SizingError(worst(found).describe())
+    return len(points)
+
+
+def worst(found):
+    """The first check in the order of the findings, and its largest breach."""
+    order = ("equation (1)", "headroom", "breakdown", "mos stress", "standby stress", "supply current")
+    return min(found, key=lambda finding: (order.index(finding.check), -abs(finding.value - finding.limit)))
+
+
+def load_frontier(path=FRONTIER):
+    """The frontier's points as tables of their columns, read by the frontier study's own reader."""
+    from .frontier import read_table
+
+    return [dataclasses.asdict(row) for row in read_table(path)]
+
+
+def least_bandwidth(point):
+    return min(point["bw_slow_hot_ghz"], point["bw_gain_low_ghz"])
+
+
+def largest_offset(point):
+    return max(point["offset_slow_hot_mv"], point["offset_gain_low_mv"])
+
+
+def choose(points, rows):
+    """Gain and bandwidth first, then the least offset at 125 C; where no point meets bandwidth, the widest that meets gain."""
+    gaining = [point for point in points if point["gain_gain_low_db"] >= rows["gain"]["min"]]
+    if not gaining:
+        raise SizingError(f"gain check fails at {GAIN_CORNER}: no point of the frontier gives {rows['gain']['min']:g} dB")
+    wide = [point for point in gaining if least_bandwidth(point) >= rows["bandwidth"]["min"]]
+    if wide:
+        return min(wide, key=lambda point: (largest_offset(point), -least_bandwidth(point))), True
+    return max(gaining, key=lambda point: (least_bandwidth(point), -largest_offset(point))), False
+
+
+def point_of(chosen):
+    return sizing.Point(q1=int(chosen["q1"]), q2=int(chosen["q2"]), q3=int(chosen["q3"]), tail_ma=chosen["tail_ma"])
+
+
+@dataclass
+class Sizing:
+    records: dict
+    report: str
+
+
+def size(source_ohm, folder, frontier=FRONTIER, wiring=None, limits_path=corners.LIMITS):
+    """The sizing procedure: counts from the frontier, Rc from the gain, C from the peaking, then the dc checks."""
+    rows = limits(limits_path)
+    folder = Path(folder)
+    points = load_frontier(frontier)
+    pairs = load_wiring(wiring or WIRING)
+    chosen, wide = choose(points, rows)
+    point = close_gain(point_of(chosen), source_ohm, folder / "gain", rows)
+
+    # dc checks before C is chosen, since C does not move the operating point
+    confirm(sizing.size(source_ohm, "pcf_stage", point), folder / "confirm" / "biased", rows)
+    point = pick_feedback(point, source_ohm, pairs, folder / "feedback")
+    records = {cell: sizing.size(source_ohm, cell, point) for cell in ("pcf_stage", "cdp_stage")}
+    for cell, record in records.items():
+        confirm(record, folder / "confirm" / cell, rows)
+    figures = {}
+    for name in (GAIN_CORNER, BANDWIDTH_CORNER, PEAKING_CORNER):
+        figures[name] = run(wired_deck("ac.sp", records["pcf_stage"], corners.find(name), pairs), folder / "figures" / name, ("gain_db", "bw_ghz", "peaking_db"))
+    overshoot = overshoot_pct(point, source_ohm, pairs, folder / "figures" / "step")
+    sources = (Path(frontier), Path(wiring or WIRING))
+    return Sizing(records, report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot))
+
+
+def report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot):
+    aim = OFFSET_AIM_MV
+    lines = [
+        f"# Sizing of pcf_stage at {source_ohm:g} ohm",
+        "",
+        f"Generated by `cedar-peak size --source {source_ohm:g}` from {sources[0]} and {sources[1]}. The figures are ngspice runs of the schematic with the lumped wiring of the last extraction.",
+        "",
+        "| step | result |",
+        "|---|---|",
+        f"| counts from the frontier | {point.q1} Q1, {point.cascodes} Q2 and {point.q3} Q3 a side, {point.tail_ma:g} mA tail, {point.follower_ma:g} mA a follower |",
+        f"| bandwidth on the frontier's extraction | {least_bandwidth(chosen):.4g} GHz at the worse of slow_hot and gain_low, {'meeting' if wide else 'under'} the {rows['bandwidth']['min']:g} GHz row |",
+        f"| offset on the frontier | {largest_offset(chosen):.4g} mV sigma at the worse of slow_hot and gain_low, {'within' if largest_offset(chosen) <= aim else 'over'} the {aim:g} mV aim |",
+        f"| Rc from the gain at {GAIN_CORNER} | {point.rc_ohm:g} ohm, {figures[GAIN_CORNER]['gain_db']:.4g} dB against {rows['gain']['min'] + GAIN_MARGIN_DB:g} dB |",
+        f"| C from the peaking at {PEAKING_CORNER} | {point.c_ff:g} fF, {figures[PEAKING_CORNER]['peaking_db']:.3g} dB and {overshoot:.3g}% overshoot |",
+        f"| bandwidth at {BANDWIDTH_CORNER} | {figures[BANDWIDTH_CORNER]['bw_ghz']:.4g} GHz |",
+        f"| dc checks | equation (1), V_CE from {rows['headroom']['min']:g} V to {rows['breakdown']['max']:g} V and MOS stress under {rows['mos_stress']['max']:g} V, biased and with ibias at zero, at every corner and at {', '.join(f'{vdd:g}' for vdd in SUPPLIES)} V |",
+    ]
+    return "\n".join(lines) + "\n"

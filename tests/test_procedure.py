@@ -1,0 +1,294 @@
+import dataclasses
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cedar_peak import frontier, procedure, sizing
+from cedar_peak.procedure import Finding, SizingError
+from cedar_peak.record import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+ROWS = {
+    "gain": {"min": 12},
+    "bandwidth": {"min": 18},
+    "supply_current": {"max": 10},
+    "breakdown": {"max": 1.4},
+    "headroom": {"min": 0.4},
+    "mos_stress": {"max": 1.32},
+    "standby_stress": {"max": 1.32},
+}
+
+def frontier_point(q1, offset, bandwidth, gain=14.0):
+    return {
+        "q1": q1, "q2": 4, "q3": 4, "tail_ma": 4.0, "offset_slow_hot_mv": offset, "offset_gain_low_mv": offset,
+        "bw_slow_hot_ghz": bandwidth, "bw_gain_low_ghz": bandwidth + 0.5, "gain_gain_low_db": gain,
+    }
+
+
+def stage_text():
+    return procedure.netlist.render(sizing.size(50), "test")
+
+
+def biased_voltages(text, **changes):
+    """Node voltages of a stage that sits well inside every limit, with some nets moved."""
+    levels = {net: 0.0 for net in procedure.nets(text)}
+    levels.update(vcc=3.3, inp=2.2, inn=2.2, outp=2.2, outn=2.2, tail=1.4, c1p=1.95, c1n=1.95, c2p=3.05, c2n=3.05,
+                  vcas=2.8, ibias=0.6, taild=0.45, sinkp=1.3, sinkn=1.3, sinkdp=0.45, sinkdn=0.45, vb=1.3, vbd=0.8,
+                  vcasd=2.2)
+    for name in levels:
+        if name.startswith(("rcp_", "rcn_", "rsp_", "rsn_", "rbt_", "rbd_", "rvt_", "rvd_")):
+            levels[name] = 2.0
+    levels.update(changes)
+    return levels
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_offset_among_wide_points_is_chosen_in_either_order(order):
+    points = [frontier_point(8, 2.6, 18.5), frontier_point(12, 2.1, 18.2)]
+    chosen, wide = procedure.choose([points[index] for index in order], ROWS)
+    assert wide and chosen["q1"] == 12
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_widest_point_is_chosen_when_none_meets_bandwidth(order):
+    points = [frontier_point(4, 3.5, 17.9), frontier_point(8, 2.6, 16.5)]
+    chosen, wide = procedure.choose([points[index] for index in order], ROWS)
+    assert not wide and chosen["q1"] == 4
+
+
+def test_a_point_just_under_the_bandwidth_row_is_not_wide():
+    chosen, wide = procedure.choose([frontier_point(8, 2.6, 17.999)], ROWS)
+    assert not wide
+
+
+def test_a_point_just_under_the_gain_row_is_left_out():
+    points = [frontier_point(4, 1.0, 30.0, gain=11.999), frontier_point(8, 2.6, 18.5)]
+    chosen, _ = procedure.choose(points, ROWS)
+    assert chosen["q1"] == 8
+
+
+def test_no_point_with_gain_stops_the_sizing():
+    with pytest.raises(SizingError, match="gain check fails at gain_low"):
+        procedure.choose([frontier_point(4, 1.0, 30.0, gain=11.9)], ROWS)
+
+
+def frontier_text(*rows):
+    return "\n".join([frontier.MARK, ",".join(frontier.COLUMNS), *rows]) + "\n"
+
+
+def test_frontier_table_reads_back(tmp_path):
+    path = tmp_path / "frontier.csv"
+    path.write_text(frontier_text("8,4,4,4.0,2.0,120.0,2.6,2.5,18.4,18.6,14.1,klayout-pex 0.11.1"))
+    points = procedure.load_frontier(path)
+    assert points[0]["bw_gain_low_ghz"] == 18.6 and procedure.largest_offset(points[0]) == 2.6
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "cannot be read"),
+        ("q1,q2\n8,4\n", "line 1 is not the mark"),
+        (frontier_text("8,4,4,4.0,2.0,120.0,two,2.5,18.4,18.6,14.1,klayout-pex 0.11.1"), "is not a number"),
+        (frontier_text(), "holds no point"),
+    ],
+)
+def test_garbled_frontier_is_refused(tmp_path, text, message):
+    path = tmp_path / "frontier.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        procedure.load_frontier(path)
+
+
+def test_wiring_sums_the_pieces_of_both_extractors():
+    text = """.subckt pcf_stage inp inn outp outn ibias vcc vee
+C1 c1p__label15xn0 vee__label6xt3 2f
+C2 c1p.$1.Metal1 vee.$9.Metal2 0.5f
+C3 vee c1p__label15xt1 1.5e-15
+C4 c1p net_n3_9 7f
+C5 c2p c2p__label1 3f
+.ends
+"""
+    pairs = procedure.read_wiring(text, "test", {"c1p", "c2p", "vee"})
+    assert pairs == {("c1p", "vee"): pytest.approx(4e-15)}
+
+
+def test_wiring_of_no_known_net_is_refused():
+    with pytest.raises(InputError, match="no wiring capacitance"):
+        procedure.read_wiring(".subckt pcf_stage a b\nC1 x y 1f\n.ends\n", "test", {"c1p"})
+
+
+def test_wiring_table_round_trip(tmp_path):
+    path = tmp_path / "wiring.csv"
+    pairs = {("c1p", "vee"): 11.8935e-15, ("c1n", "c1p"): 2.6804e-15}
+    path.write_text(procedure.write_wiring(pairs, "build/x.spice"))
+    assert procedure.load_wiring(path) == pytest.approx(pairs)
+
+
+@pytest.mark.parametrize("text", [None, "a,b,c\n", "first,second,ff\nc1p,vee,many\n", "first,second,ff\nc1p,vee,-1\n", "first,second,ff\n"])
+def test_garbled_wiring_table_is_refused(tmp_path, text):
+    path = tmp_path / "wiring.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(InputError, match="wiring table"):
+        procedure.load_wiring(path)
+
+
+def test_wiring_on_a_net_the_schematic_lacks_is_refused():
+    with pytest.raises(InputError, match="c9p"):
+        procedure.wired(stage_text(), {("c9p", "vee"): 1e-15})
+
+
+def test_wired_schematic_carries_each_pair():
+    text = procedure.wired(stage_text(), {("c1p", "vee"): 11.9e-15, ("c1n", "c1p"): 2.7e-15})
+    assert "CW0 c1n c1p 2.7e-15" in text and "CW1 c1p vee 1.19e-14" in text
+    assert text.rstrip().endswith(".ends pcf_stage")
+
+
+def test_bench_takes_the_record_source_and_cell():
+    body = procedure.bench_body("ac.sp", 200.0, "cdp_stage")
+    assert "rsourcep sourcep inp 200" in body and "rsourcen sourcen inn 200" in body
+    assert "xdut inp inn outp outn ibias vcc vee cdp_stage" in body and " pcf_stage" not in body
+
+
+def test_bench_without_source_resistors_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "bare.sp").write_text("* bare\nr1 a 0 1\n")
+    monkeypatch.setattr(procedure, "BENCHES", tmp_path)
+    with pytest.raises(InputError, match="source resistor"):
+        procedure.bench_body("bare.sp", 50.0)
+
+
+def test_a_stage_inside_every_limit_has_no_finding():
+    text = stage_text()
+    levels = biased_voltages(text)
+    assert procedure.findings(text, "tt", 3.3, levels, levels, ROWS) == []
+
+
+@pytest.mark.parametrize(
+    "changes, check, device",
+    [
+        ({"c1p": 1.4 + 0.399}, "headroom", "XQ1p0"),
+        ({"tail": 1.95 - 1.401, "inp": 1.95 - 1.401 + 0.8, "outn": 1.95 - 1.401 + 0.8, "inn": 1.95 - 1.401 + 0.8, "outp": 1.95 - 1.401 + 0.8}, "breakdown", "XQ1p0"),
+        ({"taild": 1.321}, "mos stress", "XMT0"),
+        ({"outn": 2.2 + 0.0101}, "equation (1)", "half p (outn against inp)"),
+    ],
+)
+def test_a_value_just_past_each_limit_is_found(changes, check, device):
+    text = stage_text()
+    levels = biased_voltages(text, **changes)
+    found = procedure.findings(text, "slow_hot", 3.465, levels, levels, ROWS)
+    assert any(finding.check == check and finding.device == device for finding in found), found
+
+
+def test_standby_stress_is_read_from_the_standby_point():
+    text = stage_text()
+    biased = biased_voltages(text)
+    standby = biased_voltages(text, sinkdp=1.321)
+    found = procedure.findings(text, "tt", 3.3, biased, standby, ROWS)
+    assert [(finding.check, finding.device) for finding in found] == [("standby stress", "XMSp0"), ("standby stress", "XMSp1")]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_larger_breach_is_named_in_either_order(order):
+    found = [Finding("breakdown", "tt", 3.3, "XQ2p0", 1.45, 1.4), Finding("breakdown", "fast_cold", 3.465, "XQ1p0", 1.75, 1.4)]
+    assert procedure.worst([found[index] for index in order]).device == "XQ1p0"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_earlier_check_is_named_first_in_either_order(order):
+    found = [Finding("breakdown", "tt", 3.3, "XQ1p0", 1.75, 1.4), Finding("headroom", "slow_hot", 3.135, "XQ1n0", 0.39, 0.4)]
+    chosen = procedure.worst([found[index] for index in order])
+    assert chosen.check == "headroom"
+    assert chosen.describe() == "headroom check fails at slow_hot, 3.135 V: XQ1n0 has 0.39 V, under the limit of 0.4 V"
+
+
+def test_gain_closure_takes_the_least_whole_ohm(monkeypatch):
+    # a gain of 20 log10(Rc / 10 ohm) meets 12.5 dB from 42.17 ohm
+    monkeypatch.setattr(procedure.corners, "find", lambda name: name)
+    monkeypatch.setattr(procedure, "gain_db", lambda point, source, corner, folder: 20 * math.log10(point.rc_ohm / 10))
+    point = procedure.close_gain(sizing.Point(), 50.0, "unused", ROWS)
+    assert point.rc_ohm == 43.0
+
+
+def test_gain_closure_stops_when_no_rc_reaches_the_gain(monkeypatch):
+    monkeypatch.setattr(procedure.corners, "find", lambda name: name)
+    monkeypatch.setattr(procedure, "gain_db", lambda point, source, corner, folder: 11.0)
+    with pytest.raises(SizingError, match="gain check fails at gain_low"):
+        procedure.close_gain(sizing.Point(), 50.0, "unused", ROWS)
+
+
+def test_feedback_is_the_largest_c_under_the_peaking_target(monkeypatch):
+    # 0.1 dB a fF reaches 0.8 dB at 8 fF, so 7 fF is the largest that stays under it
+    monkeypatch.setattr(procedure, "peaking_db", lambda point, source, pairs, folder: point.c_ff / 10)
+    monkeypatch.setattr(procedure, "overshoot_pct", lambda point, source, pairs, folder: 0.0)
+    assert procedure.pick_feedback(sizing.Point(), 50.0, {}, "unused").c_ff == 7.0
+
+
+def test_feedback_steps_down_until_the_overshoot_holds(monkeypatch):
+    monkeypatch.setattr(procedure, "peaking_db", lambda point, source, pairs, folder: point.c_ff / 100)
+    monkeypatch.setattr(procedure, "overshoot_pct", lambda point, source, pairs, folder: point.c_ff * 0.3)
+    # 49 fF gives 14.7%, 50 fF gives 15% and fails
+    assert procedure.pick_feedback(sizing.Point(), 50.0, {}, "unused").c_ff == 49.0
+
+
+def test_feedback_that_peaks_at_the_least_c_stops_the_sizing(monkeypatch):
+    monkeypatch.setattr(procedure, "peaking_db", lambda point, source, pairs, folder: 1.0)
+    with pytest.raises(SizingError, match="peaking check fails at peak_high"):
+        procedure.pick_feedback(sizing.Point(), 50.0, {}, "unused")
+
+
+def test_missing_limit_is_refused(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "gain"\nmin = 12\n')
+    with pytest.raises(InputError, match="no min for the row bandwidth"):
+        procedure.limits(path)
+
+
+def test_limits_are_the_specification_s():
+    rows = procedure.limits(ROOT / "signoff" / "pcf_stage.limits.toml")
+    assert (rows["breakdown"]["max"], rows["headroom"]["min"], rows["mos_stress"]["max"]) == (1.4, 0.4, 1.32)
+
+
+def test_size_with_a_garbled_frontier_gives_one_line_and_writes_nothing(tmp_path):
+    frontier = tmp_path / "frontier.csv"
+    frontier.write_text("q1\n8\n")
+    out = tmp_path / "records"
+    done = subprocess.run(
+        [sys.executable, "-m", "cedar_peak", "size", "--frontier", str(frontier), "--out", str(out), "--folder", str(tmp_path / "runs")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert done.returncode != 0
+    assert done.stderr.count("\n") == 1 and "line 1 is not the mark" in done.stderr
+    assert not out.exists()
+
+
+def test_point_of_a_frontier_row_keeps_its_counts():
+    point = procedure.point_of(frontier_point(12, 2.0, 18.0) | {"q2": 6, "q3": 2, "tail_ma": 5.0})
+    assert dataclasses.astuple(point)[:4] == (12, 2, 6, 5.0)
+
+
+def test_a_seed_draws_from_the_mismatch_sections():
+    corner = procedure.corners.find("slow_hot")
+    text = procedure.corners.header(corner, seed=3)
+    assert "hbt_wcs_mismatch" in text and "res_wcs_mismatch" in text and ".option seed=3" in text
+    assert "_mismatch" not in procedure.corners.header(corner) and "seed" not in procedure.corners.header(corner)
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2.5, "one"])
+def test_a_garbled_seed_is_refused(seed):
+    with pytest.raises(InputError, match="mismatch seed"):
+        procedure.corners.header(procedure.corners.find("tt"), seed=seed)
+
+
+def test_supply_current_just_past_the_row_ends_the_sizing(monkeypatch):
+    text = stage_text()
+    levels = biased_voltages(text)
+    currents = iter([9.99] * 14 + [10.01])
+    monkeypatch.setattr(procedure, "voltages", lambda record, corner, folder: {"biased": levels, "standby": levels, "supply_ma": next(currents)})
+    monkeypatch.setattr(procedure, "spread", lambda function, jobs: [function(*job) for job in jobs])
+    with pytest.raises(SizingError, match=r"supply current check fails at peak_high, 3.465 V: vcc has 10.01 mA, over the limit of 10 mA"):
+        procedure.confirm(sizing.size(50), "unused", ROWS)

@@ -36,7 +36,9 @@ Both cells have the ports below.
 
 | command | output |
 |---|---|
-| `cedar-peak size --source 50` | the sizing records cells/pcf_stage.json and cells/cdp_stage.json, from a first sizing in code |
+| `cedar-peak size --source 50` | the sizing records cells/pcf_stage.json and cells/cdp_stage.json and the report cells/sizing.md, from the frontier table and the wiring of the last extraction |
+| `cedar-peak wiring NETLIST` | cells/pcf_stage.wiring.csv, the lumped wiring capacitance of an extraction by Magic, for the sizing |
+| `cedar-peak frontier` | cells/frontier.csv, doc/frontier.svg and the table of doc/frontier.md, the offset and bandwidth frontier over the counts and the tail |
 | `cedar-peak netlist` | cells/pcf_stage.spice and cells/cdp_stage.spice from the records |
 | `cedar-peak layout` | build/gds/pcf_stage.gds and build/gds/cdp_stage.gds |
 | `cedar-peak devices --ic-ma 0.25 --vce 0.6 --corner tt` | gm, r_pi, C_pi, C_mu, C_CS, r_o and r_b of one npn13G2 instance, from ngspice |
@@ -45,7 +47,7 @@ Both cells have the ports below.
 | `cedar-peak currents pcf_stage` | every cut, contact, wire and rppd body of the layout held to the kit's current-density limits, in build/currents/pcf_stage/report.md |
 | `cedar-peak compare pcf_stage` | the rows on the sign-off netlist against the design-loop netlist, corner by corner, in build/pex/pcf_stage/compare.md |
 
-The records and schematics are committed. `make extract`, `make currents` and `make compare` run the last three commands on both cells, and CI runs them after the build. The current-density check and the comparison fail CI on a violation, and on a disagreement of the two extractions that has no row in signoff/pending. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. `make study` runs `cedar-peak predict` on the records under build/cells, and fails when a pairing misses the model's 20% limits without a row in signoff/pending. doc/model.md describes the model and its accuracy. Bad input, such as a source resistance of zero or less, an unknown option or corner, a garbled record or netlist, a failed ngspice run or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.
+The records, schematics, sizing report, frontier table and wiring table are committed, and the sizing reads the last two. After a change of layout, `make wiring` after a sign-off run writes the wiring table again, and `cedar-peak size` then sizes on it. `make extract`, `make currents` and `make compare` run the last three commands on both cells, and CI runs them after the build. The current-density check and the comparison fail CI on a violation, and on a disagreement of the two extractions that has no row in signoff/pending. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. `make study` runs `cedar-peak predict` on the records under build/cells, and fails when a pairing misses the model's 20% limits without a row in signoff/pending. doc/model.md describes the model and its accuracy. Bad input, such as a source resistance of zero or less, an unknown option or corner, a garbled record or netlist, a failed ngspice run or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.
 
 ## Sign-off
 
@@ -55,9 +57,19 @@ signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy
 |---|---|
 | dc | idd_ma, vce_max_v, vce_min_v, mos_v_max_v, standby_mos_v_max_v |
 | ac | gain_db, bw_ghz, peaking_db |
+| psrr | psrr_db, the least ratio of differential gain to supply-to-differential-output gain from 1 Hz to 1 GHz |
+| offset | vos_mv, the differential output offset over the differential gain at 100 MHz |
+| step | overshoot_pct, for a 20 mV differential step with 2 ps edges |
 | model | bw_error_pct, peaking_error_pct, from `cedar-peak predict` on the extracted netlist |
 
-The sign-off run also plants the fault single_cut_rc_feed, a patch under tests/faults/ that leaves the vcc head of one load resistor on a single Via1 cut, and `cedar-peak currents` must fail on that copy.
+The sign-off run also plants four faults, each a patch under tests/faults/ applied to a copy of the project.
+
+| fault | what the patch does | must fail |
+|---|---|---|
+| single_cut_rc_feed | leaves the vcc head of one load resistor on a single Via1 cut | `cedar-peak currents pcf_stage` |
+| doubled_c | the netlist generator, and through it the layout, doubles the area of C after the sizing | the peaking row |
+| no_cascode_views | the netlist generator shorts Q2 out, joining its emitter to its collector, and the layout is drawn from that netlist | the breakdown row |
+| no_cascode_sizing | the sizing leaves Q2 out of the circuit it checks | `cedar-peak size`, which must stop naming the breakdown check |
 
 Every row, bench, fault and cell of the specification that is not met or not built yet has a row in signoff/pending, with its reason. No release is cut while that list holds a row.
 
@@ -76,4 +88,4 @@ The scripts in tools/ give second opinions and are run by hand.
 
 ## Documents
 
-doc/pcf_stage.md describes the stage, doc/model.md its small-signal model, and doc/design_review.rst holds the project's table of the design review's findings and what covers each.
+doc/pcf_stage.md describes the stage, doc/model.md its small-signal model, doc/frontier.md the offset and bandwidth frontier and the decision on the offset-cancellation loop, and doc/design_review.rst holds the project's table of the design review's findings and what covers each.

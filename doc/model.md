@@ -8,7 +8,7 @@ TZ_CL = TZ_OL / (1 - sC TZ_OL), and the differential gain is G_mo TZ_CL.
 
 sympy derives this once per process as a ratio of two polynomials in s, and numpy evaluates them on the grid of the ac bench (10 MHz to 200 GHz, 50 points a decade). The gain at 100 MHz, the -3 dB frequency and the peaking are read from that grid with the definitions of the ac bench. The closed-loop poles are the roots of the denominator, less the factors that the numerator cancels. With C = 0 the same code models cdp_stage.
 
-Every element of the paper's half circuit is all instances of a group together, so g_m1 is eight times the gm of one Q1 instance in the committed sizing.
+Every element of the paper's half circuit is all instances of a group together, so g_m1 is four times the gm of one Q1 instance in the committed sizing.
 
 ## Device values
 

@@ -8,9 +8,9 @@ Nets are named by the half whose Q1 base they follow. The half driven by inp has
 
 | part | devices | nets |
 |---|---|---|
-| input pair Q1 | npn13G2, eight a side | inp, inn, c1p, c1n, tail |
+| input pair Q1 | npn13G2, four a side | inp, inn, c1p, c1n, tail |
 | cascode Q2 | npn13G2, four a side, bases on vcas | c1p, c1n, c2p, c2n |
-| load Rc | rppd, 139 ohm | vcc, c2p, c2n |
+| load Rc | rppd, 145 ohm | vcc, c2p, c2n |
 | follower Q3 | npn13G2, four a side | c2p, c2n, outn, outp |
 | feedback C | cap_cmim, 16 fF, pcf_stage only | outn to c1p, outp to c1n |
 | follower sink | rppd of 425 ohm, two npn13G2 cascodes, two sg13_lv_nmos | outn, sinkp, sinkdp and the same on the n side |
@@ -29,17 +29,20 @@ Vcas is referenced to the tail. About 80 uA flows from vcc through an rppd into 
 
 ## Sizing
 
-`cedar-peak size` writes a first sizing from the design review's starting point. The currents follow the 8.0 mA core budget. Q1 takes eight instances a side and Q3 four, from the review's frontier, and Q2 one instance for each 0.5 mA. Rc gives 13 dB of gm·Rc at 125 C after an allowance for the source, the follower and the load. C is fixed at 16 fF in this first sizing, chosen from the runs in the table below. The sizing procedure of the architecture, which closes gain, bandwidth and offset and picks C from the peaking, is not built yet and stands in signoff/pending.
+`cedar-peak size --source 50` sizes the stage in the order of the architecture and writes the two records and a report, cells/sizing.md. Every search runs ngspice on the schematic, and the steps that judge peaking or bandwidth add the lumped wiring capacitance of the last extraction, net to net, from cells/pcf_stage.wiring.csv. `cedar-peak wiring NETLIST` writes that table from an extraction by Magic, which keeps each cap_cmim as a device, so the table holds wiring alone.
 
-The feedback capacitance was set by hand in the sizing code and the cell rebuilt for each value. Each figure is the worst over the five corners from `signoff run signoff/pcf_stage.toml --only pex,spec` on the extracted netlist, at commit a6fa57c with only FEEDBACK_FF changed.
-
-| C | least bandwidth | largest peaking |
+| step | rule | result |
 |---|---|---|
-| 11 fF | 18.6 GHz at gain_low | 0.008 dB at peak_high |
-| 16 fF | 19.3 GHz at gain_low | 0.24 dB at peak_high |
-| 20 fF | 19.7 GHz at gain_low | 0.88 dB at peak_high |
+| counts and tail | from the frontier table cells/frontier.csv, the points that meet the gain row at gain_low and the bandwidth row at slow_hot and gain_low on klayout-pex's netlist, then the least offset sigma at 125 C | four Q1, four Q2 and four Q3 a side, 4 mA tail, 2 mA a follower |
+| Rc | the least whole ohm that gives the gain row and 0.5 dB at gain_low, by scipy's brentq on the ac bench | 145 ohm |
+| dc checks | equation (1), the V_CE window and the MOS stress, biased and with ibias at zero, and the supply current, at every corner and at 3.135 V, 3.3 V and 3.465 V | every check holds |
+| C | the largest whole fF whose peaking at peak_high stays under 0.8 dB, by bisection, then the largest of those whose overshoot there stays under 15% | 16 fF |
 
-16 fF is the largest of these that keeps the peaking at peak_high well under the 0.8 dB the sizing procedure will allow. C buys about 4% of bandwidth here, as the architecture expects.
+The current budget is the architecture's, 8.0 mA of core current shared between the tail and the two followers, with the 100 uA of ibias and the bias networks on top, under the 10 mA row. The frontier's points all hold 8.0 mA of core current. Equation (1) of the PCF paper, V_OUT = V_IN for a cascade of identical stages, is checked as the difference between each follower output and the Q1 base of its half, within 10 mV, with the input at the stage's own output common mode. The dc checks read the node voltages of every npn13G2 and sg13_lv_nmos instance of the schematic, so a failure names its device. They run before C is chosen, since C does not move the operating point, and again on both final records. A failed check ends the command with one line that names the check, the corner, the supply and the device, and writes no record.
+
+No point of the frontier meets the offset row and the bandwidth row together, so the sizing takes the least offset among the points that meet bandwidth. That point leaves the offset row open, and the stage needs the offset-cancellation loop. "Offset and bandwidth frontier of pcf_stage" gives the table and the decision.
+
+The wiring table has to come from the layout of the chosen point. The sizing was therefore run three times at this commit's inputs. The first run, on the wiring of the eight-Q1 layout, chose 17 fF, which peaked 0.968 dB at peak_high on Magic's extraction. The wiring of that four-Q1 layout gave 16 fF, and the wiring of the 16 fF layout gave the same record again. The lumped wiring underestimates the peaking of the extraction by about 0.1 dB, which the 0.8 dB target leaves room for under the 1.0 dB row.
 
 ## Layout
 
@@ -62,7 +65,7 @@ The generator sizes every via array and every wire from the record's branch curr
 
 | branch | current of one device | devices |
 |---|---|---|
-| Q1 | 0.25 mA | eight a side |
+| Q1 | 0.5 mA | four a side |
 | Q2, Q3 | 0.5 mA | four a side each |
 | Rc, follower sink rppd | 2 mA | one a side each |
 | sink cascode, sink sg13_lv_nmos | 1 mA | two a side each |
