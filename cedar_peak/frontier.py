@@ -2,7 +2,6 @@ import csv
 import io
 import math
 import statistics
-import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, fields
@@ -28,10 +27,6 @@ OFFSET_CORNERS = ("slow_hot", "gain_low")
 EXTRACTED_CORNERS = ("slow_hot", "gain_low")
 
 WORKERS = 4
-
-# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder,
-# so two KLayout runs of the PCell step at once break each other. The layouts are drawn one at a time.
-DRAWING = threading.Lock()
 
 OFFSET_AIM_MV = procedure.OFFSET_AIM_MV
 
@@ -387,8 +382,7 @@ def design(point, folder):
     # record, schematic and layout
     record.write_text(root / "cells" / f"{CELL}.json", record.dump(sized))
     record.write_text(root / "cells" / f"{CELL}.spice", netlist.render(sized, COMMAND))
-    with DRAWING:
-        build_cell(CELL, root=root)
+    build_cell(CELL, root=root)
 
     # extraction and the ac bench
     paths = extract.Paths(root, CELL)

@@ -43,3 +43,14 @@ def test_missing_file_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "corner_table.py"), str(tmp_path / "nokit.csv")], capture_output=True, text=True)
     assert done.returncode != 0
     assert "there is no file" in done.stderr
+
+
+@pytest.mark.parametrize("first, second", [(58.1, 63.0), (63.0, 58.1)])
+def test_least_psrr_of_the_samples_is_taken_in_either_order(tmp_path, first, second):
+    path = write(tmp_path, [f"psrr,gain_low sample 1,{first},dB,layout", f"psrr,gain_low sample 2,{second},dB,layout"])
+    assert corner_table.cell(corner_table.read(path)[("psrr", "gain_low")], "psrr") == "58.1 of 2"
+
+
+def test_offset_sigma_is_read_at_its_corner(tmp_path):
+    path = write(tmp_path, ['offset,"gain_low, sigma of 40 samples",4.3457,mV,layout'])
+    assert "| offset sigma | mV | not run | not run | not run | 4.35 | not run |" in corner_table.table(corner_table.read(path))

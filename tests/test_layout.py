@@ -312,3 +312,23 @@ def test_two_cascodes_a_side_at_eight_q1_lay_out(tmp_path):
     (tmp_path / "cells" / "pcf_stage.json").write_text(json.dumps(record))
     (tmp_path / "cells" / "pcf_stage.spice").write_text(netlist.render(record, "test"))
     build_cell("pcf_stage", root=tmp_path)
+
+
+def test_each_pcell_run_has_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
+    # The kit's PCell library writes its modules into the temporary folder under fixed names, so two runs must not share one.
+    import subprocess
+
+    from cedar_peak import layout
+
+    seen = []
+
+    def fake_run(command, env, **options):
+        seen.append(env["TMPDIR"])
+        assert Path(env["TMPDIR"]).is_dir()
+        return subprocess.CompletedProcess(command, 1, "", "")
+
+    monkeypatch.setattr(layout.subprocess, "run", fake_run)
+    for cell in CELLS:
+        with pytest.raises(LayoutError):
+            layout.device_cells(ROOT / "cells" / f"{cell}.spice", tmp_path / cell)
+    assert len(set(seen)) == 2 and all(str(tmp_path) in folder for folder in seen)

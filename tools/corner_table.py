@@ -1,4 +1,5 @@
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,11 @@ ROWS = {
     "breakdown": ("largest V_CE", "V"),
     "mos_stress": ("MOS stress", "V"),
     "standby_stress": ("MOS stress, ibias at zero", "V"),
+    "psrr": ("least PSRR of the samples", "dB"),
+    "offset": ("offset sigma", "mV"),
+    "stability": ("overshoot", "%"),
 }
+LEAST = ("headroom", "psrr")
 CORNERS = ("tt", "slow_hot", "fast_cold", "gain_low", "peak_high")
 
 
@@ -24,12 +29,14 @@ def read(path):
         for entry in reader:
             if entry["row"] not in ROWS:
                 continue
-            corner, _, supply = entry["where"].partition(" vdd=")
+            where = entry["where"]
+            corner = re.split(r"[ ,]", where, maxsplit=1)[0]
+            supply = where.partition(" vdd=")[2] or ("" if " sample " in where else "3.3")
             try:
                 value = float(entry["value"])
             except ValueError:
                 raise SystemExit(f"corner_table: {path}: '{entry['value']}' of {entry['row']} is not a number") from None
-            values.setdefault((entry["row"], corner), []).append((supply or "3.3", value))
+            values.setdefault((entry["row"], corner), []).append((supply, value))
     return values
 
 
@@ -38,9 +45,9 @@ def cell(found, row):
         return "not run"
     if len(found) == 1:
         return f"{found[0][1]:.3g}"
-    pick = max if row != "headroom" else min
+    pick = min if row in LEAST else max
     supply, value = pick(found, key=lambda pair: pair[1])
-    return f"{value:.3g} at {supply} V"
+    return f"{value:.3g} at {supply} V" if supply else f"{value:.3g} of {len(found)}"
 
 
 def table(values):

@@ -34,7 +34,9 @@ def device_cells(netlist, folder):
         gds = Path(scratch) / "devices.gds"
         script = Path(__file__).with_name("pcells.py")
         command = [klayout, "-zz", "-r", str(script), "-rd", f"spec={listing}", "-rd", f"out={gds}"]
-        environment = dict(os.environ, KLAYOUT_PATH=str(kit_klayout()))
+        # The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so each
+        # run gets a temporary folder of its own; two layouts drawn at once broke each other's library otherwise.
+        environment = dict(os.environ, KLAYOUT_PATH=str(kit_klayout()), TMPDIR=str(Path(scratch).resolve()))
         try:
             run = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=KLAYOUT_TIMEOUT_S)
         except subprocess.TimeoutExpired as error:

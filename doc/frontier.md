@@ -33,7 +33,7 @@ The offset samples are drawn with seeds 1 to 40 from the kit's mismatch sections
 
 `python3 -m cedar_peak frontier` measures every point and then writes cells/frontier.csv, doc/frontier.svg and the table below, which it puts between the two marker comments of this document. `python3 -m cedar_peak frontier --plot` redraws the plot and the table from cells/frontier.csv without simulating. The csv holds one row a point in the order of the table, and its first line says which command wrote it.
 
-The runs share a pool of four workers, each of which starts one ngspice or klayout-pex process at a time, and every ngspice run has its own folder and one thread. The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so the layouts are drawn one at a time. The command first checks the kit, klayout-pex, the specification, both benches and the markers of this document. A point that fails to size, lay out, extract or simulate stops the command with one line that names the point, and nothing is written then.
+The runs share a pool of four workers, each of which starts one ngspice or klayout-pex process at a time, and every ngspice run has its own folder and one thread. The run of this study drew its layouts one at a time, because the kit's PCell library wrote its preprocessed modules under fixed names in the shared temporary folder. Each PCell run of `cedar-peak layout` now has a temporary folder of its own. The command first checks the kit, klayout-pex, the specification, both benches and the markers of this document. A point that fails to size, lay out, extract or simulate stops the command with one line that names the point, and nothing is written then.
 
 Two Q2 a side at eight Q1 and four Q3 are left out of the grid. The layout generator stops on that record with "XQ2n1 has no room for a cut on its terminal b", and the generator was not changed for this study.
 
@@ -62,11 +62,11 @@ Every bandwidth and gain of this table was measured on a netlist extracted by kl
 
 ![Offset sigma at slow_hot against bandwidth at slow_hot](frontier.svg)
 
-The plot sets the offset sigma at slow_hot against the klayout-pex bandwidth at slow_hot, with the offset row, the 1.7 mV the design aims at and the bandwidth row drawn as lines. The csv was made by `python3 -m cedar_peak frontier` at HEAD with the working tree of the sizing issue, which measured the 12 points in 701 s of wall time. The table and the plot were then redrawn from it by `python3 -m cedar_peak frontier --plot`.
+The plot sets the offset sigma at slow_hot against the klayout-pex bandwidth at slow_hot, with the offset row, the 1.7 mV the design aims at and the bandwidth row drawn as lines. The csv was made by `python3 -m cedar_peak frontier` on the working tree that became commit 7960867, before that commit's change to the placement of the plot's labels, and it measured the 12 points in 701 s of wall time. The table and the plot were then redrawn from it by `python3 -m cedar_peak frontier --plot` at that commit.
 
 ## Checks
 
-The sigma of the point with eight Q1, four Q2 and four Q3 was recomputed from its 80 run logs with numpy and agreed with the csv to the last printed digit. The same offset bench on the committed record at HEAD, which differs from that point only in its Rc of 139 ohm against 120 ohm, gave 2.58 mV at slow_hot, the figure the architecture records for the first landed stage. `cedar-peak extract` was run on a copy of that point's record, schematic and layout, with its own klayout-pex run and its own decks, and gave the bandwidths and the gain of the table's row.
+The sigma of the point with eight Q1, four Q2 and four Q3 was recomputed from its 80 run logs with numpy and agreed with the csv to the last printed digit. The same offset bench on the record of commit 8e09b2d, which differs from that point only in its Rc of 139 ohm against 120 ohm, gave 2.58 mV at slow_hot, the figure the architecture records for the first landed stage. `cedar-peak extract` was run on a copy of that point's record, schematic and layout, with its own klayout-pex run and its own decks, and gave the bandwidths and the gain of the table's row.
 
 tests/test_frontier.py holds the sigma to a hand calculation, reads back the csv, fails a garbled or missing csv and a failed point with one line, fixes the grid's order and content, and checks that a point just past a row's line lands on its far side in the plot.
 
@@ -77,3 +77,5 @@ The stage needs the offset-cancellation loop, because no point of the grid meets
 The other counts do not close the gap. At eight Q1, six Q3 lowers the offset from 2.69 mV to 2.26 mV at gain_low, eight Q2 to 2.46 mV, and the 5 mA tail to 2.34 mV, and each of them lowers the bandwidth at slow_hot from 16.82 GHz to between 14.26 GHz and 15.63 GHz. Two Q3 raise the offset at every Q1 count. The gain row holds at every point, between 12.53 dB and 12.81 dB at gain_low, so the gain closure does not decide the frontier.
 
 With the loop, Q1 can be chosen for bandwidth, and the offset of four Q1 a side is the one the loop must correct. The loop gain near 1 that the architecture gives a 1 mA correction pair at gain_low would halve 3.54 mV only to about 1.8 mV, before the pair's own offset, so the loop needs the error amplifier and the buffered coupling of the plan.
+
+The sizing took that point, four Q1, four Q2 and four Q3 a side. On Magic's extraction its offset sigma over the same 40 samples is 4.27 mV at slow_hot and 4.35 mV at gain_low, above the 3.47 mV and 3.54 mV of its schematic, from `signoff run signoff/pcf_stage.toml` at commit 7960867.

@@ -56,41 +56,41 @@ The model leaves out what the paper's half circuit has no place for. These are t
 
 ## Accuracy
 
-The acceptance study runs the schematic at the nine pairings of cornerHBT and cornerRES, at 27 C with typical MOS and capacitor models, at the sized C (16.6 fF from the operating point), at twice C (each C repeated) and without C (cdp_stage). The -3 dB frequency must agree within 20% of ngspice's, and the peaking within 20% of the larger of ngspice's peaking and 1 dB. The study writes its table to build/predict/study.md and fails when a miss is not listed in signoff/pending, or when a listed miss no longer misses. The table below came from `make study` at commit dcf2f78.
+The acceptance study runs the schematic at the nine pairings of cornerHBT and cornerRES, at 27 C with typical MOS and capacitor models, at the sized C (16.6 fF from the operating point), at twice C (each C repeated) and without C (cdp_stage). The -3 dB frequency must agree within 20% of ngspice's, and the peaking within 20% of the larger of ngspice's peaking and 1 dB. The study writes its table to build/predict/study.md and fails when a miss is not listed in signoff/pending, or when a listed miss no longer misses. The table below came from `make study` at commit 7960867, on the stage of four Q1 a side.
 
 | pairing | C | bw ngspice GHz | bw model GHz | bw error % | peaking ngspice dB | peaking model dB | peaking error % | result |
 |---|---|---|---|---|---|---|---|---|
-| hbt_typ-res_typ | C | 36.67 | 43.03 | 17.3 | 0.40 | 0.40 | 0.6 | within 20% |
-| hbt_typ-res_typ | 2C | 35.29 | 44.64 | 26.5 | 5.36 | 6.21 | 15.9 | miss |
-| hbt_typ-res_typ | 0 | 28.07 | 29.84 | 6.3 | 0.00 | 0.00 | 0.5 | within 20% |
-| hbt_typ-res_bcs | C | 37.20 | 43.64 | 17.3 | 0.20 | 0.16 | 3.2 | within 20% |
-| hbt_typ-res_bcs | 2C | 36.47 | 45.74 | 25.4 | 4.10 | 5.00 | 22.2 | miss |
-| hbt_typ-res_bcs | 0 | 28.69 | 30.53 | 6.4 | 0.00 | 0.00 | 0.5 | within 20% |
-| hbt_typ-res_wcs | C | 36.07 | 42.36 | 17.4 | 0.62 | 0.64 | 1.2 | within 20% |
-| hbt_typ-res_wcs | 2C | 34.17 | 43.52 | 27.4 | 6.73 | 7.46 | 10.9 | miss |
-| hbt_typ-res_wcs | 0 | 27.44 | 29.13 | 6.1 | 0.00 | 0.00 | 0.5 | within 20% |
-| hbt_bcs-res_typ | C | 43.52 | 51.29 | 17.9 | 0.88 | 0.94 | 6.7 | within 20% |
-| hbt_bcs-res_typ | 2C | 40.07 | 51.44 | 28.4 | 9.36 | 9.97 | 6.4 | miss |
-| hbt_bcs-res_typ | 0 | 32.50 | 34.20 | 5.2 | 0.01 | 0.00 | 0.6 | within 20% |
-| hbt_bcs-res_bcs | C | 44.35 | 52.19 | 17.7 | 0.57 | 0.61 | 4.2 | within 20% |
-| hbt_bcs-res_bcs | 2C | 41.53 | 52.96 | 27.5 | 7.16 | 8.13 | 13.5 | miss |
-| hbt_bcs-res_bcs | 0 | 33.29 | 35.07 | 5.4 | 0.01 | 0.00 | 0.5 | within 20% |
-| hbt_bcs-res_wcs | C | 42.64 | 50.36 | 18.1 | 1.19 | 1.27 | 6.5 | within 20% |
-| hbt_bcs-res_wcs | 2C | 38.79 | 49.95 | 28.8 | 12.53 | 12.33 | 1.6 | miss |
-| hbt_bcs-res_wcs | 0 | 31.72 | 33.32 | 5.0 | 0.01 | 0.00 | 0.6 | within 20% |
-| hbt_wcs-res_typ | C | 31.14 | 36.52 | 17.3 | 0.13 | 0.09 | 3.8 | within 20% |
-| hbt_wcs-res_typ | 2C | 31.15 | 38.86 | 24.7 | 3.25 | 4.01 | 23.3 | miss |
-| hbt_wcs-res_typ | 0 | 24.45 | 26.27 | 7.5 | 0.00 | 0.00 | 0.4 | within 20% |
-| hbt_wcs-res_bcs | C | 31.50 | 36.89 | 17.1 | 0.03 | 0.00 | 2.6 | within 20% |
-| hbt_wcs-res_bcs | 2C | 31.99 | 39.66 | 24.0 | 2.43 | 3.14 | 29.4 | miss |
-| hbt_wcs-res_bcs | 0 | 24.95 | 26.83 | 7.5 | 0.00 | 0.00 | 0.4 | within 20% |
-| hbt_wcs-res_wcs | C | 30.73 | 36.04 | 17.3 | 0.28 | 0.25 | 2.2 | within 20% |
-| hbt_wcs-res_wcs | 2C | 30.31 | 38.02 | 25.4 | 4.12 | 4.85 | 17.5 | miss |
-| hbt_wcs-res_wcs | 0 | 23.95 | 25.69 | 7.3 | 0.00 | 0.00 | 0.4 | within 20% |
+| hbt_typ-res_typ | C | 48.95 | 56.91 | 16.3 | 1.47 | 1.57 | 7.2 | within 20% |
+| hbt_typ-res_typ | 2C | 40.75 | 54.88 | 34.7 | 11.09 | 12.34 | 11.3 | miss |
+| hbt_typ-res_typ | 0 | 36.78 | 38.16 | 3.7 | 0.01 | 0.00 | 0.9 | within 20% |
+| hbt_typ-res_bcs | C | 50.19 | 58.39 | 16.3 | 1.20 | 1.29 | 7.0 | within 20% |
+| hbt_typ-res_bcs | 2C | 52.37 | 56.77 | 8.4 | 8.62 | 10.31 | 19.6 | within 20% |
+| hbt_typ-res_bcs | 0 | 38.26 | 39.75 | 3.9 | 0.01 | 0.00 | 0.8 | within 20% |
+| hbt_typ-res_wcs | C | 47.74 | 55.50 | 16.3 | 1.71 | 1.83 | 6.7 | within 20% |
+| hbt_typ-res_wcs | 2C | 38.31 | 53.16 | 38.8 | 13.85 | 14.58 | 5.3 | miss |
+| hbt_typ-res_wcs | 0 | 35.38 | 36.63 | 3.6 | 0.01 | 0.00 | 0.9 | within 20% |
+| hbt_bcs-res_typ | C | 56.86 | 66.55 | 17.0 | 2.23 | 2.45 | 9.9 | within 20% |
+| hbt_bcs-res_typ | 2C | 43.74 | 61.79 | 41.3 | 28.44 | 23.89 | 16.0 | miss |
+| hbt_bcs-res_typ | 0 | 41.85 | 43.14 | 3.1 | 0.01 | 0.00 | 1.0 | within 20% |
+| hbt_bcs-res_bcs | C | 58.45 | 68.41 | 17.0 | 1.87 | 2.09 | 11.7 | within 20% |
+| hbt_bcs-res_bcs | 2C | 45.74 | 64.12 | 40.2 | 16.28 | 17.38 | 6.8 | miss |
+| hbt_bcs-res_bcs | 0 | 43.62 | 45.04 | 3.3 | 0.01 | 0.00 | 1.0 | within 20% |
+| hbt_bcs-res_wcs | C | 55.33 | 64.80 | 17.1 | 2.55 | 2.78 | 8.9 | within 20% |
+| hbt_bcs-res_wcs | 2C | 42.64 | 59.62 | 39.8 | 24.13 | 50.71 | 110.2 | miss |
+| hbt_bcs-res_wcs | 0 | 40.18 | 41.33 | 2.9 | 0.01 | 0.00 | 1.0 | within 20% |
+| hbt_wcs-res_typ | C | 42.45 | 49.15 | 15.8 | 0.94 | 0.98 | 3.9 | within 20% |
+| hbt_wcs-res_typ | 2C | 40.57 | 48.86 | 20.4 | 6.84 | 8.18 | 19.6 | miss |
+| hbt_wcs-res_typ | 0 | 32.57 | 34.03 | 4.5 | 0.01 | 0.00 | 0.7 | within 20% |
+| hbt_wcs-res_bcs | C | 43.44 | 50.35 | 15.9 | 0.74 | 0.76 | 1.8 | within 20% |
+| hbt_wcs-res_bcs | 2C | 41.79 | 50.36 | 20.5 | 5.57 | 6.92 | 24.2 | miss |
+| hbt_wcs-res_bcs | 0 | 33.82 | 35.38 | 4.6 | 0.01 | 0.00 | 0.7 | within 20% |
+| hbt_wcs-res_wcs | C | 41.48 | 48.00 | 15.7 | 1.13 | 1.18 | 4.3 | within 20% |
+| hbt_wcs-res_wcs | 2C | 37.76 | 47.44 | 25.6 | 8.23 | 9.53 | 15.8 | miss |
+| hbt_wcs-res_wcs | 0 | 31.38 | 32.73 | 4.3 | 0.01 | 0.00 | 0.7 | within 20% |
 
-The model predicts too high a bandwidth everywhere, by about 6% without C, 17% to 18% at the sized C and 24% to 29% at twice C. All nine pairings at twice C miss the bandwidth limit, and three of them miss the peaking limit too. Each miss has a row in signoff/pending.
+The model predicts too high a bandwidth everywhere, by 3% to 5% without C, 16% to 17% at the sized C and 8% to 41% at twice C. Eight of the nine pairings at twice C miss the bandwidth limit, and two of them miss the peaking limit too. At twice C the schematic peaks 5.6 dB to 28 dB, close to oscillation, and at hbt_bcs-res_wcs the model puts a pole pair almost on the imaginary axis. Each miss has a row in signoff/pending.
 
-`python3 tools/half_circuit.py build/half_circuit` at commit dcf2f78 splits the error at tt. It runs the model's own elements as a linear ngspice circuit, once with C as the paper's one-way feedback network and once as a plain capacitor, then once more with C_mu1 between the Q1 base and collector in place of the Miller split.
+`python3 tools/half_circuit.py build/half_circuit` at commit dcf2f78, on the earlier stage of eight Q1 a side, splits the error at tt. It runs the model's own elements as a linear ngspice circuit, once with C as the paper's one-way feedback network and once as a plain capacitor, then once more with C_mu1 between the Q1 base and collector in place of the Miller split.
 
 | pcf_stage schematic at tt | gain dB | bandwidth GHz | peaking dB |
 |---|---|---|---|
@@ -104,15 +104,15 @@ The derivation therefore matches its own circuit exactly. The feedback analysis,
 
 ## Model bench
 
-The `model` bench of signoff/pcf_stage.toml runs `python3 -m cedar_peak predict --netlist "$SIGNOFF_NETLIST" --header "$SIGNOFF_HEADER" --folder "$SIGNOFF_DIR"` on the extracted netlist at each sign-off corner. It prints bw_error_pct and peaking_error_pct for the model_bandwidth and model_peaking rows, and the two responses beside them. The table below came from `make all` and `signoff run signoff/pcf_stage.toml` at commit dcf2f78, which ended SIGNOFF OPEN with both model rows met at every corner.
+The `model` bench of signoff/pcf_stage.toml runs `python3 -m cedar_peak predict --netlist "$SIGNOFF_NETLIST" --header "$SIGNOFF_HEADER" --folder "$SIGNOFF_DIR"` on the extracted netlist at each sign-off corner. It prints bw_error_pct and peaking_error_pct for the model_bandwidth and model_peaking rows, and the two responses beside them. The table below came from `make all` and `signoff run signoff/pcf_stage.toml` at commit 7960867, on the stage of four Q1 a side, with both model rows met at every corner.
 
 | corner | bw ngspice GHz | bw model GHz | bw error % | peaking ngspice dB | peaking model dB | peaking error % | closed-loop poles |
 |---|---|---|---|---|---|---|---|
-| tt | 25.89 | 28.54 | 10.2 | 0.005 | 0.000 | 0.5 | 29.9 GHz Q=0.93, 34.3 GHz, 82.2 GHz |
-| slow_hot | 19.40 | 21.49 | 10.8 | 0.003 | 0.000 | 0.3 | 22.5 GHz Q=0.90, 29.2 GHz, 56.6 GHz |
-| fast_cold | 32.77 | 35.95 | 9.7 | 0.008 | 0.000 | 0.8 | 38.8 GHz Q=0.94, 39.0 GHz, 115.3 GHz |
-| gain_low | 19.28 | 21.30 | 10.5 | 0.002 | 0.000 | 0.2 | 25.2 GHz Q=0.82, 29.0 GHz, 56.7 GHz |
-| peak_high | 32.76 | 36.32 | 10.9 | 0.237 | 0.209 | 2.8 | 34.6 GHz Q=1.07, 39.1 GHz, 115.1 GHz |
+| tt | 31.68 | 34.59 | 9.2 | 0.221 | 0.187 | 3.4 | 33.1 GHz Q=0.92, 53.6 GHz, 107.7 GHz |
+| slow_hot | 23.90 | 26.30 | 10.0 | 0.159 | 0.183 | 2.4 | 25.2 GHz Q=0.91, 43.8 GHz, 74.3 GHz |
+| fast_cold | 39.87 | 43.34 | 8.7 | 0.187 | 0.096 | 9.1 | 42.7 GHz Q=0.91, 62.2 GHz, 150.7 GHz |
+| gain_low | 24.46 | 26.79 | 9.5 | 0.006 | 0.000 | 0.6 | 28.3 GHz Q=0.83, 43.4 GHz, 75.1 GHz |
+| peak_high | 38.50 | 42.61 | 10.7 | 0.767 | 0.618 | 14.9 | 37.9 GHz Q=1.03, 62.4 GHz, 148.5 GHz |
 
 On the extracted netlist the wiring capacitance, which the model takes exactly, sets more of the response, so the error is about half of that on the schematic. The bench's ngspice bandwidth equals that of the ac bench at every corner to four figures.
 

@@ -95,23 +95,25 @@ Sign-off extracts both cells with Magic, resistance included (`parasitics = "rc"
 
 | corner | bandwidth, Magic | bandwidth, klayout-pex | gain, Magic | gain, klayout-pex | supply current, Magic | supply current, klayout-pex |
 |---|---|---|---|---|---|---|
-| tt | 24.2 GHz | 21.67 GHz | 17.48 dB | 17.35 dB | 7.964 mA | 7.904 mA |
-| slow_hot | 18.35 GHz | 16.45 GHz | 15.56 dB | 15.43 dB | 7.657 mA | 7.593 mA |
-| fast_cold | 30.28 GHz | 27.17 GHz | 19.09 dB | 18.92 dB | 8.162 mA | 8.096 mA |
-| gain_low | 18.33 GHz | 16.7 GHz | 14.11 dB | 14 dB | 7.778 mA | 7.72 mA |
-| peak_high | 30.02 GHz | 26.33 GHz | 20.56 dB | 20.37 dB | 8.088 mA | 8.02 mA |
+| tt | 31.68 GHz | 28.91 GHz | 15.84 dB | 15.63 dB | 7.844 mA | 7.789 mA |
+| slow_hot | 23.9 GHz | 21.74 GHz | 14.16 dB | 13.99 dB | 7.573 mA | 7.52 mA |
+| fast_cold | 39.87 GHz | 36.5 GHz | 17.33 dB | 17.07 dB | 8.011 mA | 7.95 mA |
+| gain_low | 24.46 GHz | 22.58 GHz | 12.68 dB | 12.53 dB | 7.691 mA | 7.642 mA |
+| peak_high | 38.5 GHz | 34.53 GHz | 18.81 dB | 18.54 dB | 7.939 mA | 7.877 mA |
 
-The figures come from `make extract`, `signoff run signoff/pcf_stage.toml` and `make compare` at commit 255caa4. The two agree on gain, peaking and supply current at every corner, and disagree on the bandwidth row at slow_hot and gain_low, which klayout-pex misses. Magic extracts no resistance in the wires to an npn13G2, while klayout-pex puts resistance in every signal wire and about a tenth more capacitance. `python3 tools/wire_sensitivity.py` takes the wire resistance out of the klayout-pex netlist net by net. At commit 255caa4, with it gone from every signal net the bandwidth at slow_hot rises from 16.45 GHz to 17.69 GHz, and c1p and c1n cost the most (16.94 GHz with theirs alone taken out), then outp and outn (16.86 GHz) and the inputs (16.80 GHz). Both misses stand in signoff/pending. klayout-pex replaces each cap_cmim by a fixed capacitor of its typical value, so its runs do not follow the capacitor corners, and its peaking at peak_high stays near zero where Magic's gives 0.215 dB.
+The figures come from `make extract`, `signoff run signoff/pcf_stage.toml` and `make compare` at commit 7960867, on the stage of four Q1 a side. The two agree on every row at every corner. klayout-pex gives about 9% less bandwidth than Magic, because Magic extracts no resistance in the wires to an npn13G2, while klayout-pex puts resistance in every signal wire and about a tenth more capacitance. klayout-pex replaces each cap_cmim by a fixed capacitor of its typical value, so its runs do not follow the capacitor corners, and its peaking at peak_high is 0.219 dB where Magic's gives 0.767 dB.
 
-`python3 tools/feed_resistance.py` computes the resistance from the vcc port to the vcc head of one Rc by hand from the drawn strap, cuts and contact bar. At commit 255caa4 it gave 2.54 ohm, against 2.62 ohm from Magic's netlist and 1.85 ohm from klayout-pex's, so Magic's resistance on that path is explained by the drawing.
+The earlier stage of eight Q1 a side, at commit 255caa4, met the bandwidth row on Magic's netlist only, with 18.35 GHz at slow_hot against 16.45 GHz from klayout-pex. `python3 tools/wire_sensitivity.py` took the wire resistance out of that klayout-pex netlist net by net. With it gone from every signal net the bandwidth at slow_hot rose to 17.69 GHz, and c1p and c1n cost the most (16.94 GHz with theirs alone taken out), then outp and outn (16.86 GHz) and the inputs (16.80 GHz). The frontier study then showed that only four Q1 a side meet the row on klayout-pex's netlist.
+
+`python3 tools/feed_resistance.py` computes the resistance from the vcc port to the vcc head of one Rc by hand from the drawn strap, cuts and contact bar. At commit 7960867 it gave 2.33 ohm, against 2.40 ohm from Magic's netlist and 1.63 ohm from klayout-pex's, so Magic's resistance on that path is explained by the drawing.
 
 ## Current density
 
 `cedar-peak currents CELL` holds every contact group, via group, wire and rppd body of build/gds/CELL.gds to the limits of the SG13G2 Process Specification, Sections 2.15 and 2.8. It takes the branch currents from an operating point of the klayout-pex netlist in the dc bench at 3.465 V at every corner, with a probe of 1 ohm in series with every device terminal, and holds each branch at its largest current. An sg13_lv_nmos is probed only on the side away from its bulk, since a probe in its source degenerates the mirror, and its other side carries the opposite current. A net's current is parted over its via groups by Kirchhoff's current law, or as a network of 9 ohm a cut where the net has loops. A drawn wire carries the running sum of its flows along its length. The report, build/currents/CELL/report.md, gives every element with its margin, and the command fails on any violation. `make currents` runs it on both cells in CI.
 
-At commit b9ae088 the least margin is 15.1% on both cells, at the four-contact collector bar of a tail cascode carrying 1.02 mA at fast_cold, and no element exceeds its limit. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries `.options klu`, then a shunt of 1e12 ohm and then 1e11 ohm at every node, and the report names the setting that converged at each corner.
+At commit 7960867 the least margin is 16.5% on pcf_stage and 16.6% on cdp_stage, at the contact group of tail at fast_cold, and no element exceeds its limit. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries `.options klu`, then a shunt of 1e12 ohm and then 1e11 ohm at every node, and the report names the setting that converged at each corner. Each setting runs at a relative tolerance of 1e-4, because the check holds the probed currents of every net to 1e-4 of their sum, and at ngspice's default of 1e-3 the probes of a follower sink of cdp_stage at gain_low disagreed by 0.4 uA in 1.84 mA. At that tolerance every corner of both cells converged with the first setting.
 
-`python3 tools/currents_schematic.py pcf_stage` runs the same probes on the schematic at tt and sets each branch of the extracted netlist beside it. At commit b9ae088 every branch lies within 2.5% of the schematic's. The farthest are the follower sinks, at 1.90 mA and 1.91 mA on the extracted netlist against 1.95 mA on the schematic. On the schematic the probes move no collector current of 0.2 mA or more by over 0.06% from the unprobed operating point. The fault `single_cut_rc_feed` of the sign-off run leaves one Rc's vcc head on a single Via1 cut, and the check must name that cut.
+`python3 tools/currents_schematic.py pcf_stage` runs the same probes on the schematic at tt and sets each branch of the extracted netlist beside it. At commit 7960867 the follower sinks lie farthest from the schematic, at 1.863 mA and 1.879 mA on klayout-pex's netlist against 1.95 mA, 4.4% and 3.6% low, and the tail at 3.85 mA against 3.90 mA. The supply current at tt is then 7.844 mA on Magic's netlist and 7.789 mA on klayout-pex's, against 8.00 mA on the schematic, 1.9% and 2.6% low, where the architecture asks for 2%. The stage of eight Q1 a side, at commit b9ae088, held every branch within 2.5% and its supply current within 0.5%, so the narrower cell's mirror wiring costs current. The miss stands in signoff/pending. At that commit the probes moved no collector current of 0.2 mA or more on the schematic by over 0.06% from the unprobed operating point. The fault `single_cut_rc_feed` of the sign-off run leaves one Rc's vcc head on a single Via1 cut, and the check must name that cut.
 
 ## Benches
 
@@ -122,23 +124,29 @@ At commit b9ae088 the least margin is 15.1% on both cells, at the four-contact c
 | dc | mos_v_max_v | largest \|V_DS\|, \|V_GS\| or \|V_GD\| of the sg13_lv_nmos sources and the mirror |
 | dc | standby_mos_v_max_v | the same at a second operating point with no current into ibias |
 | ac | gain_db, bw_ghz, peaking_db | .ac from 10 MHz to 200 GHz at 50 points a decade, 50 ohm a side, identical-stage load with 20 fF a side |
+| psrr | psrr_db | .ac from 1 Hz to 1 GHz at 10 points a decade, once from the stage's own vcc and once from the differential input, and the least ratio of the two differential gains |
+| offset | vos_mv | operating point, then the differential output offset over the differential gain at 100 MHz, signed, in mV at the input |
+| step | overshoot_pct | transient of a 20 mV differential step with 2 ps edges, 0.25 ps steps to 300 ps, the largest excursion past the mean of the last 50 ps over the step |
 | model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the model of "Small-signal model of the PCF stage" against the ac bench's circuit |
 
-The load stage has its own supply and ibias. The input common mode follows the stage's own output common mode through a behavioural source in the bench.
+The load stage has its own supply and ibias. The input common mode follows the stage's own output common mode through a behavioural source in the bench. The decks are the short forms that the sign-off runs, 200 times each for psrr and offset. A psrr run whose supply-to-differential gain stays under 1e-9 of the single-ended one at every frequency, as a run without mismatch does, prints an error and no figure. A step run whose output still moves by more than 1% of the step over its last 50 ps prints an error and no figure too. The step is read before the self-heating of the instances settles, which over 60 ns raises the output by a further 1.8% of the step at slow_hot and 4.5% at fast_cold on the schematic, so the overshoot it reports is the larger one.
 
 ## Results
 
-The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `make all` and `signoff run signoff/pcf_stage.toml` at commit 255caa4, which ended SIGNOFF OPEN with drc, lvs, pex, rebuilt, lock and the fault passing for both cells.
+The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `make all` and `signoff run signoff/pcf_stage.toml` at commit 7960867. That run passed drc, lvs, pex, rebuilt and lock for both cells, and every row but offset and the rows of the unwritten neighbour bench. The faults doubled_c, no_cascode_sizing and single_cut_rc_feed were caught. The build of no_cascode_views failed there, because it drew its layout while another fault's build drew one, and the kit's PCell library broke under the two runs. Each PCell run now has a temporary folder of its own, and the layouts drawn that way are identical by KLayout's LayoutDiff.
 
 | figure | unit | tt | slow_hot | fast_cold | gain_low | peak_high |
 |---|---|---|---|---|---|---|
-| gain | dB | 17.5 | 15.6 | 19.1 | 14.1 | 20.6 |
-| bandwidth | GHz | 24.2 | 18.3 | 30.3 | 18.3 | 30 |
-| peaking | dB | 0.00562 | 0.00307 | 0.00824 | 0.00251 | 0.215 |
-| supply current | mA | 7.96 | 7.66 | 8.16 | 7.78 | 8.09 |
-| least V_CE | V | 0.606 at 3.135 V | 0.514 at 3.135 V | 0.647 at 3.135 V | 0.5 at 3.135 V | 0.631 at 3.135 V |
-| largest V_CE | V | 1.12 at 3.465 V | 1.27 at 3.465 V | 1.14 at 3.465 V | 1.29 at 3.465 V | 1.19 at 3.465 V |
-| MOS stress | V | 0.533 at 3.465 V | 0.582 at 3.465 V | 0.5 at 3.465 V | 0.582 at 3.465 V | 0.489 at 3.465 V |
-| MOS stress, ibias at zero | V | 0.819 at 3.465 V | 0.829 at 3.465 V | 0.782 at 3.465 V | 0.841 at 3.465 V | 0.772 at 3.465 V |
+| gain | dB | 15.8 | 14.2 | 17.3 | 12.7 | 18.8 |
+| bandwidth | GHz | 31.7 | 23.9 | 39.9 | 24.5 | 38.5 |
+| peaking | dB | 0.221 | 0.159 | 0.187 | 0.00642 | 0.767 |
+| supply current | mA | 7.84 | 7.57 | 8.01 | 7.69 | 7.94 |
+| least V_CE | V | 0.619 at 3.135 V | 0.533 at 3.135 V | 0.656 at 3.135 V | 0.519 at 3.135 V | 0.646 at 3.135 V |
+| largest V_CE | V | 1.12 at 3.465 V | 1.23 at 3.465 V | 1.15 at 3.465 V | 1.27 at 3.465 V | 1.2 at 3.465 V |
+| MOS stress | V | 0.532 at 3.465 V | 0.581 at 3.465 V | 0.5 at 3.465 V | 0.581 at 3.465 V | 0.488 at 3.465 V |
+| MOS stress, ibias at zero | V | 0.818 at 3.465 V | 0.828 at 3.465 V | 0.781 at 3.465 V | 0.84 at 3.465 V | 0.771 at 3.465 V |
+| least PSRR of the samples | dB | 57.3 of 40 | 55.6 of 40 | 58 of 40 | 54.6 of 40 | 59.7 of 40 |
+| offset sigma | mV | 3.32 | 4.27 | 2.59 | 4.35 | 2.57 |
+| overshoot | % | 9.49 | 8.64 | 9.13 | 5.66 | 13.9 |
 
-The model rows are met at every corner, with the figures in "Small-signal model of the PCF stage". The offset, psrr, step, neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 29,136 um2 of bounding box against 20,000 um2. On klayout-pex's netlist the bandwidth row is missed at slow_hot and gain_low, as the Extraction section gives.
+The offset row is missed at every corner, at 4.35 mV sigma at gain_low, and stands in signoff/pending until the offset-cancellation loop is built. The model rows are met at every corner, with the figures in "Small-signal model of the PCF stage". The neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 22,217 um2 of bounding box against 20,000 um2.
