@@ -1,5 +1,6 @@
 import csv
 import dataclasses
+import itertools
 import math
 import re
 from dataclasses import dataclass
@@ -9,7 +10,7 @@ from scipy import optimize
 
 from . import corners, netlist, sizing
 from .record import InputError, read_text
-from .spice import SimulationError, run, spread
+from .spice import number, run, spread
 
 BENCHES = Path("benches")
 FRONTIER = Path("cells/frontier.csv")
@@ -22,12 +23,12 @@ RC_STEP_OHM = 1.0
 RC_STEPS = 20
 
 PEAKING_TARGET_DB = 0.8
-
-# The design aims under the 2 mV row because a 40-sample sigma spreads by about 11%.
-OFFSET_AIM_MV = 1.7
 OVERSHOOT_TARGET_PCT = 15.0
 LEAST_C_FF = 4
 MOST_C_FF = 60
+
+# The design aims under the 2 mV row because a 40-sample sigma spreads by about 11%.
+OFFSET_AIM_MV = 1.7
 
 # The input follows the output common mode in the benches, so V_OUT - V_IN at the Q1 bases is only the
 # base current's drop in the 50 ohm source, well under a millivolt.
@@ -72,10 +73,6 @@ def deck(bench, record, corner):
     return f"* {bench} of the sizing at {corner.name}\n{corners.header(corner)}{schematic(record)}\n{bench_body(bench, record['source_ohm'], record['cell'])}"
 
 
-def ac(record, corner, folder):
-    return run(deck("ac.sp", record, corner), folder, ("gain_db", "bw_ghz", "peaking_db"))
-
-
 def gain_db(point, source_ohm, corner, folder):
     record = sizing.size(source_ohm, "pcf_stage", point)
     return run(deck("ac.sp", record, corner), folder, ("gain_db",))["gain_db"]
@@ -87,7 +84,7 @@ def close_gain(point, source_ohm, folder, rows=None):
     target = rows["gain"]["min"] + GAIN_MARGIN_DB
     corner = corners.find(GAIN_CORNER)
     folder = Path(folder)
-    evaluations = iter(range(1000))
+    evaluations = itertools.count()
 
     def short(ohm):
         return gain_db(dataclasses.replace(point, rc_ohm=ohm), source_ohm, corner, folder / f"gain{next(evaluations)}") - target
@@ -155,8 +152,6 @@ def read_wiring(text, where, known):
 
 
 def spice_number(text, where):
-    from .spice import number
-
     try:
         return number(text)
     except InputError:
