@@ -61,7 +61,7 @@ First review
      - The doubled-C fault could stop the sizing.
      - medium
      - The patch doubles the area of C in the netlist generator, which the layout follows, and the fault's build draws the views from the committed record without sizing again.
-     - The ``doubled_c`` [[fault]] entry of the sign-off run, which must fail the peaking row.
+     - The ``doubled_c`` and ``doubled_c_step`` [[fault]] entries of the sign-off run, which must fail the peaking row and the stability row. A run by hand on a copy gave 5.64 dB of peaking and 39.9% of overshoot at peak_high.
 
 Second review
 -------------

@@ -62,13 +62,13 @@ signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy
 | step | overshoot_pct, for a 20 mV differential step with 2 ps edges |
 | model | bw_error_pct, peaking_error_pct, from `cedar-peak predict` on the extracted netlist |
 
-The sign-off run also plants four faults, each a patch under tests/faults/ applied to a copy of the project.
+The sign-off run also plants five faults, each a patch under tests/faults/ applied to a copy of the project. Each was first run by hand on a copy, and each entry names a check that the copy really fails.
 
 | fault | what the patch does | must fail |
 |---|---|---|
 | single_cut_rc_feed | leaves the vcc head of one load resistor on a single Via1 cut | `cedar-peak currents pcf_stage` |
-| doubled_c | the netlist generator, and through it the layout, doubles the area of C after the sizing | the peaking row |
-| no_cascode_views | the netlist generator shorts Q2 out, joining its emitter to its collector, and the layout is drawn from that netlist | the breakdown row |
+| doubled_c, doubled_c_step | the netlist generator, and through it the layout, doubles the area of C after the sizing | the peaking row, and in the second entry the stability row |
+| no_cascode_views | the netlist generator shorts Q2 out, joining its emitter to its collector, and the layout is drawn from that netlist | the breakdown row (the copy also fails the headroom row, since the shorted Q2 cells sit at 0 V) |
 | no_cascode_sizing | the sizing leaves Q2 out of the circuit it checks | `cedar-peak size`, which must stop naming the breakdown check |
 
 Every row, bench, fault and cell of the specification that is not met or not built yet has a row in signoff/pending, with its reason. No release is cut while that list holds a row.
