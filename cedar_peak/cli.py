@@ -129,7 +129,7 @@ def command_layout(arguments):
     from . import layout
 
     for cell in chosen(arguments):
-        path = layout.build_cell(cell, root=arguments.root, netlists=arguments.netlists)
+        path = layout.build_cell(cell, root=arguments.root)
         print(f"wrote {path}")
 
 
@@ -218,7 +218,6 @@ def parser():
     draw = commands.add_parser("layout", help="write build/gds/NAME.gds from the record and the schematic")
     draw.add_argument("cells", nargs="*", help="cells to draw (default both)")
     draw.add_argument("--root", default=".", help="project folder (default the current one)")
-    draw.add_argument("--netlists", default="cells", help="folder of the schematics to draw, inside the project folder (default cells)")
     draw.set_defaults(run=command_layout)
 
     pex = commands.add_parser("extract", help="extract build/gds/NAME.gds and run the ac and dc benches on its netlist")

@@ -35,7 +35,7 @@ First review
    * - 4
      - The no-cascode fault in the sizing crashes its own build, and a bench that names Q2 voids its runs.
      - high
-     - Two fault entries. ``no_cascode_views`` shorts Q2 out in the netlist generator and draws the layout from that netlist, and must fail the breakdown row. ``no_cascode_sizing`` leaves Q2 out of the sizing's circuit, and ``cedar-peak size`` must stop naming the breakdown check. The benches read only ports and nets that the layout labels, and name no device.
+     - Two fault entries. ``no_cascode_views`` leaves Q2 out of the layout and joins its emitter to its collector with a Metal1 bridge, and must fail the breakdown row. A run by hand on a copy gave 1.77 V at fast_cold and 3.465 V. ``no_cascode_sizing`` leaves Q2 out of the sizing's circuit, and ``cedar-peak size`` must stop naming the breakdown check. The benches read only ports and nets that the layout labels, and name no device.
      - Both [[fault]] entries of the sign-off run, and ``test_benches.py``, which runs the benches on fixtures that hold no device at all.
    * - 5
      - The kit's LU.b rule does not notice a missing guard ring.
@@ -115,6 +115,8 @@ Differences from the plan
 -------------------------
 
 The plan has scipy.optimize search the model and ngspice confirm the chosen point. ``cedar-peak size`` searches ngspice directly, with scipy's brentq for Rc and a bisection over whole femtofarads for C, because the peaking that decides C moves by about 0.15 dB a femtofarad near the target, while the model's bandwidth and peaking at twice C miss ngspice's by more than 20% at several pairings ("Small-signal model of the PCF stage"). Each search takes under ten runs of a few seconds.
+
+The plan's no-cascode fault in the views patches the netlist and layout generators. The layout generator routes its rows around the Q2 of the schematic, and with Q2 gone from the netlist it stopped on crossing verticals or on the Metal4 spacing of outn and c2p, which is a crash and no catch. The patch therefore leaves Q2 out of the layout alone, keeping the metal of its pins, and the committed schematic keeps Q2. The layout then differs from the schematic, so the sign-off keeps the labels c1 and c2 of the joined net readable for the dc bench.
 
 The sizing's checks of the plan cover equation (1), the V_CE window and the MOS stress. Entry 17 of the design review, from its reading of the error amplifier in the offset loop, also asks the sizing to check the thermal-node rise of each junction at the hot corners and to report it, which is not built yet and stands in pending row ``unbuilt:check:thermal_rise``.
 

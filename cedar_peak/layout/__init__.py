@@ -49,10 +49,10 @@ def device_cells(netlist, folder):
     return folder / "devices.gds", folder / "devices.json"
 
 
-def build_cell(cell, root=".", netlists="cells"):
-    """Draw build/gds/CELL.gds from cells/CELL.json and the schematic NETLISTS/CELL.spice."""
+def build_cell(cell, root="."):
+    """Draw build/gds/CELL.gds from cells/CELL.json and cells/CELL.spice."""
     root = Path(root)
-    record, netlist = root / "cells" / f"{cell}.json", root / netlists / f"{cell}.spice"
+    record, netlist = root / "cells" / f"{cell}.json", root / "cells" / f"{cell}.spice"
     for path in (record, netlist):
         if not path.is_file():
             raise LayoutError(f"{path} is missing")

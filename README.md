@@ -68,7 +68,7 @@ The sign-off run also plants five faults, each a patch under tests/faults/ appli
 |---|---|---|
 | single_cut_rc_feed | leaves the vcc head of one load resistor on a single Via1 cut | `cedar-peak currents pcf_stage` |
 | doubled_c, doubled_c_step | the netlist generator, and through it the layout, doubles the area of C after the sizing | the peaking row, and in the second entry the stability row |
-| no_cascode_views | the netlist generator shorts Q2 out, joining its emitter to its collector, and the layout is drawn from that netlist | the breakdown row (the copy also fails the headroom row, since the shorted Q2 cells sit at 0 V) |
+| no_cascode_views | the layout generator leaves Q2 out, keeping the metal of its pins, and joins its emitter to its collector | the breakdown row (the copy also fails the headroom row, since the joined net sits at 0 V across the missing Q2) |
 | no_cascode_sizing | the sizing leaves Q2 out of the circuit it checks | `cedar-peak size`, which must stop naming the breakdown check |
 
 Every row, bench, fault and cell of the specification that is not met or not built yet has a row in signoff/pending, with its reason. No release is cut while that list holds a row.
