@@ -133,7 +133,7 @@ The load stage has its own supply and ibias. The input common mode follows the s
 
 ## Results
 
-The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `make all` and `signoff run signoff/pcf_stage.toml` at commit 7960867. That run passed drc, lvs, pex, rebuilt and lock for both cells, and every row but offset and the rows of the unwritten neighbour bench. The faults doubled_c, no_cascode_sizing and single_cut_rc_feed were caught. The build of no_cascode_views failed there, because it drew its layout while another fault's build drew one, and the kit's PCell library broke under the two runs. Each PCell run now has a temporary folder of its own, and the layouts drawn that way are identical by KLayout's LayoutDiff.
+The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `make all` and `signoff run signoff/pcf_stage.toml` at commit 7960867. That run passed drc, lvs, pex, rebuilt and lock for both cells, and every row but offset and the rows of the unwritten neighbour bench. The faults doubled_c, no_cascode_sizing and single_cut_rc_feed were caught. The build of no_cascode_views failed there, because it drew its layout while another fault's build drew one, and the kit's PCell library broke under the two runs. Each PCell run now has a temporary folder of its own, and the layouts drawn that way are identical by KLayout's LayoutDiff. A clean-clone CI run at commit 5569c7c, with the same figures, failed that build again, because the layout generator stopped on the Metal4 spacing of outn and c2p once the faulted netlist had no Q2. The fault now leaves Q2 out of the layout alone, and by hand on a copy it failed the breakdown row with 1.77 V at fast_cold and 3.465 V.
 
 | figure | unit | tt | slow_hot | fast_cold | gain_low | peak_high |
 |---|---|---|---|---|---|---|
