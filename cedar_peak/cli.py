@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import corners, devices, netlist, predict, record, sizing
+from . import corners, devices, netlist, predict, record
 from .record import CELLS, InputError
 from .spice import kit_root
 
@@ -49,10 +49,7 @@ def command_wiring(arguments):
     from . import procedure
 
     path = Path(arguments.netlist)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(f"extracted netlist {path} cannot be read: {error.strerror}") from None
+    text = record.read_text(path, "extracted netlist")
     known = procedure.nets(netlist.render(record.load(Path(arguments.records, "pcf_stage.json")), "cedar-peak wiring"))
     pairs = procedure.read_wiring(text, path, known)
     record.write_text(arguments.out, procedure.write_wiring(pairs, arguments.netlist))

@@ -292,3 +292,15 @@ def test_supply_current_just_past_the_row_ends_the_sizing(monkeypatch):
     monkeypatch.setattr(procedure, "spread", lambda function, jobs: [function(*job) for job in jobs])
     with pytest.raises(SizingError, match=r"supply current check fails at peak_high, 3.465 V: vcc has 10.01 mA, over the limit of 10 mA"):
         procedure.confirm(sizing.size(50), "unused", ROWS)
+
+
+def test_wiring_command_writes_the_table_and_refuses_a_missing_netlist(tmp_path):
+    from cedar_peak import cli
+
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt pcf_stage inp inn outp outn ibias vcc vee\nC1 c1p__label1 vee__label2 2f\nC2 c1p.$1.Metal1 vee 1f\n.ends\n")
+    out = tmp_path / "wiring.csv"
+    assert cli.main(["wiring", str(extracted), "--records", str(ROOT / "cells"), "--out", str(out)]) == 0
+    assert procedure.load_wiring(out) == pytest.approx({("c1p", "vee"): 3e-15})
+    assert cli.main(["wiring", str(tmp_path / "nokit.spice"), "--records", str(ROOT / "cells"), "--out", str(tmp_path / "other.csv")]) != 0
+    assert not (tmp_path / "other.csv").exists()
