@@ -7,7 +7,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, spice
+from . import corners, procedure, spice
 from .netlist import PORTS
 from .record import CELLS, InputError, write_text
 from .spice import SimulationError, kit_root
@@ -508,19 +508,7 @@ def estimate(paths):
 
 
 def deck(paths, bench, corner, netlist, extractor):
-    try:
-        text = (paths.root / "benches" / f"{bench}.sp").read_text()
-    except OSError as error:
-        raise InputError(f"cannot read the bench benches/{bench}.sp: {error.strerror}") from None
-    lines = text.splitlines()[1:]
-    placed = 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0][0] in "xX" and words[-1] in CELLS:
-            lines[index] = " ".join(words[:-1] + [paths.cell])
-            placed += 1
-    if not placed:
-        raise InputError(f"benches/{bench}.sp places none of {', '.join(CELLS)}")
+    lines = procedure.bench_body(f"{bench}.sp", None, paths.cell, paths.root / "benches").splitlines()
     title = f"* {bench} of {paths.cell} on the {extractor} netlist at {corner.name}"
     # A kpex netlist holds some 20,000 elements a stage. KLU solves it in seconds, where Sparse 1.3 takes minutes.
     return "\n".join([title, ".options klu", corners.header(corner).rstrip("\n"), f".include {Path(netlist).resolve()}", *lines]) + "\n"

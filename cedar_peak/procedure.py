@@ -9,7 +9,7 @@ from pathlib import Path
 from scipy import optimize
 
 from . import corners, netlist, sizing
-from .record import InputError, read_text
+from .record import CELLS, InputError, read_text
 from .spice import number, run, spread
 
 BENCHES = Path("benches")
@@ -58,14 +58,25 @@ def schematic(record):
     return netlist.render(record, "cedar-peak size")
 
 
-def bench_body(bench, source_ohm, cell="pcf_stage"):
-    """A deck of the benches folder without its title, on the cell, with the record's source resistance a side."""
-    path = BENCHES / bench
-    body = read_text(path, "bench").split("\n", 1)[-1]
-    body, count = re.subn(r"(?m)^(rsource[pn] \S+ \S+) \S+$", lambda match: f"{match.group(1)} {source_ohm:g}", body)
-    if count != 2:
-        raise InputError(f"bench {path} has not one source resistor a side")
-    return re.sub(r"(?m)^(x\w+ .*) pcf_stage$", lambda match: f"{match.group(1)} {cell}", body)
+def bench_body(bench, source_ohm, cell="pcf_stage", folder=None):
+    """A deck of the benches folder without its title, on the cell, with the source resistance a side where one is given."""
+    path = Path(BENCHES if folder is None else folder) / bench
+    lines = read_text(path, "bench").splitlines()[1:]
+    if source_ohm is not None:
+        sources = [index for index, line in enumerate(lines) if re.fullmatch(r"rsource[pn] \S+ \S+ \S+", line)]
+        if len(sources) != 2:
+            raise InputError(f"bench {path} has not one source resistor a side")
+        for index in sources:
+            lines[index] = f"{lines[index].rsplit(' ', 1)[0]} {source_ohm:g}"
+    placed = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in CELLS:
+            lines[index] = " ".join(words[:-1] + [cell])
+            placed += 1
+    if not placed:
+        raise InputError(f"bench {path} places none of {', '.join(CELLS)}")
+    return "\n".join(lines) + "\n"
 
 
 def deck(bench, record, corner):

@@ -304,3 +304,15 @@ def test_wiring_command_writes_the_table_and_refuses_a_missing_netlist(tmp_path)
     assert procedure.load_wiring(out) == pytest.approx({("c1p", "vee"): 3e-15})
     assert cli.main(["wiring", str(tmp_path / "nokit.spice"), "--records", str(ROOT / "cells"), "--out", str(tmp_path / "other.csv")]) != 0
     assert not (tmp_path / "other.csv").exists()
+
+
+def test_bench_that_places_no_stage_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "bare.sp").write_text("* bare\nrsourcep sourcep inp 50\nrsourcen sourcen inn 50\n")
+    monkeypatch.setattr(procedure, "BENCHES", tmp_path)
+    with pytest.raises(InputError, match="places none of pcf_stage, cdp_stage"):
+        procedure.bench_body("bare.sp", 50.0)
+
+
+def test_bench_keeps_its_source_when_none_is_given():
+    body = procedure.bench_body("ac.sp", None, "cdp_stage")
+    assert "rsourcep sourcep inp 50\n" in body and body.count(" cdp_stage\n") == 2
