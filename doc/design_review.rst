@@ -35,7 +35,7 @@ First review
    * - 4
      - The no-cascode fault in the sizing crashes its own build, and a bench that names Q2 voids its runs.
      - high
-     - Two fault entries. ``no_cascode_views`` leaves Q2 out of the layout and joins its emitter to its collector with a Metal1 bridge, and must fail the breakdown row. A run by hand on a copy gave 1.77 V at fast_cold and 3.465 V. ``no_cascode_sizing`` leaves Q2 out of the sizing's circuit, and ``cedar-peak size`` must stop naming the breakdown check. The benches read only ports and nets that the layout labels, and name no device.
+     - Two fault entries. ``no_cascode_views`` leaves Q2 out of the layout and joins its emitter to its collector with a Metal1 bridge, and must fail the breakdown row. A run by hand with ``signoff sim`` on a copy of commit 5569c7c carrying that patch gave 1.77 V at fast_cold and 3.465 V, and the sign-off run of ``.ci/run`` at commit bfeee20 caught the fault. ``no_cascode_sizing`` leaves Q2 out of the sizing's circuit, and ``cedar-peak size`` must stop naming the breakdown check. The benches read only ports and nets that the layout labels, and name no device.
      - Both [[fault]] entries of the sign-off run, and ``test_benches.py``, which runs the benches on fixtures that hold no device at all.
    * - 5
      - The kit's LU.b rule does not notice a missing guard ring.
@@ -61,7 +61,7 @@ First review
      - The doubled-C fault could stop the sizing.
      - medium
      - The patch doubles the area of C in the netlist generator, which the layout follows, and the fault's build draws the views from the committed record without sizing again.
-     - The ``doubled_c`` and ``doubled_c_step`` [[fault]] entries of the sign-off run, which must fail the peaking row and the stability row. A run by hand on a copy gave 5.64 dB of peaking and 39.9% of overshoot at peak_high.
+     - The ``doubled_c`` and ``doubled_c_step`` [[fault]] entries of the sign-off run, which must fail the peaking row and the stability row. A run by hand with ``signoff sim`` on a copy of commit 25266cb gave 5.64 dB of peaking and 39.9% of overshoot at peak_high, and the sign-off run of ``.ci/run`` at commit bfeee20 caught both entries.
 
 Second review
 -------------

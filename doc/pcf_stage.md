@@ -42,7 +42,7 @@ The current budget is the architecture's, 8.0 mA of core current shared between 
 
 No point of the frontier meets the offset row and the bandwidth row together, so the sizing takes the least offset among the points that meet bandwidth. That point leaves the offset row open, and the stage needs the offset-cancellation loop. "Offset and bandwidth frontier of pcf_stage" gives the table and the decision.
 
-The wiring table has to come from the layout of the chosen point. The sizing was therefore run three times at this commit's inputs. The first run, on the wiring of the eight-Q1 layout, chose 17 fF, which peaked 0.968 dB at peak_high on Magic's extraction. The wiring of that four-Q1 layout gave 16 fF, and the wiring of the 16 fF layout gave the same record again. The lumped wiring underestimates the peaking of the extraction by about 0.1 dB, which the 0.8 dB target leaves room for under the 1.0 dB row.
+The wiring table has to come from the layout of the chosen point. The sizing was therefore run three times, with `cedar-peak size` and `cedar-peak wiring` on the netlist of `signoff sim signoff/pcf_stage.toml ac --corner peak_high` in turn, on the tree that became commit 7960867. The first run, on the wiring of the eight-Q1 layout, chose 17 fF, which peaked 0.968 dB at peak_high on Magic's extraction. The wiring of that four-Q1 layout gave 16 fF, and the wiring of the 16 fF layout gave the same record again. The lumped wiring underestimates the peaking of the extraction by about 0.1 dB, which the 0.8 dB target leaves room for under the 1.0 dB row.
 
 ## Layout
 
@@ -129,11 +129,11 @@ At commit 7960867 the least margin is 16.5% on pcf_stage and 16.6% on cdp_stage,
 | step | overshoot_pct | transient of a 20 mV differential step with 2 ps edges, 0.25 ps steps to 300 ps, the largest excursion past the mean of the last 50 ps over the step |
 | model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the model of "Small-signal model of the PCF stage" against the ac bench's circuit |
 
-The load stage has its own supply and ibias. The input common mode follows the stage's own output common mode through a behavioural source in the bench. The decks are the short forms that the sign-off runs, 200 times each for psrr and offset. A psrr run whose supply-to-differential gain stays under 1e-9 of the single-ended one at every frequency, as a run without mismatch does, prints an error and no figure. A step run whose output still moves by more than 1% of the step over its last 50 ps prints an error and no figure too. The step is read before the self-heating of the instances settles, which over 60 ns raises the output by a further 1.8% of the step at slow_hot and 4.5% at fast_cold on the schematic, so the overshoot it reports is the larger one.
+The load stage has its own supply and ibias. The input common mode follows the stage's own output common mode through a behavioural source in the bench. The decks are the short forms that the sign-off runs, 200 times each for psrr and offset. A psrr run whose supply-to-differential gain stays under 1e-9 of the single-ended one at every frequency, as a run without mismatch does, prints an error and no figure. A step run whose output still moves by more than 1% of the step over its last 50 ps prints an error and no figure too. The step is read before the self-heating of the instances settles, which over 60 ns raised the output by a further 1.8% of the step at slow_hot and 4.5% at fast_cold in runs of the bench on the schematic of commit 8e09b2d, so the overshoot it reports is the larger one.
 
 ## Results
 
-The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `make all` and `signoff run signoff/pcf_stage.toml` at commit 7960867. That run passed drc, lvs, pex, rebuilt and lock for both cells, and every row but offset and the rows of the unwritten neighbour bench. The faults doubled_c, no_cascode_sizing and single_cut_rc_feed were caught. The build of no_cascode_views failed there, because it drew its layout while another fault's build drew one, and the kit's PCell library broke under the two runs. Each PCell run now has a temporary folder of its own, and the layouts drawn that way are identical by KLayout's LayoutDiff. A clean-clone CI run at commit 5569c7c, with the same figures, failed that build again, because the layout generator stopped on the Metal4 spacing of outn and c2p once the faulted netlist had no Q2. The fault now leaves Q2 out of the layout alone, and by hand on a copy it failed the breakdown row with 1.77 V at fast_cold and 3.465 V.
+The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `make all` and `signoff run signoff/pcf_stage.toml` at commit 7960867. That run passed drc, lvs, pex, rebuilt and lock for both cells, and every row but offset and the rows of the unwritten neighbour bench. The faults doubled_c, no_cascode_sizing and single_cut_rc_feed were caught. The build of no_cascode_views failed there, because it drew its layout while another fault's build drew one, and the kit's PCell library broke under the two runs. Each PCell run now has a temporary folder of its own, and the layouts drawn that way are identical by KLayout's LayoutDiff. A clean-clone CI run at commit 5569c7c, with the same figures, failed that build again, because the layout generator stopped on the Metal4 spacing of outn and c2p once the faulted netlist had no Q2. The fault now leaves Q2 out of the layout alone, and by hand on a copy of commit 5569c7c carrying that patch it failed the breakdown row with 1.77 V at fast_cold and 3.465 V. The clean-clone run of `.ci/run` at commit bfeee20 then ended SIGNOFF OPEN with every fault caught, five of five, and the offset row again at 4.35 mV at gain_low.
 
 | figure | unit | tt | slow_hot | fast_cold | gain_low | peak_high |
 |---|---|---|---|---|---|---|
