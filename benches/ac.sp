@@ -32,5 +32,29 @@ if peaking_db < 0
 end
 echo "bw_ghz = $&bw_ghz"
 echo "peaking_db = $&peaking_db"
+
+* offset loop: its high-pass corner and any peaking of the closed loop below 100 MHz
+ac dec 20 1 200e6
+let low = db(v(outp) - v(outn))
+meas ac low_top find low at=100e6
+meas ac low_dc find low at=1
+meas ac low_least min low from=1 to=100e6
+meas ac low_peak max low from=1 to=100e6
+let loop_peaking_db = low_peak - low_top
+if loop_peaking_db < 0
+  let loop_peaking_db = 0
+end
+echo "loop_peaking_db = $&loop_peaking_db"
+let loop_gain = 10^((low_top - low_dc) / 20) - 1
+echo "loop_gain = $&loop_gain"
+let low_target = low_top - 3
+* A response that stays within 3 dB down to 1 Hz has its corner under the sweep, printed as 0.
+if low_least > low_target
+  let hp_mhz = 0
+else
+  meas ac hp_hz when low=low_target cross=last
+  let hp_mhz = hp_hz / 1e6
+end
+echo "hp_mhz = $&hp_mhz"
 .endc
 .end

@@ -45,12 +45,9 @@ def order(point):
 
 
 def grid():
-    """The design points of the study at 8.0 mA of core current, in the order of the table."""
-    points = [sizing.Point(q1=q1, q3=q3, tail_ma=4.0) for q1 in (4, 8, 12, 16) for q3 in (2, 4)]
-    # Two Q2 a side are left out, because the layout generator finds no room for a cut on the base of XQ2n1.
-    points += [sizing.Point(q1=8, q2=8, q3=4, tail_ma=4.0)]
-    points += [sizing.Point(q1=8, q3=6, tail_ma=4.0)]
-    points += [sizing.Point(q1=q1, q3=4, tail_ma=5.0) for q1 in (8, 12)]
+    """The design points of the study with the offset loop at 8.0 mA of core current, in the order of the table."""
+    # Two Q1 a side are left out, because the layout generator finds no room for a cut on the base of XQ1n1.
+    points = [sizing.Point(q1=q1, q3=4, tail_ma=4.0) for q1 in (4, 6, 8)]
     return tuple(sorted(points, key=order))
 
 
@@ -90,6 +87,7 @@ class Row:
     bw_slow_hot_ghz: float
     bw_gain_low_ghz: float
     gain_gain_low_db: float
+    loop_gain_gain_low: float
     extractor: str
 
     @property
@@ -308,14 +306,14 @@ def markdown(rows, bounds):
     head = [
         "Q1", "Q2", "Q3", "tail (mA)", "follower (mA)", "Rc (ohm)",
         "offset sigma at slow_hot (mV)", "offset sigma at gain_low (mV)",
-        "bandwidth at slow_hot (GHz)", "bandwidth at gain_low (GHz)", "gain at gain_low (dB)", "rows missed",
+        "bandwidth at slow_hot (GHz)", "bandwidth at gain_low (GHz)", "gain at gain_low (dB)", "loop gain at gain_low", "rows missed",
     ]
     lines = ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
     for row in sorted(rows, key=lambda row: row.key):
         cells = [
             str(row.q1), str(row.q2), str(row.q3), f"{row.tail_ma:g}", f"{row.follower_ma:g}", f"{row.rc_ohm:g}",
             f"{row.offset_slow_hot_mv:.2f}", f"{row.offset_gain_low_mv:.2f}",
-            f"{row.bw_slow_hot_ghz:.2f}", f"{row.bw_gain_low_ghz:.2f}", f"{row.gain_gain_low_db:.2f}",
+            f"{row.bw_slow_hot_ghz:.2f}", f"{row.bw_gain_low_ghz:.2f}", f"{row.gain_gain_low_db:.2f}", f"{row.loop_gain_gain_low:.2f}",
             ", ".join(misses(row, bounds)) or "none",
         ]
         lines.append("| " + " | ".join(cells) + " |")
@@ -393,7 +391,7 @@ def design(point, folder):
         corner = corners.find(name)
         # The bench comes from the project's benches folder, and only the netlist from the point's own.
         deck = extract.deck(extract.Paths(Path("."), CELL), "ac", corner, paths.netlist, "kpex")
-        figures[name] = spice.run(deck, paths.folder / name / "ac", extract.FIGURES["ac"])
+        figures[name] = spice.run(deck, paths.folder / name / "ac", extract.FIGURES["ac"] + ("loop_gain",))
     return Design(closed, sized, figures)
 
 
@@ -420,7 +418,8 @@ def row(found, samples):
         q1=point.q1, q2=point.cascodes, q3=point.q3, tail_ma=point.tail_ma, follower_ma=point.follower_ma, rc_ohm=point.rc_ohm,
         offset_slow_hot_mv=offsets["slow_hot"], offset_gain_low_mv=offsets["gain_low"],
         bw_slow_hot_ghz=round(figures["slow_hot"]["bw_ghz"], 4), bw_gain_low_ghz=round(figures["gain_low"]["bw_ghz"], 4),
-        gain_gain_low_db=round(figures["gain_low"]["gain_db"], 4), extractor=EXTRACTOR,
+        gain_gain_low_db=round(figures["gain_low"]["gain_db"], 4), loop_gain_gain_low=round(figures["gain_low"]["loop_gain"], 4),
+        extractor=EXTRACTOR,
     )
 
 

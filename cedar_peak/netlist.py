@@ -6,7 +6,11 @@ from .record import check
 
 PORTS = ("inp", "inn", "outp", "outn", "ibias", "vcc", "vee")
 KIT_DEVICES = ("npn13G2", "rppd", "cap_cmim", "sg13_lv_nmos")
-LABELLED = ("tail", "c1p", "c1n", "c2p", "c2n", "taild", "sinkp", "sinkn", "sinkdp", "sinkdn", "vcas", "vcasd", "vb", "vbd")
+LABELLED = (
+    "tail", "c1p", "c1n", "c2p", "c2n", "taild", "sinkp", "sinkn", "sinkdp", "sinkdn", "vcas", "vcasd", "vb", "vbd",
+    "lpp", "lpn", "eae", "ead", "eap", "ean", "shp", "shn", "fcp", "fcn", "fop", "fon", "fsp", "fsn", "fsdp", "fsdn",
+    "ce", "ced",
+)
 TITLES = {
     "pcf_stage": "PCF cascode differential pair",
     "cdp_stage": "plain cascode differential pair, the PCF stage without C",

@@ -16,7 +16,10 @@ PLAIN = "cdp_stage"
 
 HALVES = ({"in": "inp", "c1": "c1p", "c2": "c2p", "out": "outn"}, {"in": "inn", "c1": "c1n", "c2": "c2n", "out": "outp"})
 ROLES = {net: (half, role) for half, nets in enumerate(HALVES) for role, net in nets.items()}
-GROUPS = {"q1": ("c1", "in", "tail"), "q2": ("c2", "vcas", "c1"), "q3": ("vcc", "c2", "out")}
+GROUPS = {"q1": ("c1", "in", "tail"), "q2": ("c2", "vcas", "c1"), "q3": ("vcc", "c2", "out"), "qk": ("c1", "fo", "ce")}
+# The offset loop's correction pair only loads c1 with its collector, and a stage without the loop has none.
+OPTIONAL = ("qk",)
+LOOP_NETS = ({"fo": "fop"}, {"fo": "fon"})
 VARIANTS = ("C", "2C", "0")
 
 
@@ -104,11 +107,14 @@ def group(cell, name):
     """The npn13G2 instances of one group of both halves, as (half, instance)."""
     found = []
     for half, nets in enumerate(HALVES):
-        wanted = [nets.get(role, role) for role in GROUPS[name]]
+        named = nets | LOOP_NETS[half]
+        wanted = [named.get(role, role) for role in GROUPS[name]]
         for instance in cell.instances:
             if instance.model == "npn13g2" and [base(net) for net in instance.nets[:3]] == wanted:
                 found.append((half, instance))
     counts = [sum(1 for half, _ in found if half == side) for side in (0, 1)]
+    if name in OPTIONAL and counts == [0, 0]:
+        return found
     if counts[0] == 0 or counts[0] != counts[1]:
         raise InputError(f"{cell.name}: {name.upper()} has {counts[0]} and {counts[1]} instances in the two halves")
     sizes = {instance.parameters.get("nx", "1") for _, instance in found}
@@ -302,6 +308,8 @@ def operating_point(header, cells_path, circuit, cell, folder):
     found, counts = {}, {}
     for name in GROUPS:
         indices = [index for index, entry in enumerate(transistors) if entry[0] == name]
+        if not indices:
+            continue
         collector = sum(values[f"ic{index}"] for index in indices) / len(indices)
         vce = sum(values[f"vce{index}"] for index in indices) / len(indices)
         nx = int(number(transistors[indices[0]][2].parameters.get("nx", "1")))
@@ -329,6 +337,8 @@ def rc_capacitance(header, cell, folder):
 def parameters(source, characterised, counts, rc_ohm, rc_farad, feedback_farad, caps):
     """The half circuit of the model from the devices, the load resistor and the wiring."""
     q1, q2, q3 = (characterised[name].scaled(counts[name]) for name in ("q1", "q2", "q3"))
+    correction = characterised["qk"].scaled(counts["qk"]) if "qk" in characterised else None
+    correction_farad = correction.c_mu + correction.c_cs if correction else 0.0
     input_ground = caps.ground["in"] + caps.pair("in", "c2") + caps.pair("in", "out")
     input_miller = caps.pair("in", "c1")
     c_pi1 = q1.c_pi + input_ground
@@ -345,7 +355,7 @@ def parameters(source, characterised, counts, rc_ohm, rc_farad, feedback_farad, 
         C_mu1=c_mu1,
         g_m1=q1.gm,
         r_o1=q1.r_o,
-        C_P1=q1.c_cs + caps.ground["c1"] + emitter_collector,
+        C_P1=q1.c_cs + correction_farad + caps.ground["c1"] + emitter_collector,
         g_m2=q2.gm,
         r_pi2=q2.r_pi,
         C_pi2=q2.c_pi,
@@ -367,13 +377,14 @@ def call(function, *arguments):
 
 def detail_jobs(header, bias, cell, folder):
     """The runs that characterise the devices at the bias and the load resistor, as jobs for call()."""
-    jobs = [(devices.characterise, bias.devices[name], header, Path(folder) / name) for name in GROUPS]
+    jobs = [(devices.characterise, bias.devices[name], header, Path(folder) / name) for name in GROUPS if name in bias.devices]
     return jobs + [(rc_capacitance, header, cell, Path(folder) / "rc")]
 
 
 def assemble(circuit, cell, bias, details, feedback_farad):
-    characterised = dict(zip(GROUPS, details[: len(GROUPS)]))
-    rc_farad = details[len(GROUPS)]
+    names = [name for name in GROUPS if name in bias.devices]
+    characterised = dict(zip(names, details[: len(names)]))
+    rc_farad = details[len(names)]
     return parameters(source_ohm(circuit), characterised, bias.counts, bias.rc_ohm, rc_farad, feedback_farad, half_caps(cell))
 
 
@@ -454,7 +465,7 @@ def study(records, folder):
     done = iter(spread(call, second))
     comparisons = []
     for name in headers:
-        details = [next(done) for _ in range(len(GROUPS) + 1)]
+        details = [next(done) for _ in range(len(biases[name].devices) + 1)]
         for variant in VARIANTS:
             feedback_farad = {"C": 1.0, "2C": 2.0, "0": 0.0}[variant] * biases[name].feedback_farad
             predicted = assemble(circuits[variant], cells[variant], biases[name], details, feedback_farad)

@@ -34,6 +34,14 @@ OFFSET_AIM_MV = 1.7
 # base current's drop in the 50 ohm source, well under a millivolt.
 EQUATION_TOLERANCE_V = 0.01
 
+# The loop's closed-loop corner and its crossover stay at or under 1 MHz, its recovery rings under 10%, and at
+# three sigma of the uncorrected offset at 125 C the correction pair keeps half its gm.
+LOOP_CORNER_MHZ = 1.0
+LOOP_RINGING_PCT = 10.0
+STEERING_SIGMAS = 3
+LEAST_GM_LEFT = 0.5
+STEERING_CORNER = "gain_low"
+
 SUPPLIES = (3.135, 3.3, 3.465)
 GAIN_CORNER = "gain_low"
 BANDWIDTH_CORNER = "slow_hot"
@@ -256,6 +264,83 @@ def pick_feedback(point, source_ohm, pairs, folder):
     raise SizingError(f"overshoot check fails at {PEAKING_CORNER}: even {LEAST_C_FF} fF of C overshoots {OVERSHOOT_TARGET_PCT:g}%")
 
 
+def filter_pole_hz(record):
+    """The loop's dominant pole by hand: each side's rppd string into twice the capacitor between the two nodes."""
+    part = record["loop"]["filter"]
+    ohm = part["resistor"]["count"] * sizing.rppd_ohm(part["resistor"]["w_um"], part["resistor"]["l_um"])
+    farad = sizing.CMIM_FF_UM2 * part["capacitor"]["w_um"] * part["capacitor"]["l_um"] * 1e-15
+    return 1 / (2 * math.pi * ohm * 2 * farad)
+
+
+def crossover_hz(pole_hz, loop_gain):
+    """Where a single-pole loop of this dc gain falls to unity; none when it never exceeds unity."""
+    return pole_hz * math.sqrt(loop_gain**2 - 1) if loop_gain > 1 else 0.0
+
+
+def steering_deck(record, corner, pairs, input_v):
+    """The dc bench with a differential input held at input_v, printing the correction pair's base difference."""
+    circuit = bench_body("dc.sp", record["source_ohm"], record["cell"]).split(".control", 1)[0]
+    circuit = re.sub(r"^rsourcep common inp (\S+)$", rf"vheldp common heldp dc {input_v / 2:.6g}\nrsourcep heldp inp \1", circuit, flags=re.M)
+    circuit = re.sub(r"^rsourcen common inn (\S+)$", rf"vheldn heldn common dc {input_v / 2:.6g}\nrsourcen heldn inn \1", circuit, flags=re.M)
+    if "vheldp" not in circuit or "vheldn" not in circuit:
+        raise InputError("the dc bench has no source resistor a side from the common node")
+    control = '.control\nop\nlet steer = v(xdut.fop) - v(xdut.fon)\necho "steer_v = $&steer"\n.endc\n.end\n'
+    text = wired(schematic(record), pairs)
+    return f"* steering of the correction pair at {corner.name}\n{corners.header(corner)}{text}\n{circuit}{control}"
+
+
+@dataclass
+class LoopFigures:
+    pole_hz: float
+    corners: dict
+    ringing_pct: float
+    ringing_corner: str
+    sigma_mv: float
+    steering: float
+
+    @property
+    def gm_left(self):
+        return 1 - self.steering**2
+
+
+def steering_fraction(steer_v, celsius):
+    """The share of its tail that the correction pair steers for this base difference."""
+    return abs(math.tanh(steer_v / (2 * sizing.thermal_voltage(celsius))))
+
+
+def check_loop(record, pairs, sigma_mv, folder, names=None):
+    """Loop gain and high-pass corner at every corner, crossover, ringing at the largest loop gain, and the correction range."""
+    folder = Path(folder)
+    table = corners.signoff_corners()
+    chosen = [table[name] for name in (names or table)]
+    jobs = [(wired_deck("ac.sp", record, corner, pairs), folder / corner.name, ("loop_gain", "hp_mhz")) for corner in chosen]
+    measured = dict(zip((corner.name for corner in chosen), spread(run, jobs)))
+    pole = filter_pole_hz(record)
+    for name, values in measured.items():
+        if values["hp_mhz"] > LOOP_CORNER_MHZ:
+            raise SizingError(f"loop corner check fails at {name}: the high-pass corner is {values['hp_mhz']:.3g} MHz, over {LOOP_CORNER_MHZ:g} MHz")
+    largest = max(measured, key=lambda name: measured[name]["loop_gain"])
+    crossing = crossover_hz(pole, measured[largest]["loop_gain"])
+    if crossing > LOOP_CORNER_MHZ * 1e6:
+        raise SizingError(f"loop crossover check fails at {largest}: {crossing / 1e6:.3g} MHz, over {LOOP_CORNER_MHZ:g} MHz")
+    ringing = run(wired_deck("loop.sp", record, table[largest], pairs), folder / "ringing", ("ringing_pct",))["ringing_pct"]
+    if ringing > LOOP_RINGING_PCT:
+        raise SizingError(f"loop stability check fails at {largest}: the recovery rings {ringing:.3g}%, over {LOOP_RINGING_PCT:g}%")
+    # The frontier measures the residual with the loop closed. Times 1 + L it overstates the uncorrected offset by
+    # the loop's own share, which errs on the side of a wider range.
+    corner = table[STEERING_CORNER]
+    uncorrected_mv = sigma_mv * (1 + measured[STEERING_CORNER]["loop_gain"])
+    held = STEERING_SIGMAS * uncorrected_mv / 1000
+    steer = run(steering_deck(record, corner, pairs, held), folder / "steering", ("steer_v",))["steer_v"]
+    figures = LoopFigures(pole, measured, ringing, largest, uncorrected_mv, steering_fraction(steer, corner.temp))
+    if figures.gm_left < LEAST_GM_LEFT:
+        raise SizingError(
+            f"correction range check fails at {STEERING_CORNER}: at {STEERING_SIGMAS} sigma the pair steers {figures.steering:.0%} "
+            f"of its tail and keeps {figures.gm_left:.0%} of its gm, under {LEAST_GM_LEFT:.0%}"
+        )
+    return figures
+
+
 def operating_deck(record, corner):
     """The dc bench's circuit with every net of the stage under test printed, biased and with ibias at zero."""
     circuit = bench_body("dc.sp", record["source_ohm"], record["cell"]).split(".control", 1)[0]
@@ -351,11 +436,15 @@ def largest_offset(point):
 
 
 def choose(points, rows):
-    """Gain and bandwidth first, then the least offset at 125 C; where no point meets bandwidth, the widest that meets gain."""
+    """Gain and bandwidth first, then offset at 125 C: the widest point within the offset aim, else the least offset;
+    where no point meets bandwidth, the widest that meets gain."""
     gaining = [point for point in points if point["gain_gain_low_db"] >= rows["gain"]["min"]]
     if not gaining:
         raise SizingError(f"gain check fails at {GAIN_CORNER}: no point of the frontier gives {rows['gain']['min']:g} dB")
     wide = [point for point in gaining if least_bandwidth(point) >= rows["bandwidth"]["min"]]
+    held = [point for point in wide if largest_offset(point) <= OFFSET_AIM_MV]
+    if held:
+        return max(held, key=lambda point: (least_bandwidth(point), -largest_offset(point))), True
     if wide:
         return min(wide, key=lambda point: (largest_offset(point), -least_bandwidth(point))), True
     return max(gaining, key=lambda point: (least_bandwidth(point), -largest_offset(point))), False
@@ -390,11 +479,12 @@ def size(source_ohm, folder, frontier=FRONTIER, wiring=None, limits_path=corners
     for name in (GAIN_CORNER, BANDWIDTH_CORNER, PEAKING_CORNER):
         figures[name] = run(wired_deck("ac.sp", records["pcf_stage"], corners.find(name), pairs), folder / "figures" / name, ("gain_db", "bw_ghz", "peaking_db"))
     overshoot = overshoot_pct(point, source_ohm, pairs, folder / "figures" / "step")
+    loop = check_loop(records["pcf_stage"], pairs, largest_offset(chosen), folder / "loop")
     sources = (Path(frontier), Path(wiring or WIRING))
-    return Sizing(records, report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot))
+    return Sizing(records, report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot, loop))
 
 
-def report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot):
+def report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot, loop):
     aim = OFFSET_AIM_MV
     lines = [
         f"# Sizing of pcf_stage at {source_ohm:g} ohm",
@@ -410,5 +500,13 @@ def report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot):
         f"| C from the peaking at {PEAKING_CORNER} | {point.c_ff:g} fF, {figures[PEAKING_CORNER]['peaking_db']:.3g} dB and {overshoot:.3g}% overshoot |",
         f"| bandwidth at {BANDWIDTH_CORNER} | {figures[BANDWIDTH_CORNER]['bw_ghz']:.4g} GHz |",
         f"| dc checks | equation (1), V_CE from {rows['headroom']['min']:g} V to {rows['breakdown']['max']:g} V and MOS stress under {rows['mos_stress']['max']:g} V, biased and with ibias at zero, at every corner and at {', '.join(f'{vdd:g}' for vdd in SUPPLIES)} V |",
+        f"| loop's dominant pole | {loop.pole_hz / 1e3:.3g} kHz by hand, from the filter's rppd strings and the capacitor between them |",
+        f"| loop crossover at {loop.ringing_corner}, the largest loop gain | {crossover_hz(loop.pole_hz, loop.corners[loop.ringing_corner]['loop_gain']) / 1e6:.3g} MHz, under {LOOP_CORNER_MHZ:g} MHz |",
+        f"| loop's recovery at {loop.ringing_corner} | {loop.ringing_pct:.2g}% ringing after a 2 mV step, under {LOOP_RINGING_PCT:g}% |",
+        f"| correction range at {STEERING_CORNER} | {STEERING_SIGMAS} sigma of {loop.sigma_mv:.3g} mV, the frontier's residual times 1 + L, steers {loop.steering:.0%} of the pair's tail, leaving {loop.gm_left:.0%} of its gm |",
+        "",
+        "| corner | loop gain | high-pass corner (MHz) |",
+        "|---|---|---|",
     ]
+    lines += [f"| {name} | {values['loop_gain']:.3g} | {values['hp_mhz']:.3g} |" for name, values in loop.corners.items()]
     return "\n".join(lines) + "\n"

@@ -37,6 +37,12 @@ SCHEMA = {
         "bypass": CAPACITOR,
     },
     "vcas": {"top": RESISTOR, "drop": RESISTOR, "diode": NPN, "bypass": CAPACITOR},
+    "loop": {
+        "filter": {"resistor": RESISTOR, "capacitor": CAPACITOR},
+        "amplifier": {"count": int, "nx": int, "tap": RESISTOR, "load": RESISTOR, "cascode": NPN, "mos": MOS},
+        "follower": {"count": int, "nx": int, "feed": RESISTOR, "series": RESISTOR, "cascode": NPN, "mos": MOS},
+        "correction": {"count": int, "nx": int, "cascode": NPN, "mos": MOS, "bypass": CAPACITOR},
+    },
     "layout": {"q1_dummies": int, "q3_dummies": int},
 }
 

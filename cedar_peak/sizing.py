@@ -25,7 +25,7 @@ GAIN_TARGET_DB = 13.0
 GAIN_EFFICIENCY = 0.55
 RC_WIDTH_UM = 4.0
 
-VCE1_TARGET_V = 0.65
+VCE1_TARGET_V = 0.75
 VBE_DIODE_V = 0.78
 VBE_DEVICE_V = 0.85
 VCAS_UA = 80.0
@@ -41,6 +41,21 @@ SEGMENT_UM = 20.0
 REFERENCE_BYPASS_FF = 1000.0
 
 SINK_DROP_V = 0.85
+
+FILTER_OHM = 500e3
+FILTER_FF = 5000.0
+FILTER_SEGMENT_UM = 40.0
+AMPLIFIER_COUNT = 8
+AMPLIFIER_UA = 20.0
+TAP_DROP_V = 0.16
+LOAD_DROP_V = 0.45
+FOLLOWER_COUNT = 2
+FOLLOWER_UA = 50.0
+FOLLOWER_FEED_V = 0.4
+FOLLOWER_SERIES_V = 0.5
+CORRECTION_COUNT = 4
+CORRECTION_MA = 1.0
+CORRECTION_BYPASS_FF = 1000.0
 
 # The kit's rppd head holds one row of contacts, as many as fit at 0.34 um pitch in its width less 0.26 um.
 CONTACT_MA = CUT_LIMIT_MA["Cont"]
@@ -92,7 +107,11 @@ def resistor(ohm, width_um, segment_um=None):
 
 
 def mos(current_ma, fingers_per_device=MOS_FINGERS_PER_DEVICE):
-    fingers = max(1, round(current_ma * 1000 / MOS_UA_PER_UM / MOS_FINGER_UM))
+    width_um = current_ma * 1000 / MOS_UA_PER_UM
+    if width_um < MOS_FINGER_UM:
+        # One narrower finger carries a current below one whole finger's, at the mirror's current density.
+        return {"finger_w_um": round(width_um, 2), "l_um": MOS_L_UM, "fingers": 1, "count": 1}
+    fingers = max(1, round(width_um / MOS_FINGER_UM))
     count = max(1, math.ceil(fingers / fingers_per_device))
     return {"finger_w_um": MOS_FINGER_UM, "l_um": MOS_L_UM, "fingers": fingers // count, "count": count}
 
@@ -134,7 +153,8 @@ def size(source_ohm, cell="pcf_stage", point=Point()):
     output_v = VCC_V - side_ma * 1e-3 * rc_ohm - VBE_DEVICE_V
     tail_v = output_v - VBE_DEVICE_V
     vcas_v = tail_v + VBE_DIODE_V + VCAS_UA * 1e-6 * vcas_drop_ohm
-    vcas_top_ohm = (VCC_V - vcas_v) / (VCAS_UA * 1e-6)
+    # The error amplifier's loads hang from Vcas, so the top resistor carries the amplifier's tail too.
+    vcas_top_ohm = (VCC_V - vcas_v) / ((VCAS_UA + AMPLIFIER_UA) * 1e-6)
 
     # The cascodes take the diode drop off again, so the source drains sit near I·R at every temperature.
     reference_drop_ohm = (DRAIN_TARGET_V + VBE_CASCODE_V - VBE_REFERENCE_V) / (REFERENCE_UA * 1e-6)
@@ -173,8 +193,45 @@ def size(source_ohm, cell="pcf_stage", point=Point()):
             "diode": {"count": 1, "nx": 1},
             "bypass": {"w_um": cmim_side(VCAS_BYPASS_FF), "l_um": cmim_side(VCAS_BYPASS_FF)},
         },
+        "loop": loop(),
         "layout": {"q1_dummies": 2, "q3_dummies": 2},
     }
     if cell == "cdp_stage":
         del record["c"]
     return record
+
+
+def loop():
+    """The offset-cancellation loop: low-pass, error amplifier, followers and correction pair."""
+    side_ua = AMPLIFIER_UA / 2
+    follower_ua = FOLLOWER_UA
+    filter_side = cmim_side(FILTER_FF)
+    return {
+        "filter": {
+            "resistor": resistor(FILTER_OHM, BIAS_WIDTH_UM, FILTER_SEGMENT_UM),
+            "capacitor": {"w_um": filter_side, "l_um": filter_side},
+        },
+        "amplifier": {
+            "count": AMPLIFIER_COUNT,
+            "nx": 1,
+            "tap": resistor(TAP_DROP_V / (side_ua * 1e-6), BIAS_WIDTH_UM, SEGMENT_UM),
+            "load": resistor((LOAD_DROP_V - TAP_DROP_V) / (side_ua * 1e-6), BIAS_WIDTH_UM, SEGMENT_UM),
+            "cascode": {"count": 1, "nx": 1},
+            "mos": mos(AMPLIFIER_UA / 1000),
+        },
+        "follower": {
+            "count": FOLLOWER_COUNT,
+            "nx": 1,
+            "feed": resistor(FOLLOWER_FEED_V / (follower_ua * 1e-6), BIAS_WIDTH_UM, SEGMENT_UM),
+            "series": resistor(FOLLOWER_SERIES_V / (follower_ua * 1e-6), BIAS_WIDTH_UM, SEGMENT_UM),
+            "cascode": {"count": 1, "nx": 1},
+            "mos": mos(follower_ua / 1000),
+        },
+        "correction": {
+            "count": CORRECTION_COUNT,
+            "nx": 1,
+            "cascode": {"count": math.ceil(round(CORRECTION_MA / CASCODE_MA, 9)), "nx": 1},
+            "mos": mos(CORRECTION_MA),
+            "bypass": {"w_um": cmim_side(CORRECTION_BYPASS_FF), "l_um": cmim_side(CORRECTION_BYPASS_FF)},
+        },
+    }

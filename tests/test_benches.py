@@ -4,7 +4,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy import signal
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -38,21 +40,39 @@ def test_dc_reads_the_typical_point(tmp_path):
     assert figures["mos_v_max_v"] == pytest.approx(0.6, abs=1e-6)
 
 
-@pytest.mark.parametrize("c2p, vout, largest", [(3.25, 2.2, 1.3), (3.1, 1.8, 1.5)])
-def test_dc_picks_the_largest_vce_in_either_place(tmp_path, c2p, vout, largest):
-    figures = simulate(tmp_path, "dc.sp", "dc_stage.spice", vc2p=c2p, vout=vout)
+@pytest.mark.parametrize(
+    "changes, largest",
+    [
+        ({"vc2p": 3.25, "vout": 2.2}, 1.3), ({"vc2p": 3.1, "vout": 1.8}, 1.5),
+        ({"veap": 2.85, "vfcn": 3.3}, 1.4), ({"veap": 2.8, "vfcn": 3.4}, 1.45),
+    ],
+)
+def test_dc_picks_the_largest_vce_in_either_place(tmp_path, changes, largest):
+    figures = simulate(tmp_path, "dc.sp", "dc_stage.spice", **changes)
     assert figures["vce_max_v"] == pytest.approx(largest, abs=1e-6)
 
 
-@pytest.mark.parametrize("c1p, vcasd, least", [(1.8, 2.15, 0.4), (1.95, 1.75, 0.35)])
-def test_dc_picks_the_least_vce_in_either_place(tmp_path, c1p, vcasd, least):
-    figures = simulate(tmp_path, "dc.sp", "dc_stage.spice", vc1p=c1p, vcasd=vcasd)
+@pytest.mark.parametrize(
+    "changes, least",
+    [
+        ({"vc1p": 1.8, "vcasd": 2.15}, 0.4), ({"vc1p": 1.95, "vcasd": 1.75}, 0.35),
+        ({"vce": 1.6, "vced": 0.4}, 0.35), ({"vce": 1.2, "vced": 0.82}, 0.38),
+    ],
+)
+def test_dc_picks_the_least_vce_in_either_place(tmp_path, changes, least):
+    figures = simulate(tmp_path, "dc.sp", "dc_stage.spice", **changes)
     assert figures["vce_min_v"] == pytest.approx(least, abs=1e-6)
 
 
-@pytest.mark.parametrize("taild, sinkdn, largest", [(1.33, 0.45, 1.33), (0.45, 1.31, 1.31)])
-def test_dc_picks_the_largest_mos_voltage_in_either_place(tmp_path, taild, sinkdn, largest):
-    figures = simulate(tmp_path, "dc.sp", "dc_stage.spice", vtaild=taild, vsinkdn=sinkdn)
+@pytest.mark.parametrize(
+    "changes, largest",
+    [
+        ({"vtaild": 1.33, "vsinkdn": 0.45}, 1.33), ({"vtaild": 0.45, "vsinkdn": 1.31}, 1.31),
+        ({"vead": 1.33, "vfsdn": 0.45}, 1.33), ({"vead": 0.45, "vfsdn": 1.31}, 1.31),
+    ],
+)
+def test_dc_picks_the_largest_mos_voltage_in_either_place(tmp_path, changes, largest):
+    figures = simulate(tmp_path, "dc.sp", "dc_stage.spice", **changes)
     assert figures["mos_v_max_v"] == pytest.approx(largest, abs=1e-6)
     assert figures["standby_mos_v_max_v"] == pytest.approx(largest, abs=1e-6)
 
@@ -163,3 +183,63 @@ def test_step_just_under_unity_gain_gives_no_figure(tmp_path):
     figures = simulate(tmp_path, "step.sp", "ac_stage.spice", gain=0.9, quality=1, fpole="20e9")
     assert "overshoot_pct" not in figures
     assert figures["errors"] > 0
+
+
+def closed_loop(loop_gain, pole, second):
+    """Numerator and denominator in s of 1 / (1 + T) for T = L / ((1 + s/w1)(1 + s/w2))."""
+    first, other = 2 * math.pi * pole, 2 * math.pi * second
+    numerator = np.polymul([1 / first, 1], [1 / other, 1])
+    return numerator, np.polyadd(numerator, [loop_gain])
+
+
+def test_loop_gain_and_corner_against_hand_calculation(tmp_path):
+    figures = simulate(tmp_path, "ac.sp", "loop_stage.spice", loopgain=3, pole=30e3)
+    assert figures["loop_gain"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["hp_mhz"] == pytest.approx(30e3 * math.sqrt(4**2 - 2) / 1e6, rel=0.02)
+    assert figures["loop_peaking_db"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("loop_gain, corner_mhz", [(0.40, 0.0), (0.43, 30e3 * math.sqrt(1.43**2 - 2) / 1e6)])
+def test_a_loop_just_under_3_db_has_no_corner(tmp_path, loop_gain, corner_mhz):
+    figures = simulate(tmp_path, "ac.sp", "loop_stage.spice", loopgain=loop_gain, pole=30e3)
+    assert figures["hp_mhz"] == pytest.approx(corner_mhz, rel=0.06, abs=1e-9)
+
+
+def test_loop_peaking_against_a_second_calculation(tmp_path):
+    figures = simulate(tmp_path, "ac.sp", "loop_stage.spice", loopgain=3, pole=30e3, second=60e3)
+    numerator, denominator = closed_loop(3, 30e3, 60e3)
+    frequency = 1j * 2 * math.pi * np.logspace(0, 8, 4001)
+    response = np.abs(np.polyval(numerator, frequency) / np.polyval(denominator, frequency))
+    assert figures["loop_peaking_db"] == pytest.approx(20 * math.log10(response.max() / response[-1]), abs=0.1)
+    assert figures["loop_peaking_db"] > 1
+
+
+def test_loop_recovery_of_a_single_pole_does_not_ring(tmp_path):
+    figures = simulate(tmp_path, "loop.sp", "loop_stage.spice", loopgain=3, pole=30e3)
+    assert figures["loop_gain"] == pytest.approx(3.0, rel=0.01)
+    assert figures["ringing_pct"] == pytest.approx(0, abs=0.5)
+
+
+def test_loop_ringing_against_a_second_calculation(tmp_path):
+    figures = simulate(tmp_path, "loop.sp", "loop_stage.spice", loopgain=3, pole=30e3, second=60e3)
+    numerator, denominator = closed_loop(3, 30e3, 60e3)
+    _, recovery = signal.step((numerator, denominator), T=np.linspace(0, 100e-6, 200001))
+    final = 1 / 4
+    assert figures["ringing_pct"] == pytest.approx(100 * (final - recovery.min()) / (1 - final), abs=0.5)
+    assert figures["ringing_pct"] > 10
+
+
+@pytest.mark.parametrize("loop_gain, settles", [(0.10, False), (0.125, True)])
+def test_a_loop_that_pulls_back_just_under_a_tenth_gives_no_figure(tmp_path, loop_gain, settles):
+    figures = simulate(tmp_path, "loop.sp", "loop_stage.spice", loopgain=loop_gain, pole=30e3)
+    assert ("ringing_pct" in figures) == settles
+    assert figures["errors"] == (0 if settles else 1)
+
+
+# A recovery of time constant 1 / (2 pi pole (1 + L)) still moves by 1.2% of itself over 90 us to 100 us at 1.42 kHz
+# and by 0.8% at 1.66 kHz.
+@pytest.mark.parametrize("pole, settles", [(1.42e3, False), (1.66e3, True)])
+def test_a_loop_still_moving_at_the_end_gives_no_figure(tmp_path, pole, settles):
+    figures = simulate(tmp_path, "loop.sp", "loop_stage.spice", loopgain=3, pole=pole)
+    assert ("ringing_pct" in figures) == settles
+    assert figures["errors"] == (0 if settles else 1)

@@ -253,4 +253,6 @@ def test_estimate_of_the_drawn_stage(tmp_path):
     capacitors = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("C")}
     nets = {net for words in schematic for net in [word for word in words[1:] if "=" not in word][:-1]} - {"vee"}
     assert set(capacitors) == nets
-    assert all(1e-15 < value < 1e-12 for value in capacitors.values())
+    # The Metal1 straps between the segments of a resistor string hold a few tenths of a fF.
+    assert all(1e-16 < value < 1e-12 for value in capacitors.values())
+    assert min(capacitors[net] for net in ("c1p", "c1n", "outp", "outn", "tail")) > 1e-15

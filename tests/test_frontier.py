@@ -18,7 +18,7 @@ def made(q1=8, q2=4, q3=4, tail_ma=4.0, offset=2.5, bandwidth=17.0, gain=12.8):
     return frontier.Row(
         q1=q1, q2=q2, q3=q3, tail_ma=tail_ma, follower_ma=round((8.0 - tail_ma) / 2, 6), rc_ohm=120.0,
         offset_slow_hot_mv=offset, offset_gain_low_mv=offset + 0.05, bw_slow_hot_ghz=bandwidth, bw_gain_low_ghz=bandwidth + 0.1,
-        gain_gain_low_db=gain, extractor=frontier.EXTRACTOR,
+        gain_gain_low_db=gain, loop_gain_gain_low=3.5, extractor=frontier.EXTRACTOR,
     )
 
 
@@ -63,7 +63,7 @@ def test_csv_holding_one_point_twice_is_not_written():
     [
         (lambda lines: lines[1:], "line 1 is not the mark"),
         (lambda lines: [lines[0], lines[1].replace("rc_ohm", "rc")] + lines[2:], "line 2 does not name the columns"),
-        (lambda lines: lines[:3] + [lines[3].rsplit(",", 1)[0]] + lines[4:], "line 4 has 11 fields, not 12"),
+        (lambda lines: lines[:3] + [lines[3].rsplit(",", 1)[0]] + lines[4:], "line 4 has 12 fields, not 13"),
         (lambda lines: lines[:3] + [lines[3].replace("1.66", "1.6.6")] + lines[4:], r"line 4: offset_slow_hot_mv = '1.6.6' is not a number"),
         (lambda lines: lines[:3] + [lines[3].replace("16,", "16.5,", 1)] + lines[4:], r"line 4: q1 = '16.5' is not a whole count"),
         (lambda lines: lines[:3] + [lines[3].replace("1.66", "nan")] + lines[4:], "is not a finite number"),
@@ -98,13 +98,8 @@ def test_plot_command_without_csv_fails_with_one_line(tmp_path, monkeypatch, cap
 def test_grid_order_and_content():
     points = frontier.grid()
     found = [(point.q1, point.cascodes, point.q3, point.tail_ma) for point in points]
-    assert found == [
-        (4, 4, 2, 4.0), (4, 4, 4, 4.0), (8, 4, 2, 4.0), (8, 4, 4, 4.0), (8, 4, 6, 4.0), (8, 8, 4, 4.0),
-        (12, 4, 2, 4.0), (12, 4, 4, 4.0), (16, 4, 2, 4.0), (16, 4, 4, 4.0),
-        (8, 5, 4, 5.0), (12, 5, 4, 5.0),
-    ]
+    assert found == [(4, 4, 4, 4.0), (6, 4, 4, 4.0), (8, 4, 4, 4.0)]
     assert all(point.tail_ma + 2 * point.follower_ma == pytest.approx(8.0) for point in points)
-    assert [point.follower_ma for point in points if point.tail_ma == 5.0] == [1.5, 1.5]
     assert all(point.rc_ohm == 0.0 and point.c_ff == sizing.FEEDBACK_FF for point in points)
     assert len({frontier.point_label(point) for point in points}) == len(points)
 
@@ -178,7 +173,7 @@ def test_document_table_goes_between_the_markers():
     filled = frontier.fill(text, frontier.markdown([made(offset=1.9, bandwidth=18.5, gain=12.5)], BOUNDS))
     assert "old table" not in filled
     assert filled.startswith("# title\n") and filled.endswith(f"{frontier.END}\n\nafter\n")
-    assert "| 8 | 4 | 4 | 4 | 2 | 120 | 1.90 | 1.95 | 18.50 | 18.60 | 12.50 | none |" in filled
+    assert "| 8 | 4 | 4 | 4 | 2 | 120 | 1.90 | 1.95 | 18.50 | 18.60 | 12.50 | 3.50 | none |" in filled
 
 
 @pytest.mark.parametrize(
@@ -192,7 +187,7 @@ def test_document_without_its_markers_fails(text):
 
 def fake_design(point, folder):
     closed = dataclasses.replace(point, rc_ohm=100.0 + point.q1)
-    figures = {"slow_hot": {"bw_ghz": 30.0 - point.q1, "gain_db": 13.0}, "gain_low": {"bw_ghz": 31.0 - point.q1, "gain_db": 12.0 + point.q3 / 10}}
+    figures = {"slow_hot": {"bw_ghz": 30.0 - point.q1, "gain_db": 13.0}, "gain_low": {"bw_ghz": 31.0 - point.q1, "gain_db": 12.0 + point.q3 / 10, "loop_gain": 3.0 + point.q1 / 10}}
     return frontier.Design(closed, {"q1": point.q1}, figures)
 
 
@@ -211,6 +206,7 @@ def test_study_gathers_forty_samples_a_corner_into_each_row(monkeypatch, tmp_pat
     assert first.offset_slow_hot_mv == pytest.approx(0.5 * math.sqrt(40 / 39), abs=1e-4)
     assert first.offset_gain_low_mv == pytest.approx(1.0 * math.sqrt(40 / 39), abs=1e-4)
     assert (second.bw_slow_hot_ghz, second.bw_gain_low_ghz, second.gain_gain_low_db) == (22.0, 23.0, 12.4)
+    assert (first.loop_gain_gain_low, second.loop_gain_gain_low) == (4.6, 3.8)
     assert second.extractor == frontier.EXTRACTOR
 
 

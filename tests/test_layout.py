@@ -94,7 +94,9 @@ def test_npn_count_is_the_netlist_and_the_dummies(built):
     record = json.loads((built["folder"] / "cells" / f"{built['cell']}.json").read_text())["layout"]
     drawn = sum(reference.cell.name.startswith("npn13G2") for reference in built["top"].references)
     listed = sum(instance.model == "npn13G2" for instance in built["instances"])
-    assert drawn == listed + record["q1_dummies"] + record["q3_dummies"]
+    # the amplifier and correction rows take theirs from the generator
+    loop = 2 * generator.LOOP_DUMMIES
+    assert drawn == listed + record["q1_dummies"] + record["q3_dummies"] + loop
 
 
 @pytest.mark.parametrize("group", ["Q1", "Q3"])
@@ -309,6 +311,17 @@ def test_two_cascodes_a_side_at_eight_q1_lay_out(tmp_path):
 
     (tmp_path / "cells").mkdir()
     record = sizing.size(50, "pcf_stage", sizing.Point(q1=8, q2=2, q3=4))
+    (tmp_path / "cells" / "pcf_stage.json").write_text(json.dumps(record))
+    (tmp_path / "cells" / "pcf_stage.spice").write_text(netlist.render(record, "test"))
+    build_cell("pcf_stage", root=tmp_path)
+
+
+@pytest.mark.xfail(raises=LayoutError, strict=True, reason="listed miss: with two Q1 a side the generator finds no room for a cut on the base of XQ1n1")
+def test_two_inputs_a_side_lay_out(tmp_path):
+    from cedar_peak import netlist, sizing
+
+    (tmp_path / "cells").mkdir()
+    record = sizing.size(50, "pcf_stage", sizing.Point(q1=2, q3=4))
     (tmp_path / "cells" / "pcf_stage.json").write_text(json.dumps(record))
     (tmp_path / "cells" / "pcf_stage.spice").write_text(netlist.render(record, "test"))
     build_cell("pcf_stage", root=tmp_path)

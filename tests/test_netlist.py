@@ -71,7 +71,30 @@ def test_npn_count_totals(cell):
     npn = sum(1 for _, _, model, _ in netlist.instances(text) if model == "npn13G2")
     per_side = sized["q1"]["count"] + sized["q2"]["count"] + sized["q3"]["count"] + sized["sink"]["cascode"]["count"]
     bias = sized["tail"]["cascode"]["count"] + sized["vcas"]["diode"]["count"] + sized["reference"]["diode"]["count"]
+    loop = sized["loop"]
+    per_side += loop["amplifier"]["count"] + loop["follower"]["count"] + loop["follower"]["cascode"]["count"] + loop["correction"]["count"]
+    bias += loop["amplifier"]["cascode"]["count"] + loop["correction"]["cascode"]["count"]
     assert npn == 2 * per_side + bias
+
+
+def test_correction_pair_pulls_from_the_q2_emitters_of_the_half_it_corrects():
+    text = netlist.render(sizing.size(50), "cedar-peak netlist")
+    found = {name: nets for name, nets, model, _ in netlist.instances(text) if model == "npn13G2"}
+    assert found["XQEp0"][:3] == ["eap", "lpp", "eae"]
+    assert found["XQFp0"][:3] == ["fcp", "shp", "fop"]
+    assert found["XQKp0"][:3] == ["c1p", "fop", "ce"]
+    assert found["XQKn0"][:3] == ["c1n", "fon", "ce"]
+
+
+def test_filter_senses_each_output_into_its_own_chain():
+    text = netlist.render(sizing.size(50), "cedar-peak netlist")
+    found = {name: nets for name, nets, model, _ in netlist.instances(text) if model in ("rppd", "cap_cmim")}
+    count = sizing.size(50)["loop"]["filter"]["resistor"]["count"]
+    assert found["XRFp0"][0] == "outp"
+    assert found[f"XRFp{count - 1}"][1] == "lpp"
+    assert found[f"XRFn{count - 1}"][1] == "lpn"
+    assert found["XCF"] == ["lpp", "lpn"]
+    assert found["XCK"] == ["fop", "fon"]
 
 
 def test_feedback_capacitor_joins_follower_emitter_to_cascode_emitter():

@@ -38,7 +38,8 @@ def biased_voltages(text, **changes):
     levels = {net: 0.0 for net in procedure.nets(text)}
     levels.update(vcc=3.3, inp=2.2, inn=2.2, outp=2.2, outn=2.2, tail=1.4, c1p=1.95, c1n=1.95, c2p=3.05, c2n=3.05,
                   vcas=2.8, ibias=0.6, taild=0.45, sinkp=1.3, sinkn=1.3, sinkdp=0.45, sinkdn=0.45, vb=1.3, vbd=0.8,
-                  vcasd=2.2)
+                  vcasd=2.2, lpp=2.2, lpn=2.2, eae=1.45, ead=0.45, eap=2.4, ean=2.4, shp=2.7, shn=2.7, fcp=2.9, fcn=2.9,
+                  fop=1.95, fon=1.95, fsp=1.45, fsn=1.45, fsdp=0.45, fsdn=0.45, ce=1.15, ced=0.4)
     for name in levels:
         if name.startswith(("rcp_", "rcn_", "rsp_", "rsn_", "rbt_", "rbd_", "rvt_", "rvd_")):
             levels[name] = 2.0
@@ -58,6 +59,20 @@ def test_the_widest_point_is_chosen_when_none_meets_bandwidth(order):
     points = [frontier_point(4, 3.5, 17.9), frontier_point(8, 2.6, 16.5)]
     chosen, wide = procedure.choose([points[index] for index in order], ROWS)
     assert not wide and chosen["q1"] == 4
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_widest_point_within_the_offset_aim_is_chosen_in_either_order(order):
+    points = [frontier_point(2, 1.6, 24.0), frontier_point(4, 1.1, 21.0)]
+    chosen, wide = procedure.choose([points[index] for index in order], ROWS)
+    assert wide and chosen["q1"] == 2
+
+
+@pytest.mark.parametrize("offset, q1", [(1.699, 2), (1.701, 4)])
+def test_a_point_just_over_the_offset_aim_gives_way_to_one_within_it(offset, q1):
+    points = [frontier_point(2, offset, 24.0), frontier_point(4, 1.69, 21.0)]
+    chosen, _ = procedure.choose(points, ROWS)
+    assert chosen["q1"] == q1
 
 
 def test_a_point_just_under_the_bandwidth_row_is_not_wide():
@@ -82,7 +97,7 @@ def frontier_text(*rows):
 
 def test_frontier_table_reads_back(tmp_path):
     path = tmp_path / "frontier.csv"
-    path.write_text(frontier_text("8,4,4,4.0,2.0,120.0,2.6,2.5,18.4,18.6,14.1,klayout-pex 0.11.1"))
+    path.write_text(frontier_text("8,4,4,4.0,2.0,120.0,2.6,2.5,18.4,18.6,14.1,3.5,klayout-pex 0.11.1"))
     points = procedure.load_frontier(path)
     assert points[0]["bw_gain_low_ghz"] == 18.6 and procedure.largest_offset(points[0]) == 2.6
 
@@ -92,7 +107,7 @@ def test_frontier_table_reads_back(tmp_path):
     [
         (None, "cannot be read"),
         ("q1,q2\n8,4\n", "line 1 is not the mark"),
-        (frontier_text("8,4,4,4.0,2.0,120.0,two,2.5,18.4,18.6,14.1,klayout-pex 0.11.1"), "is not a number"),
+        (frontier_text("8,4,4,4.0,2.0,120.0,two,2.5,18.4,18.6,14.1,3.5,klayout-pex 0.11.1"), "is not a number"),
         (frontier_text(), "holds no point"),
     ],
 )
@@ -316,3 +331,124 @@ def test_bench_that_places_no_stage_is_refused(tmp_path, monkeypatch):
 def test_bench_keeps_its_source_when_none_is_given():
     body = procedure.bench_body("ac.sp", None, "cdp_stage")
     assert "rsourcep sourcep inp 50\n" in body and body.count(" cdp_stage\n") == 2
+
+
+def test_filter_pole_against_hand_calculation():
+    record = sizing.size(50)
+    part = record["loop"]["filter"]
+    ohm = part["resistor"]["count"] * (260 * part["resistor"]["l_um"] / part["resistor"]["w_um"] + 70 / part["resistor"]["w_um"])
+    farad = 1.5e-15 * part["capacitor"]["w_um"] * part["capacitor"]["l_um"]
+    assert ohm == pytest.approx(500e3, rel=2e-3)
+    assert procedure.filter_pole_hz(record) == pytest.approx(1 / (2 * math.pi * ohm * 2 * farad), rel=1e-9)
+    assert procedure.filter_pole_hz(record) == pytest.approx(31.8e3, rel=5e-3)
+
+
+def test_crossover_of_a_single_pole_loop():
+    assert procedure.crossover_hz(100e3, 10.0) == pytest.approx(100e3 * math.sqrt(99))
+    assert procedure.crossover_hz(100e3, 0.5) == 0.0
+
+
+def test_steering_of_a_pair_against_hand_calculation():
+    thermal = sizing.thermal_voltage(125.0)
+    assert procedure.steering_fraction(2 * thermal, 125.0) == pytest.approx(math.tanh(1.0))
+    assert procedure.steering_fraction(-2 * thermal, 125.0) == pytest.approx(math.tanh(1.0))
+
+
+def fake_loop(monkeypatch, measured, ringing=0.5, steer_v=0.02, pole_hz=30e3):
+    """check_loop with its ngspice runs replaced: measured gives loop gain and corner by corner name."""
+    ringing_at = []
+    monkeypatch.setattr(procedure, "filter_pole_hz", lambda record: pole_hz)
+    monkeypatch.setattr(procedure, "wired_deck", lambda bench, record, corner, pairs: (bench, corner.name))
+    monkeypatch.setattr(procedure, "steering_deck", lambda record, corner, pairs, held: ("steering", corner.name))
+    monkeypatch.setattr(procedure, "spread", lambda function, jobs: [function(*job) for job in jobs])
+
+    def run(deck, folder, names):
+        bench, corner = deck
+        if bench == "ac.sp":
+            gain, corner_mhz = measured[corner]
+            return {"loop_gain": gain, "hp_mhz": corner_mhz}
+        if bench == "loop.sp":
+            ringing_at.append(corner)
+            return {"ringing_pct": ringing}
+        return {"steer_v": steer_v}
+
+    monkeypatch.setattr(procedure, "run", run)
+    return ringing_at
+
+
+GOOD_LOOP = {"tt": (7.0, 0.35), "slow_hot": (3.4, 0.2), "fast_cold": (11.0, 0.6), "gain_low": (2.6, 0.2), "peak_high": (16.0, 0.6)}
+
+
+def test_a_loop_inside_every_limit_passes(monkeypatch, tmp_path):
+    ringing_at = fake_loop(monkeypatch, GOOD_LOOP)
+    held = []
+    monkeypatch.setattr(procedure, "steering_deck", lambda record, corner, pairs, input_v: held.append(input_v) or ("steering", corner.name))
+    figures = procedure.check_loop(sizing.size(50), {}, 0.5, tmp_path)
+    # the residual of 0.5 mV times 1 + L of 3.6 at gain_low, three sigma of it
+    assert held == [pytest.approx(3 * 0.5e-3 * 3.6)]
+    assert figures.sigma_mv == pytest.approx(1.8)
+    assert ringing_at == ["peak_high"]
+    assert figures.ringing_corner == "peak_high"
+    assert figures.steering == pytest.approx(math.tanh(0.02 / (2 * sizing.thermal_voltage(125.0))))
+
+
+@pytest.mark.parametrize("order", [("fast_cold", "peak_high"), ("peak_high", "fast_cold")])
+def test_the_ringing_is_read_at_the_largest_loop_gain_in_either_order(monkeypatch, tmp_path, order):
+    measured = dict(GOOD_LOOP)
+    measured[order[0]], measured[order[1]] = (12.0, 0.6), (12.5, 0.6)
+    ringing_at = fake_loop(monkeypatch, measured)
+    procedure.check_loop(sizing.size(50), {}, 3.5, tmp_path)
+    assert ringing_at == [order[1]]
+
+
+def checked(tmp_path, fails, message):
+    """check_loop on the faked runs: it must stop naming the check where fails, and pass otherwise."""
+    if fails:
+        with pytest.raises(SizingError, match=message):
+            procedure.check_loop(sizing.size(50), {}, 3.5, tmp_path)
+        return None
+    return procedure.check_loop(sizing.size(50), {}, 3.5, tmp_path)
+
+
+@pytest.mark.parametrize("corner_mhz, fails", [(0.99, False), (1.01, True)])
+def test_a_high_pass_corner_just_past_1_mhz_stops_the_sizing(monkeypatch, tmp_path, corner_mhz, fails):
+    measured = dict(GOOD_LOOP, tt=(7.0, corner_mhz))
+    fake_loop(monkeypatch, measured)
+    checked(tmp_path, fails, "loop corner check fails at tt")
+
+
+@pytest.mark.parametrize("crossing_mhz, fails", [(0.99, False), (1.01, True)])
+def test_a_crossover_just_past_1_mhz_stops_the_sizing(monkeypatch, tmp_path, crossing_mhz, fails):
+    pole = crossing_mhz * 1e6 / math.sqrt(16.0**2 - 1)
+    fake_loop(monkeypatch, GOOD_LOOP, pole_hz=pole)
+    checked(tmp_path, fails, "loop crossover check fails at peak_high")
+
+
+@pytest.mark.parametrize("ringing, fails", [(9.9, False), (10.1, True)])
+def test_ringing_just_past_10_percent_stops_the_sizing(monkeypatch, tmp_path, ringing, fails):
+    fake_loop(monkeypatch, GOOD_LOOP, ringing=ringing)
+    checked(tmp_path, fails, "loop stability check fails at peak_high")
+
+
+@pytest.mark.parametrize("left, fails", [(0.51, False), (0.49, True)])
+def test_steering_that_leaves_just_under_half_the_gm_stops_the_sizing(monkeypatch, tmp_path, left, fails):
+    steer_v = 2 * sizing.thermal_voltage(125.0) * math.atanh(math.sqrt(1 - left))
+    fake_loop(monkeypatch, GOOD_LOOP, steer_v=steer_v)
+    figures = checked(tmp_path, fails, "correction range check fails at gain_low")
+    if not fails:
+        assert figures.gm_left == pytest.approx(left)
+
+
+def test_a_steering_deck_without_source_resistors_is_refused(monkeypatch, tmp_path):
+    bench = "* dc\nxdut inp inn outp outn ibias vcc vee pcf_stage\nrsourcep sourcep inp 50\nrsourcen sourcen inn 50\n.control\nop\n.endc\n.end\n"
+    (tmp_path / "dc.sp").write_text(bench)
+    monkeypatch.setattr(procedure, "BENCHES", tmp_path)
+    with pytest.raises(InputError, match="no source resistor a side from the common node"):
+        procedure.steering_deck(sizing.size(50), procedure.corners.Corner("tt"), {}, 0.01)
+
+
+def test_a_steering_deck_holds_the_input_apart():
+    deck = procedure.steering_deck(sizing.size(50), procedure.corners.Corner("tt"), {}, 0.012)
+    assert "vheldp common heldp dc 0.006" in deck
+    assert "vheldn heldn common dc 0.006" in deck
+    assert 'echo "steer_v = $&steer"' in deck

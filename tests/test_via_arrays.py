@@ -92,9 +92,22 @@ def test_an_npn_terminal_with_no_room_raises():
 def test_branch_currents_follow_the_record():
     record = json.loads((ROOT / "cells" / "pcf_stage.json").read_text())
     currents = generator.branch_currents(record)
-    assert currents["RC"] == pytest.approx(record["tail_ma"] / 2)
+    loop = record["loop"]
+
+    def mirrored(part):
+        width = part["finger_w_um"] * part["fingers"] * part["count"]
+        mirror = record["mirror"]
+        return record["ibias_ua"] / 1000 * width / (mirror["finger_w_um"] * mirror["fingers"] * mirror["count"])
+
+    correction = mirrored(loop["correction"]["mos"])
+    assert currents["RC"] == pytest.approx(record["tail_ma"] / 2 + correction / 2)
+    assert currents["Q2"] == pytest.approx(currents["RC"] / record["q2"]["count"])
     assert currents["QT"] == pytest.approx(record["tail_ma"] / record["tail"]["cascode"]["count"])
     assert currents["MR"] == pytest.approx(record["ibias_ua"] / 1000)
+    assert currents["QK"] == pytest.approx(correction / 2 / loop["correction"]["count"])
+    assert currents["QKS"] == pytest.approx(correction)
+    assert currents["RFC"] == currents["RFS"] == pytest.approx(mirrored(loop["follower"]["mos"]))
+    assert currents["RA"] == currents["RL"] == pytest.approx(mirrored(loop["amplifier"]["mos"]) / 2)
 
 
 @pytest.mark.parametrize("missing", ["tail_ma", "follower_ma", "q1"])

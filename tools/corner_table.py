@@ -15,6 +15,8 @@ ROWS = {
     "psrr": ("least PSRR of the samples", "dB"),
     "offset": ("offset sigma", "mV"),
     "stability": ("overshoot", "%"),
+    "loop_corner": ("loop's high-pass corner", "MHz"),
+    "loop_stability": ("ringing of the loop's recovery", "%"),
 }
 LEAST = ("headroom", "psrr")
 CORNERS = ("tt", "slow_hot", "fast_cold", "gain_low", "peak_high")

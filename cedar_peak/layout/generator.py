@@ -15,7 +15,7 @@ PINS = {"npn13G2": ("c", "b", "e", "bn"), "rppd": ("1", "2", "bn"), "cap_cmim": 
 BODY = {"npn13G2": "bn", "rppd": "bn", "sg13_lv_nmos": "b"}
 WIDE = ("vcc", "vee", "tail", "taild", "outp", "outn")
 SUPPLIES = ("vcc", "vee")
-EMITTER_DOWN = ("Q1", "Q2")
+EMITTER_DOWN = ("Q1", "Q2", "QK")
 # The cascode's collector rises at its middle into the gap under the Q3 row, where only nets of its own half fall.
 COLLECTOR_MIDDLE = ("Q2",)
 BAR_INSET = 100
@@ -28,6 +28,9 @@ TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
 
 GRID = 5
+CUT_LAYERS = ("Via1", "Via2", "Via3")
+CUT_SPACE = 220
+CUT_BUCKET = 2000
 GAP = 600
 VERTICAL = 380
 TRACK = 680
@@ -60,10 +63,26 @@ METAL_LIMIT = WIRE_LIMIT["Metal2"][2]
 SIGNAL_CUTS = 2
 SIGNAL_TERMINALS = ("e", "b", "plus", "minus")
 HEAD_ROWS = 2
+NUDGES = 40
+
+# rows of the offset-cancellation loop
+CORRECTION = "QK"
+AMPLIFIER = "QE"
+LOOP_DUMMIES = 2
+FILTER_MIDDLE = ("CF",)
+FILTER_SIDES = (("RS",), ("RF",))
+TOP_SIDES = (("RA", "RL"), ("QF",), ("RFC",), ("RFS",), ("QFS",))
+LOOP = ("RF", "CF", "QE", "RA", "RL", "RFC", "QF", "RFS", "QFS", "MFS", "QK", "QES", "MES", "QKS", "MKS")
 
 
 class LayoutError(RuntimeError):
     pass
+
+
+class Crossing(LayoutError):
+    def __init__(self, message, index, gap, stuck):
+        super().__init__(message)
+        self.index, self.gap, self.stuck = index, gap, stuck
 
 
 @dataclass
@@ -77,6 +96,8 @@ class Instance:
     cell: str = ""
     dummy: bool = False
     flipped: bool = False
+    lift: int = 0
+    strapped: tuple = ()
 
 
 @dataclass
@@ -94,6 +115,7 @@ class Row:
     middle: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
     inner: int = 0
+    nudges: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -171,17 +193,37 @@ def read_record(path):
 
 
 def branch_currents(record):
-    """Typical dc current of one device of each group, in mA, from the record."""
+    """Typical dc current of one device of each group, in mA, from the record. The loop's sources mirror the ibias
+    reference, so each carries ibias times its width over the mirror's."""
     try:
-        tail, follower = record["tail_ma"], record["follower_ma"]
+        tail, follower, loop = record["tail_ma"], record["follower_ma"], record["loop"]
+
+        def mirrored(part):
+            return record["ibias_ua"] / 1000 * sunk_width(part) / sunk_width(record["mirror"])
+
+        correction, amplifier = mirrored(loop["correction"]["mos"]), mirrored(loop["amplifier"]["mos"])
+        feed = mirrored(loop["follower"]["mos"])
+        # Each half's correction transistors draw their share of the correction tail through Q2 and Rc.
+        side = tail / 2 + correction / 2
         return {
-            "Q1": tail / 2 / record["q1"]["count"], "Q2": tail / 2 / record["q2"]["count"], "RC": tail / 2,
+            "Q1": tail / 2 / record["q1"]["count"], "Q2": side / record["q2"]["count"], "RC": side,
             "Q3": follower / record["q3"]["count"], "RS": follower, "QS": follower / record["sink"]["cascode"]["count"],
             "MS": follower / record["sink"]["mos"]["count"], "QT": tail / record["tail"]["cascode"]["count"],
             "MT": tail / record["tail"]["mos"]["count"], "MR": record["ibias_ua"] / 1000,
+            "QK": correction / 2 / loop["correction"]["count"], "QKS": correction / loop["correction"]["cascode"]["count"],
+            "MKS": correction / loop["correction"]["mos"]["count"],
+            "QE": amplifier / 2 / loop["amplifier"]["count"], "RA": amplifier / 2, "RL": amplifier / 2,
+            "QES": amplifier / loop["amplifier"]["cascode"]["count"], "MES": amplifier / loop["amplifier"]["mos"]["count"],
+            "QF": feed / loop["follower"]["count"], "RFC": feed, "RFS": feed, "QFS": feed / loop["follower"]["cascode"]["count"],
+            "MFS": feed / loop["follower"]["mos"]["count"],
         }
     except (KeyError, TypeError, ZeroDivisionError) as error:
         raise LayoutError(f"the record gives no branch currents: {error!r}") from error
+
+
+def sunk_width(part):
+    """The whole channel width of a group of mirror transistors, in um."""
+    return part["finger_w_um"] * part["fingers"] * part["count"]
 
 
 def terminal_current(instance, terminal, currents):
@@ -340,19 +382,23 @@ class Planner:
         if not members:
             return []
         pairs, middle = self.halves(members, name)
-        rows, row, used = [], Row(name), 0
+        # loop pairs outermost
+        pairs.sort(key=lambda pair: pair[0].group in LOOP)
+        # room for the taps
+        extra = self.facts[self.tap_cell]["box"][2] - self.facts[self.tap_cell]["box"][0] + GAP if taps else 0
+        rows, row, used = [], Row(name), extra
         for device in middle:
-            size = self.width(device) + GAP
-            if used and used + size > self.limit:
+            size = self.width(device) + GAP + extra
+            if used > extra and used + size > self.limit:
                 rows.append(row)
-                row, used = Row(f"{name}{len(rows)}"), 0
+                row, used = Row(f"{name}{len(rows)}"), extra
             row.middle.append(device)
             used += size
         for pair in pairs:
-            size = 2 * (self.width(pair[0]) + GAP)
-            if used and used + size > self.limit:
+            size = 2 * (self.width(pair[0]) + GAP + extra)
+            if used > extra and used + size > self.limit:
                 rows.append(row)
-                row, used = Row(f"{name}{len(rows)}"), 0
+                row, used = Row(f"{name}{len(rows)}"), extra
             row.pairs.append(pair)
             used += size
         rows.append(row)
@@ -366,10 +412,10 @@ class Planner:
         return rows
 
     def beside_q2(self):
-        """Side passives on a net of Q2: the load resistors between vcc and its collectors, and the rest as pairs for the
-        ends of the Q2 row."""
+        """Side passives on a collector or emitter net of Q2: the load resistors between vcc and its collectors, and the
+        rest as pairs for the ends of the Q2 row."""
         q2 = self.groups.get("Q2", [])
-        nets = {net for one in q2 for pin, net in one.nets.items() if pin != BODY[one.model]} - set(SUPPLIES)
+        nets = {one.nets[pin] for one in q2 for pin in ("c", "e")} - set(SUPPLIES)
         collectors = {one.nets["c"] for one in q2}
         chosen = [one for group in sorted(self.groups) if group not in ("Q1", "Q2", "Q3") for one in self.groups[group]
                   if one.side and one.model in ("rppd", "cap_cmim") and nets & set(one.nets.values())]
@@ -379,11 +425,71 @@ class Planner:
         loads = [pair for pair in pairs if pair[0].model == "rppd" and pair[0].nets["1"] == "vcc" and pair[0].nets["2"] in collectors]
         return loads, [pair for pair in pairs if pair not in loads]
 
+    def take(self, groups):
+        return [one for group in groups for one in self.groups.pop(group, [])]
+
+    def chain(self, members):
+        """Resistors in the order of their series strings, each string from the segment whose first node ends it. Every
+        second segment is drawn upside down and lifted into the box of the upright ones, so that two neighbours meet at
+        the same end, and a node that no other device uses is strapped there in Metal1 instead of routed."""
+        left = list(members)
+        ordered = []
+        while left:
+            ends = {one.nets["2"] for one in left}
+            start = next((one for one in left if one.nets["1"] not in ends), left[0])
+            string = [start]
+            left.remove(start)
+            while True:
+                following = [one for one in left if one.nets["1"] == string[-1].nets["2"]]
+                if len(following) != 1:
+                    break
+                string.append(following[0])
+                left.remove(following[0])
+
+            # every second segment upside down
+            for index, one in enumerate(string):
+                if index % 2:
+                    box = self.facts[one.cell]["box"]
+                    one.flipped, one.lift = True, box[1] + box[3]
+
+            # straps of the inner nodes
+            for first, second in zip(string, string[1:]):
+                net = first.nets["2"]
+                if self.uses[net] == 2 and first.cell == second.cell:
+                    first.strapped += ("2",)
+                    second.strapped += ("1",)
+                    self.straps.append((net, first.name, second.name))
+            ordered += string
+        return ordered
+
+    def chained_pairs(self, members, name):
+        pairs, middle = self.halves(members, name)
+        if middle:
+            raise LayoutError(f"the {name} takes only p and n devices, not {' '.join(one.name for one in middle)}")
+        resistors = [pair for pair in pairs if pair[0].model == "rppd"]
+        order = {one.name: index for index, one in enumerate(self.chain([pair[0] for pair in resistors]))}
+        self.chain([pair[1] for pair in resistors])
+        return sorted(resistors, key=lambda pair: order[pair[0].name]) + [pair for pair in pairs if pair[0].model != "rppd"]
+
+    def extent(self, row):
+        """Half the width of a row as place() lays it out."""
+        total = sum(self.width(one) for one in row.middle) + GAP * max(0, len(row.middle) - 1)
+        edge = (snap(total / 2) + GAP if row.middle else GAP // 2) + row.inner
+        return edge + sum(self.width(pair[0]) + GAP for pair in row.pairs) - GAP
+
     def rows(self):
-        q1 = self.groups.get("Q1", [])
-        self.limit = max(ROW_LIMIT, (len(q1) + self.record["q1_dummies"]) * (self.width(q1[0]) + GAP) if q1 else 0)
+        self.uses = Counter(net for members in self.groups.values() for one in members for pin, net in one.nets.items()
+                            if pin != BODY.get(one.model))
+        self.straps = []
         loads, ends = self.beside_q2()
         core = self.centroid("Q1", self.record["q1_dummies"])
+        # The correction pair takes the ends of the Q1 row: its collectors rise into the gap of c1p and c1n beside those
+        # of Q1, and its emitters and bases fall into the gap below, where their source and followers rise.
+        correction = self.centroid(CORRECTION, LOOP_DUMMIES)
+        if core and correction:
+            core[0].pairs += correction[0].pairs
+        else:
+            core += correction
         # Q2 takes the centroid order of Q3 with no dummies, so with equal counts each Q2 sits under the Q3 of its half.
         q2 = self.centroid("Q2", 0) or [Row("Q2")]
         q2[0].pairs += ends
@@ -400,7 +506,25 @@ class Planner:
             q2[0].pairs += loads
         core += q2 if q2[0].pairs else []
         core += q3
+        amplifier = self.centroid(AMPLIFIER, LOOP_DUMMIES)
+        self.limit = max([ROW_LIMIT] + [self.extent(row) * 2 for row in core + amplifier])
 
+        # The filter capacitor sits on the axis of the row over Q3, with the sink resistors beside it and each chain's
+        # filter string outward from them, its output end innermost. The outputs stay in the gap under the row, and the
+        # filter nodes rise into the one over it, where the amplifier's bases fall.
+        filters = self.take(FILTER_MIDDLE)
+        beside = [pair for groups in FILTER_SIDES for pair in self.chained_pairs(self.take(groups), "filter row")]
+
+        # bias passives, loads and followers on top
+        top = Row("top")
+        for group in sorted(self.groups):
+            members = self.groups[group]
+            if members and not any(one.side for one in members) and all(one.model in ("rppd", "cap_cmim") for one in members):
+                top.middle += self.chain(self.groups.pop(group)) if members[0].model == "rppd" else self.groups.pop(group)
+        for groups in TOP_SIDES:
+            top.pairs += self.chained_pairs(self.take(groups), "top row")
+        passives = [group for group in sorted(self.groups) if self.groups[group] and self.groups[group][0].model in ("rppd", "cap_cmim")]
+        top.pairs += self.chained_pairs(self.take(passives), "top row")
 
         def rest(test):
             return [one for group in sorted(self.groups) for one in self.groups[group] if test(one)]
@@ -408,8 +532,9 @@ class Planner:
         return (self.simple("mos", rest(lambda one: one.model == "sg13_lv_nmos"), taps=True)
                 + self.simple("bias", rest(lambda one: one.model == "npn13G2"))
                 + core
-                + self.simple("passives", rest(lambda one: one.model in ("rppd", "cap_cmim") and one.side))
-                + self.simple("bias_passives", rest(lambda one: one.model in ("rppd", "cap_cmim") and not one.side)))
+                + ([Row("filter", filters, beside)] if filters or beside else [])
+                + amplifier
+                + ([top] if top.middle or top.pairs else []))
 
 
 def place(rows, facts):
@@ -420,15 +545,46 @@ def place(rows, facts):
         total = sum(widths) + GAP * max(0, len(widths) - 1)
         left = -snap(total / 2)
         for one, size in zip(row.middle, widths):
-            placed.append(Placed(one, left - facts[one.cell]["box"][0], 0, False, index))
+            placed.append(Placed(one, left - facts[one.cell]["box"][0], one.lift, False, index))
             left += size + GAP
         edge = (snap(total / 2) + GAP if row.middle else GAP // 2) + row.inner
-        for left_one, right_one in row.pairs:
+        for pair, (left_one, right_one) in enumerate(row.pairs):
+            edge += row.nudges.get(pair, 0)
             box = facts[left_one.cell]["box"]
-            placed.append(Placed(left_one, -edge - box[2], 0, False, index))
-            placed.append(Placed(right_one, edge + box[2], 0, True, index))
+            placed.append(Placed(left_one, -edge - box[2], left_one.lift, False, index))
+            placed.append(Placed(right_one, edge + box[2], right_one.lift, True, index))
             edge += box[2] - box[0] + GAP
     return placed
+
+
+def nudge(rows, placed, facts, crossing):
+    """Move a pair of the rows beside a gap whose verticals cross one via pitch outward, with the pairs beyond it: the one
+    whose falling vertical meets a rising one of a net that must lie under it, or else the rising one's. False when the
+    crossing is between middle devices, which do not move."""
+    under, rising, falling = constraints(crossing.gap)
+    stuck = set(crossing.stuck)
+
+    # the verticals that meet
+    candidates = []
+    for net in crossing.stuck:
+        for other in sorted(under[net] & stuck):
+            for access, size in falling[net]:
+                for other_access, other_size in rising[other]:
+                    if abs(access - other_access) < (size + other_size) // 2 + spacing(size, other_size):
+                        candidates += [(crossing.index, access), (crossing.index - 1, other_access)]
+
+    # the first of them on a pair
+    for index, access in candidates:
+        for one in placed:
+            if one.row != index or one.instance.dummy:
+                continue
+            box = facts[one.instance.cell]["box"]
+            low, high = sorted((one.x - box[0], one.x - box[2]) if one.mirrored else (one.x + box[0], one.x + box[2]))
+            pairs = [k for k, pair in enumerate(rows[index].pairs) if one.instance in pair]
+            if low <= access <= high and pairs:
+                rows[index].nudges[pairs[0]] = rows[index].nudges.get(pairs[0], 0) + VIA_PITCH
+                return True
+    return False
 
 
 def world(one, x, y):
@@ -441,9 +597,10 @@ def world_box(one, box):
 
 
 def height_range(one, facts):
-    """The bottom and top of a placed device's box, relative to its origin."""
+    """The bottom and top of a placed device's box, relative to the origin of its row."""
     box = facts[one.instance.cell]["box"]
-    return (-box[3], -box[1]) if one.instance.flipped else (box[1], box[3])
+    lift = one.instance.lift
+    return (lift - box[3], lift - box[1]) if one.instance.flipped else (lift + box[1], lift + box[3])
 
 
 def window(instance, name, terminal, terminals, emitter_half):
@@ -516,7 +673,7 @@ def pins(placed, facts, currents=None, signal=(), rows_at=None):
         flows = {name: terminal_current(one.instance, name, currents or {}) for name in terminals}
         emitter_half = vertical(one.instance.nets["e"], flows["e"], "e") // 2 if "e" in terminals else 0
         for name, terminal in terminals.items():
-            if tied and name != "c":
+            if (tied and name != "c") or name in one.instance.strapped:
                 continue
             net = one.instance.nets[name]
             current = flows[name]
@@ -558,9 +715,20 @@ def pins(placed, facts, currents=None, signal=(), rows_at=None):
 class Drawing:
     def __init__(self):
         self.shapes = defaultdict(list)
+        self.cuts = defaultdict(list)
 
     def box(self, layer, left, bottom, right, top):
-        self.shapes[layer].append(tuple(snap(value) for value in (left, bottom, right, top)))
+        shape = tuple(snap(value) for value in (left, bottom, right, top))
+        if layer in CUT_LAYERS:
+            # Two arrays of one net can overlap where two of its verticals meet one track; a cut closer than the cut
+            # spacing to one drawn before would merge with it or break the spacing rule, and the metal joins them anyway.
+            bucket = (shape[0] // CUT_BUCKET, shape[1] // CUT_BUCKET)
+            near = [other for dx in (-1, 0, 1) for dy in (-1, 0, 1) for other in self.cuts[layer, bucket[0] + dx, bucket[1] + dy]]
+            if any(other[0] < shape[2] + CUT_SPACE and shape[0] < other[2] + CUT_SPACE and other[1] < shape[3] + CUT_SPACE
+                   and shape[1] < other[3] + CUT_SPACE for other in near):
+                return
+            self.cuts[(layer, *bucket)].append(shape)
+        self.shapes[layer].append(shape)
 
     def vias(self, layer, left, bottom, right, top, margin=ENCLOSURE, margin_y=None):
         """An array of vias in the box, margin in from its sides and margin_y from its top and bottom."""
@@ -579,8 +747,12 @@ def width(run, currents=None):
 
 
 def spine_width(run, currents=None):
+    """A spine's width: the base width of its net, or what its current needs on Metal4 and in the Via3 cuts that take it
+    to each of its tracks, as many rows as the track's width holds."""
+    current = (currents or {}).get(run, 0.0)
     base = SPINE_WIDE if run.split(":")[0] in WIDE else SPINE
-    return max(base, needed((currents or {}).get(run, 0.0), METAL_LIMIT))
+    rows = max(1, fitting(width(run, currents), EDGE))
+    return max(base, needed(current, METAL_LIMIT), span(-(-cut_count(current) // rows)))
 
 
 def mirror_key(net, placed_by_net):
@@ -616,7 +788,7 @@ def order(gap, index):
         ready = [net for net in gap if net not in done and under[net] <= done]
         if not ready:
             stuck = sorted(net for net in gap if net not in done and under[net] - done)
-            raise LayoutError(f"the verticals of {' and '.join(stuck)} cross in gap {index}; no order of their tracks parts them")
+            raise Crossing(f"the verticals of {' and '.join(stuck)} cross in gap {index}; no order of their tracks parts them", index, gap, stuck)
         net = min(ready, key=lambda one: (0 if not falling[one] else 2 if not rising[one] else 1, one))
         done.add(net)
         chosen.append(net)
@@ -665,9 +837,12 @@ def feed(gaps, signal):
     return fed
 
 
-def place_spines(gaps, signal, sides, users, extent, fed, currents=None):
-    """Metal4 spines of the runs that use more than one gap: beside their outermost pin for a one-sided net that crosses
-    one row, in the side margins for the others, and one each side for the two halves of a split supply."""
+def place_spines(gaps, signal, sides, users, extent, fed, currents=None, blocked=(), twins=None):
+    """Metal4 spines of the runs that use more than one gap. The two halves of a split supply take one in each side margin
+    and a fed run starts on its capacitor's stack. The others go where their Metal4 keeps its spacing to the spines placed
+    before them and to blocked Metal4 over the gaps and rows they span: a one-sided net that crosses one row as near its
+    outermost pin as that allows, the others as near the middle of their pins, and a net of the n half mirrors its twin of
+    the p half where it can. Levels count gap g as 2 g and row r as 2 r + 1."""
     used = defaultdict(list)
     for index, gap in enumerate(gaps):
         for run in gap:
@@ -675,29 +850,49 @@ def place_spines(gaps, signal, sides, users, extent, fed, currents=None):
     split = {run.split(":")[0] for run in used if ":" in run}
     spined = [run for run in used if ":" in run or (run not in split and (len(used[run]) > 1 or run == "vee"))]
     spines = {run: (pin.access, spine_width(run, currents)) for run, pin in fed.items()}
-    spined = [run for run in spined if run not in spines]
-    for run in spined:
-        if run in signal and max(used[run]) - min(used[run]) == 1:
-            accesses = [pin.access for index in used[run] for pin in gaps[index][run]]
-            spines[run] = (min(accesses) if sides[run] == {"p"} else max(accesses), spine_width(run, currents))
-    margin = [run for run in spined if run not in spines]
+    occupied = list(blocked)
+    for run, pin in fed.items():
+        x, size = spines[run]
+        occupied.append((x - size // 2, x + size // 2, *sorted((2 * pin.row + 1, 2 * used[run][0]))))
 
-    def side(run):
-        return run.split(":")[1] if ":" in run else {"p": "left", "n": "right"}.get("".join(sorted(sides[run])), "")
-
-    def key(run):
-        return mirror_key(run.split(":")[0], users)
-
-    left = sorted((run for run in margin if side(run) == "left"), key=key)
-    right = sorted((run for run in margin if side(run) == "right"), key=key)
-    shared = sorted(run for run in margin if not side(run))
-    for column, sign in ((left + shared[0::2], -1), (right + shared[1::2], 1)):
+    # split supplies in the margins
+    margin = [run for run in spined if run not in spines and (":" in run or run == "vee")]
+    for column, sign in (([run for run in margin if run.endswith(":left") or run == "vee"], -1), ([run for run in margin if run.endswith(":right")], 1)):
         offset = extent + 2 * SPACE
-        for run in column:
+        for run in sorted(column):
             size = spine_width(run, currents)
             spines[run] = (sign * (offset + size // 2), size)
+            occupied.append((spines[run][0] - size // 2, spines[run][0] + size // 2, 0, 2 * len(gaps)))
             offset += size + SPACE
+
+    def key(run):
+        return mirror_key(run, users), sides[run] != {"p"}
+
+    # the others inside, p before n
+    for run in sorted((run for run in spined if run not in spines), key=key):
+        size = spine_width(run, currents)
+        first, last = 2 * min(used[run]), 2 * max(used[run])
+        accesses = sorted(pin.access for index in used[run] for pin in gaps[index][run])
+        if run in signal and last - first == 2:
+            preferred = accesses[0] if sides[run] == {"p"} else accesses[-1]
+        else:
+            preferred = accesses[len(accesses) // 2]
+        if (twins or {}).get(run) in spines:
+            preferred = -spines[twins[run]][0]
+        x = free_x(preferred, size, first, last, occupied)
+        spines[run] = (x, size)
+        occupied.append((x - size // 2, x + size // 2, first, last))
     return spines
+
+
+def free_x(preferred, size, first, last, occupied):
+    """The x nearest the preferred one where a spine of this size over these levels clears the occupied Metal4."""
+    reach = size // 2 + M4_SPACE + GRID
+    walls = [(GRID * math.floor((low - reach) / GRID), GRID * math.ceil((high + reach) / GRID))
+             for low, high, lowest, highest in occupied if lowest <= last and first <= highest]
+    candidates = [snap(preferred)] + [edge for wall in walls for edge in wall]
+    good = [x for x in candidates if not any(low < x < high for low, high in walls)]
+    return min(good, key=lambda x: (abs(x - preferred), x))
 
 
 def spine_extent(spine, spines, tracks, anchors):
@@ -723,31 +918,43 @@ def check_metal4(spines, tracks, anchors, placed, facts, currents=None):
                 raise LayoutError(f"the Metal4 of {net} and {other} come within {M4_SPACE} nm of each other")
 
 
+def twins(placed, sides):
+    """Each one-sided net and the net that the same terminal of the same device of the other half is on."""
+    by_key = {(one.instance.group, one.instance.side, one.instance.name[len(one.instance.group) + 2:]): one.instance for one in placed if one.instance.side}
+    found = {}
+    for (group, side, index), instance in by_key.items():
+        other = by_key.get((group, "n", index)) if side == "p" else None
+        for pin, net in instance.nets.items():
+            if other and sides.get(net) == {"p"} and sides.get(other.nets[pin]) == {"n"}:
+                found[net], found[other.nets[pin]] = other.nets[pin], net
+    return found
+
+
 def across(rows, found, sides):
-    """Rows whose emitters all lie on one net of both halves: that net runs over the row in Metal3, straight on the emitters,
-    and one vertical on the axis takes it to its gap. Returns row: (net, y, xs) and the pins left to route."""
+    """Rows whose emitters on one net of both halves lie together, with no other emitter between them: that net runs over
+    the row in Metal3, straight on those emitters, and one vertical on the axis takes it to the gap beside the row where
+    the net has pins, or else towards its other pins. Returns row: (net, y, xs, reach) and the pins left to route."""
     runs = {}
     for index in range(len(rows)):
         emitters = [pin for pin in found if pin.row == index and pin.terminal == "e"]
-        nets = {pin.net for pin in emitters}
-        if len(emitters) > 1 and len(nets) == 1 and {"p", "n"} <= sides[emitters[0].net]:
-            box = emitters[0].box
-            reach = min(pin.box[3] - pin.box[1] for pin in emitters) // 2 - ENCLOSURE
-            runs[index] = (emitters[0].net, (box[1] + box[3]) // 2, sorted(pin.access for pin in emitters), reach)
-    found_before = found
-    found = [pin for pin in found if not (pin.terminal == "e" and pin.row in runs)]
-    for index, (net, y, xs, _) in runs.items():
+        for net in sorted({pin.net for pin in emitters}):
+            own = [pin for pin in emitters if pin.net == net]
+            xs = sorted(pin.access for pin in own)
+            between = [pin for pin in emitters if pin.net != net and xs[0] <= pin.access <= xs[-1]]
+            if len(own) > 1 and {"p", "n"} <= sides[net] and not between:
+                box = own[0].box
+                reach = min(pin.box[3] - pin.box[1] for pin in own) // 2 - ENCLOSURE
+                current = sum(pin.current for pin in own)
+                runs[index] = (net, (box[1] + box[3]) // 2, xs, reach, current)
+                break
+    found = [pin for pin in found if not (pin.terminal == "e" and pin.row in runs and pin.net == runs[pin.row][0])]
+    for index, (net, y, xs, _, current) in runs.items():
         below = any(pin.net == net and pin.row + (pin.direction == "up") == index for pin in found)
         above = any(pin.net == net and pin.row + (pin.direction == "up") == index + 1 for pin in found)
-        if below or above:
-            current = sum(pin.current for pin in emitters_of(found_before, index))
-            size = max(VERTICAL, needed(current, METAL_LIMIT))
-            found.append(Pin(net, "Metal2", (-size // 2, y - 250, size // 2, y + 250), 0, "down" if below else "up", index, None, "axis", net, current, size))
-    return runs, found
-
-
-def emitters_of(found, index):
-    return [pin for pin in found if pin.row == index and pin.terminal == "e"]
+        downward = below or (not above and any(pin.net == net and pin.row < index for pin in found))
+        size = max(VERTICAL, needed(current, METAL_LIMIT))
+        found.append(Pin(net, "Metal2", (-size // 2, y - 250, size // 2, y + 250), 0, "down" if downward else "up", index, None, "axis", net, current, size))
+    return {index: run[:4] for index, run in runs.items()}, found
 
 
 def split_supplies(found):
@@ -800,8 +1007,14 @@ def route(rows, placed, facts, drawing, currents=None):
         for pin, net in one.instance.nets.items():
             if pin != BODY.get(one.instance.model) and not one.instance.dummy:
                 users[net].add((one.instance.name, one.instance.side, pin))
-    sides = {net: {side for _, side, _ in users[net]} for net in set(users) | {"vee"}}
+    # A net's half is that of its devices outside the loop, if it has any: each filter string senses the output of the
+    # other half through half a megohm, and the output stays a net of the half that drives it.
+    groups = {one.instance.name: one.instance.group for one in placed}
+    main = {net: {member for member in members if groups[member[0]] not in LOOP} for net, members in users.items()}
+    sides = {net: {side for _, side, _ in (main.get(net) or users[net])} for net in set(users) | {"vee"}}
     signal = {net for net, found_sides in sides.items() if found_sides in ({"p"}, {"n"})}
+    # The loop's own nets carry its slow correction alone, so they take the plain spacing of the bias nets.
+    fast = {net for net in signal if main.get(net)}
     # currents of the runs first, then the verticals that their tracks' widths call for
     _, found = across(rows, split_supplies(pins(placed, facts, currents, signal)), sides)
     flows = run_currents(found)
@@ -819,7 +1032,8 @@ def route(rows, placed, facts, drawing, currents=None):
         box = facts[one.instance.cell]["box"]
         extent = max(extent, abs(one.x + box[0]), abs(one.x + box[2])) if not one.mirrored else max(extent, abs(one.x - box[0]), abs(one.x - box[2]))
     fed = feed(gaps, signal)
-    spines = place_spines(gaps, signal, sides, users, extent, fed, flows)
+    stacks = [(pin.box[0], pin.box[2], 2 * pin.row + 1, 2 * pin.row + 1) for pin in pins([one for one in placed if one.instance.model == "cap_cmim"], facts)]
+    spines = place_spines(gaps, signal, sides, users, extent, fed, flows, stacks, twins(placed, sides))
 
     # lanes of each gap, then the row above it
     row_boxes = []
@@ -836,10 +1050,10 @@ def route(rows, placed, facts, drawing, currents=None):
                 xs += [x - size // 2 + 250, x + size // 2 - 250]
             spans[run] = (min(xs) - 250, max(xs) + 250)
         runs, under = order(gap, index)
-        chosen, stacked = lanes(runs, spans, under, signal)
+        chosen, stacked = lanes(runs, spans, under, fast)
         start, bases = y, []
         for lane, members in enumerate(stacked):
-            near = signal & set(members) or (lane and signal & set(stacked[lane - 1]))
+            near = fast & set(members) or (lane and fast & set(stacked[lane - 1]))
             y += SPACE_SIGNAL if lane and near else SPACE
             size = max(width(run, flows) for run in members)
             bases.append(y + size // 2)
@@ -852,7 +1066,7 @@ def route(rows, placed, facts, drawing, currents=None):
             shift[index] = y - bottom
             for one in placed:
                 if one.row == index:
-                    one.y = y - bottom
+                    one.y = y - bottom + one.instance.lift
             y += top - bottom
     height = y
     anchors = {run: [(pin.box[1] + pin.box[3]) // 2 + shift[pin.row]] for run, pin in fed.items()}
@@ -870,6 +1084,7 @@ def route(rows, placed, facts, drawing, currents=None):
         drawing.box("Metal2", -axis, over_y - half - 100, axis, over_y + half + 100)
         drawing.box("Metal3", low, over_y - half, high, over_y + half)
 
+    verticals = defaultdict(list)
     for pin in found:
         if any(pin is one for one in fed.values()):
             continue
@@ -898,6 +1113,14 @@ def route(rows, placed, facts, drawing, currents=None):
         end = track_y + half_track if pin.direction == "up" else track_y - half_track
         drawing.box("Metal2", x0, min(start, end), x1, max(start, end))
         drawing.vias("Via2", x0, track_y - half_track, x1, track_y + half_track, margin_y=EDGE)
+        verticals[index, pin.run].append((x0, x1, track_y - half_track, track_y + half_track))
+
+    # join close verticals of one run
+    for members in verticals.values():
+        members.sort()
+        for (_, right, bottom, top), (left, _, _, _) in zip(members, members[1:]):
+            if right < left < right + M2_SPACE_WIDE:
+                drawing.box("Metal2", right, bottom, left, top)
 
     for run, runs in tracks.items():
         half = width(run, flows) // 2
@@ -955,10 +1178,26 @@ def guard_ring(drawing, box, spines, tracks, anchors):
     return outer
 
 
-def label(drawing, labels, tracks, nets, flows=None):
-    """Text on Metal3 over the first track of every net, so that benches and the current check can name it; ports get a pin box as well."""
+def straps(links, placed, facts, drawing):
+    """Metal1 straps between the heads that the strings join; returns net: the middle of its strap, for the label."""
+    at = {one.instance.name: one for one in placed}
+    found = {}
+    for net, first, second in links:
+        heads = [world_box(at[name], facts[at[name].instance.cell]["terminals"][terminal]["box"]) for name, terminal in ((first, "2"), (second, "1"))]
+        box = (min(head[0] for head in heads), max(head[1] for head in heads), max(head[2] for head in heads), min(head[3] for head in heads))
+        drawing.box("Metal1", *box)
+        found[net] = (snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2))
+    return found
+
+
+def label(drawing, labels, tracks, nets, flows=None, strapped=None):
+    """Text on Metal3 over the first track of every net, or on Metal1 over the strap of a net that has none, so that
+    benches and the current check can name it; ports get a pin box as well."""
     for net in [*PORTS, *sorted(nets - set(PORTS))]:
         if net not in nets:
+            continue
+        if net not in tracks and net in (strapped or {}):
+            labels.append((net, "Metal1", *strapped[net], False))
             continue
         if net not in tracks:
             raise LayoutError(f"the net {net} has no track to carry its label")
@@ -985,13 +1224,23 @@ def layout(record_path, netlist_path, devices_json):
         instance.cell, _ = variant(instance.model, instance.parameters)
         if instance.cell not in facts:
             raise LayoutError(f"{devices_json} has no cell {instance.cell} for {instance.name}; run the PCell step again")
-    rows = Planner(instances, record, facts).rows()
-    placed = place(rows, facts)
-    drawing, labels = Drawing(), []
-    tracks, spines, box, anchors, flows, routed = route(rows, placed, facts, drawing, record["currents"])
+    planner = Planner(instances, record, facts)
+    rows = planner.rows()
+    for _ in range(NUDGES):
+        placed = place(rows, facts)
+        drawing, labels = Drawing(), []
+        try:
+            tracks, spines, box, anchors, flows, routed = route(rows, placed, facts, drawing, record["currents"])
+            break
+        except Crossing as crossing:
+            if not nudge(rows, placed, facts, crossing):
+                raise
+    else:
+        raise LayoutError(f"the verticals still cross after {NUDGES} pairs were moved outward")
+    strapped = straps(planner.straps, placed, facts, drawing)
     ring = guard_ring(drawing, box, spines, tracks, anchors)
     nets = {net for one in instances for net in one.nets.values()}
-    label(drawing, labels, tracks, nets, flows)
+    label(drawing, labels, tracks, nets, flows, strapped)
     return {"record": record, "instances": instances, "rows": rows, "placed": placed, "drawing": drawing, "labels": labels, "ring": ring,
             "tracks": tracks, "spines": spines, "flows": flows, "facts": facts, "pins": routed}
 

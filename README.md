@@ -19,8 +19,8 @@ The sign-off command `signoff` is required and comes with the machine. Its last 
 
 | cell | what it is |
 |---|---|
-| pcf_stage | the PCF cascode pair, Q1 input pair, Q2 cascode, Q3 follower, C from each follower emitter to the Q2 emitter of its own half |
-| cdp_stage | the same stage without C, at the same currents |
+| pcf_stage | the PCF cascode pair, Q1 input pair, Q2 cascode, Q3 follower, C from each follower emitter to the Q2 emitter of its own half, and an offset-cancellation loop |
+| cdp_stage | the same stage without C, at the same currents and with the same loop |
 
 Both cells have the ports below.
 
@@ -38,7 +38,7 @@ Both cells have the ports below.
 |---|---|
 | `cedar-peak size --source 50` | the sizing records cells/pcf_stage.json and cells/cdp_stage.json and the report cells/sizing.md, from the frontier table and the wiring of the last extraction |
 | `cedar-peak wiring NETLIST` | cells/pcf_stage.wiring.csv, the lumped wiring capacitance of an extraction by Magic, for the sizing |
-| `cedar-peak frontier` | cells/frontier.csv, doc/frontier.svg and the table of doc/frontier.md, the offset and bandwidth frontier over the counts and the tail |
+| `cedar-peak frontier` | cells/frontier.csv, doc/frontier.svg and the table of doc/frontier.md, the offset and bandwidth frontier of the stage with its loop over the count of Q1 |
 | `cedar-peak netlist` | cells/pcf_stage.spice and cells/cdp_stage.spice from the records |
 | `cedar-peak layout` | build/gds/pcf_stage.gds and build/gds/cdp_stage.gds |
 | `cedar-peak devices --ic-ma 0.25 --vce 0.6 --corner tt` | gm, r_pi, C_pi, C_mu, C_CS, r_o and r_b of one npn13G2 instance, from ngspice |
@@ -51,16 +51,19 @@ The records, schematics, sizing report, frontier table and wiring table are comm
 
 ## Sign-off
 
-signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy of the locked specification. Both cells are extracted with wire resistance (`parasitics = "rc"`). The benches are plain ngspice decks in benches/.
+signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy of the locked specification. Both cells are extracted with wire resistance (`parasitics = "rc"`). The benches are plain ngspice decks in benches/, and every sign-off simulation runs with KLU and a gmin of 1e-11, because the extracted stage with its offset loop found its operating points slowly or not at all without them.
 
 | bench | figures |
 |---|---|
 | dc | idd_ma, vce_max_v, vce_min_v, mos_v_max_v, standby_mos_v_max_v |
-| ac | gain_db, bw_ghz, peaking_db |
+| ac | gain_db, bw_ghz, peaking_db, and from a second sweep of 1 Hz to 200 MHz the offset loop's hp_mhz, loop_gain and loop_peaking_db |
 | psrr | psrr_db, the least ratio of differential gain to supply-to-differential-output gain from 1 Hz to 1 GHz |
 | offset | vos_mv, the differential output offset over the differential gain at 100 MHz |
 | step | overshoot_pct, for a 20 mV differential step with 2 ps edges |
+| loop | ringing_pct and loop_gain, from the output's recovery over 100 us after a 2 mV differential step at 0.1 us |
 | model | bw_error_pct, peaking_error_pct, from `cedar-peak predict` on the extracted netlist |
+
+Two rows of the project's own hold the offset-cancellation loop: loop_corner keeps the closed-loop high-pass corner at or under 1 MHz, and loop_stability keeps the ringing of the loop's recovery under 10%. benches/startup.sp is run by hand. It ramps ibias from zero over 2 us and prints the output offset the loop settles to (final_mv), the time it takes to come within 0.5 mV of it (settle_us) and the output's excursion after the ramp (excursion_mv).
 
 The sign-off run also plants five faults, each a patch under tests/faults/ applied to a copy of the project. Each was first run by hand on a copy, and each entry names a check that the copy really fails.
 
@@ -85,6 +88,7 @@ The scripts in tools/ give second opinions and are run by hand.
 | `python3 tools/currents_schematic.py pcf_stage` | the branch currents of the extracted netlist against the schematic at tt |
 | `python3 tools/half_circuit.py FOLDER` | the model's half circuit as linear ngspice elements, for splitting the model's error |
 | `python3 tools/model_speed.py FOLDER` | the time of one model evaluation against one ngspice .ac run |
+| `python3 tools/loop_hand.py` | the offset loop's gain and high-pass corner at tt by hand, from the operating point's gm and gpi, against the ac bench |
 
 ## Documents
 
