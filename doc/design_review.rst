@@ -84,7 +84,7 @@ Second review
 Third review
 ------------
 
-The third review read the wiring and offset-loop changes of the plan. Entry 12 belongs to the offset loop and is not built yet.
+The third review read the wiring and offset-loop changes of the plan. Entry 12 belongs to the offset loop, which is built now.
 
 .. list-table::
    :header-rows: 1
@@ -111,6 +111,91 @@ The third review read the wiring and offset-loop changes of the plan. Entry 12 b
      - The via arrays sized from the record's branch currents, the supply straps, the load resistors beside the follower axis and the 3 by 3 via stacks of every cap_cmim terminal landed together with ``parasitics = "rc"`` for both cells.
      - The sign-off run with resistance, and the attempts in "pcf_stage and cdp_stage", Section Wiring. klayout-pex's netlist misses the bandwidth row at slow_hot and gain_low, which stands in ``miss:extract:pcf_stage:bandwidth:slow_hot`` and ``miss:extract:pcf_stage:bandwidth:gain_low``.
 
+Fourth review
+-------------
+
+The fourth review read the plan's error amplifier in the offset loop, and entries 12 and 14 to 17 were built with the loop. Entry 12 is listed here with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A 1 mA correction pair alone gives a loop gain near 1 at gain_low, which halves the offset only to about 1.8 mV before the pair's own offset.
+     - medium
+     - An error amplifier and a follower a side drive the correction pair. ``cedar-peak size`` measures the loop gain at every corner from the loaded operating point, as the ratio of the gain at 100 MHz to the gain at 1 Hz less one, and reports it in cells/sizing.md, from 3.75 at gain_low to 23.6 at peak_high on the schematic.
+     - The offset row at every corner with 40 samples in the sign-off run, the loop table of cells/sizing.md, and ``python3 tools/loop_hand.py``, which sets the loop gain at tt by hand against the ac bench.
+   * - 14
+     - Driving the correction pair's bases straight from the amplifier's loads, the amplifier's gain collapses on the pair's r_pi.
+     - high
+     - Two follower npn13G2 a side buffer the amplifier, whose eight instances a side also divide its own offset. The loop gain is measured on the loaded circuit.
+     - The offset row of the sign-off run, and the loop table of cells/sizing.md.
+   * - 15
+     - A direct coupling fits the amplifier and the correction pair into the V_CE window only for a load within about 3%.
+     - high
+     - The amplifier's loads hang from vcas, which follows the output common mode, with the followers' bases on a tap 0.16 V under vcas, so the followers shift the level by one V_BE. Each follower's collector is fed through an rppd. Every net of the loop is labelled, and the dc bench reads the V_CE of every loop device.
+     - The breakdown, headroom, mos_stress and standby_stress rows at every corner and supply in the sign-off run, and the sizing's dc checks, which read every npn13G2 and sg13_lv_nmos of the schematic.
+   * - 16
+     - A gm-C integrator sized by the corner rule leaves about 5 degrees of phase margin, and no bench sees it.
+     - high
+     - The amplifier has resistive loads, so the filter's rppd strings and capacitor are the loop's one dominant pole. The sizing stops when the high-pass corner at any corner or the crossover at the corner of largest loop gain passes 1 MHz, or when the loop's recovery rings 10% or more.
+     - The project's rows loop_corner (the ac bench's hp_mhz) and loop_stability (the loop bench's ringing_pct) at every corner in the sign-off run, and the sizing's loop checks with their tests in ``test_procedure.py``.
+   * - 17
+     - One Q1 a side at 2 mA runs above the model's temperature range.
+     - low
+     - None taken. Q1 stays at 0.5 mA an instance, four Nx=1 instances a side, and the sizing does not yet read the thermal node of each instance.
+     - Pending row ``unbuilt:check:thermal_rise``.
+
+Review of the built loop
+------------------------
+
+One reviewer read the specification and the changed plan of the loop and ran about 1,700 ngspice decks of its own, which are not kept, on the schematic of the first built loop in the working tree before commit 07f84b6. That loop had a tap drop of 0.11 V, 4.5 pF and V_CE1 set at 0.70 V, and the fixes below changed those values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The correction tail's cascode XQKS0 falls to 0.388 V, 0.393 V and 0.399 V of V_CE in mismatch samples 3, 37 and 30 at peak_high and 3.135 V, under the 0.4 V headroom limit, with 0.421 V without mismatch.
+     - medium
+     - V_CE1 is set at 0.75 V, which lifts the correction pair's emitters by about 50 mV.
+     - The headroom row at every corner and supply in the sign-off run, which runs without mismatch. ``signoff sim signoff/pcf_stage.toml dc --schematic --corner peak_high --samples 40 --at vdd=3.135`` on the working tree before commit 07f84b6 gave a least V_CE of 0.452 V over the 40 samples.
+   * - 19
+     - A 120 mV differential input held for 10 us and then removed leaves the output at -154 mV for about 4 us at peak_high, because the filter capacitor charges while the correction pair sits at its limit.
+     - medium
+     - None. The specification names no input overload or recovery time, and clamps across the capacitor would not conduct below one V_BE.
+     - Pending row ``open:review:overload_recovery``.
+   * - 20
+     - With the input driven past the correction range, the amplifier's conducting side falls to 0.098 V of V_CE at slow_hot and 3.465 V, and its other side reaches 1.427 V to 1.455 V at fast_cold and peak_high. Forced there, the amplifier's tail cascode XQES0 reaches 1.451 V at gain_low and 3.465 V.
+     - medium
+     - None. The stress rows hold the stage with its input at its own output common mode, and the stage without the loop reaches 1.500 V under a 300 mV overdrive too.
+     - Pending row ``open:review:loop_limit_stress``.
+   * - 21
+     - The loop gain is 2.6 at gain_low and 3.5 at slow_hot, against 16 at peak_high, and the offset sigma at gain_low is 1.288 mV, a quarter of its variance from the loop's own devices (followers 0.379 mV, amplifier pair 0.339 mV, correction pair 0.263 mV).
+     - low
+     - The tap drop was raised from 0.11 V to 0.16 V and the filter capacitor from 4.5 pF to 5 pF, which raised the loop gain at gain_low to 3.75 with the crossover at peak_high still under 1 MHz.
+     - The offset row at every corner with 40 samples in the sign-off run.
+   * - 22
+     - At fast_cold and 3.135 V, mismatch sample 9 finds no operating point, where the stage without the loop converges. A nodeset on lpp and lpn or a shunt of 1e12 ohm at every node converges to -0.015 mV, and a transient of the same sample settles to the same state.
+     - low
+     - None. The circuit has one state and the failure is the solver's. The sign-off runs the offset bench at 3.3 V, where all 200 runs converged in the review.
+     - The offset and psrr rows of the sign-off run, whose runs fail the row if ngspice fails.
+   * - 23
+     - While ibias rises at gain_low and 3.465 V, sample 1, the follower sink cascode XQFSp0 reaches 1.860 V of V_CE while it carries a tenth of its current. The stage's own sink cascode XQSp0 reaches 2.064 V in the same run.
+     - low
+     - None. No row of the specification holds V_CE during a transient, and both cascodes carry little current then.
+     - Pending row ``open:review:startup_vce``.
+
 Differences from the plan
 -------------------------
 
@@ -119,5 +204,7 @@ The plan has scipy.optimize search the model and ngspice confirm the chosen poin
 The plan's no-cascode fault in the views patches the netlist and layout generators. The layout generator routes its rows around the Q2 of the schematic, and with Q2 gone from the netlist it stopped on crossing verticals or on the Metal4 spacing of outn and c2p, which is a crash and no catch. The patch therefore leaves Q2 out of the layout alone, keeping the metal of its pins, and the committed schematic keeps Q2. The layout then differs from the schematic, so the sign-off keeps the labels c1 and c2 of the joined net readable for the dc bench.
 
 The sizing's checks of the plan cover equation (1), the V_CE window and the MOS stress. Entry 17 of the design review, from its reading of the error amplifier in the offset loop, also asks the sizing to check the thermal-node rise of each junction at the hot corners and to report it, which is not built yet and stands in pending row ``unbuilt:check:thermal_rise``.
+
+The plan's loop drives the correction pair's bases from the followers alone. Through the pair's C_mu and the followers' output resistance, the signal on the Q2 emitters then came back as collector current, about 76 fF more on each Q2 emitter, which damped the peaking of C and which the model of the PCF paper does not hold. The model rows failed at tt and slow_hot on the first sign-off run of the loop, by 27% of 1 dB. A 1 pF cap_cmim between the two bases removes that path in the signal band and adds a loop pole near 160 MHz.
 
 The plan biases each cascode base from vcc through a divider. In a first schematic run with a plain rppd divider of 60 uA, the base current of the 8 mA of cascodes pulled the bases down to 1.05 V at slow_hot, the source drains fell to 0.25 V, and a sink cascode reached 1.49 V at 3.465 V. The divider's lower leg is therefore an rppd in series with a diode-connected npn13G2, carrying 200 uA, so that the drains sit near the drop across that rppd at every temperature. The bias networks then draw about 0.28 mA instead of the plan's 0.15 mA, within the 10 mA supply row.

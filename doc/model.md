@@ -43,7 +43,7 @@ Each run has its own folder and one ngspice thread, and the runs of a command ar
 | r_b1, r_pi1, g_m1, r_o1 | the Q1 instances of one half |
 | C_pi1 | the Q1 C_pi, with the input net's wiring to ground |
 | C_mu1 | the Q1 C_mu, with the wiring from the input to c1 |
-| C_P1 | the Q1 C_CS, with the wiring of c1 to ground and from c1 to c2 |
+| C_P1 | the Q1 C_CS, the C_mu and C_CS of the offset loop's correction pair where the cell has one, with the wiring of c1 to ground and from c1 to c2 |
 | r_pi2, C_pi2, g_m2, r_o2 | the Q2 instances of one half |
 | R_C | the load resistor from the operating point |
 | C_C | C_mu and C_CS of Q2, C_mu of Q3, the load resistor's own capacitance and the wiring of c2 |
@@ -101,6 +101,8 @@ The model predicts too high a bandwidth everywhere, by 3% to 5% without C, 16% t
 | the transistors in ngspice | 17.26 | 36.67 | 0.40 |
 
 The derivation therefore matches its own circuit exactly. The feedback analysis, which drops the current that C carries forward from c1 to the output, costs 2%. The Miller split of C_mu1 costs another 6%, and the rest, about 9%, lies in the transistors themselves, beyond the hybrid-pi values of 1 GHz and the elements that the half circuit leaves out.
+
+With the offset loop, the model adds the C_mu and C_CS of the correction pair to C_P1. `make study` on the tree of commit 07f84b6 met every pairing at C and without C, with at most 14.6% of bandwidth error and 6.3% of peaking error, and missed six pairings at twice C, which stand in signoff/pending with their figures. Before the loop had the capacitor between the correction pair's bases, the pair's base coupling damped the peaking of C and the model missed every pairing at C by 83% to 136% of peaking ("pcf_stage and cdp_stage", Offset loop).
 
 ## Model bench
 

@@ -18,6 +18,11 @@ Nets are named by the half whose Q1 base they follow. The half driven by inp has
 | mirror reference | one sg13_lv_nmos, diode connected | ibias |
 | cascode base reference | rppd from vcc, rppd and a diode-connected npn13G2 to vee, cap_cmim bypass | vb, vbd |
 | Vcas network | rppd from vcc, rppd and a diode-connected npn13G2 into the tail, cap_cmim bypass | vcas, vcasd |
+| loop filter | rppd string of 500 kohm a side from each output, 5 pF cap_cmim between the two filtered nodes | outp, outn, lpp, lpn |
+| error amplifier | npn13G2, eight a side, 20 uA tail, rppd loads from vcas through a tap | lpp, lpn, eae, eap, ean, shp, shn |
+| loop followers | npn13G2, two a side, base on the tap, collector fed from vcc through an rppd, 50 uA sink | shp, shn, fcp, fcn, fop, fon, fsp, fsn, fsdp, fsdn |
+| correction pair | npn13G2, four a side, 1 mA tail, collectors on the Q2 emitters, 1 pF cap_cmim between its bases | fop, fon, c1p, c1n, ce |
+| loop sources | an npn13G2 cascode on vb over an sg13_lv_nmos, for the amplifier and the correction tail | eae, ead, ce, ced |
 
 The values come from cells/pcf_stage.json, which `cedar-peak size --source 50` writes. The figures in this table are rounded from the record.
 
@@ -27,16 +32,36 @@ The tail carries 4 mA and each follower 2 mA, set by sg13_lv_nmos mirrors from t
 
 Vcas is referenced to the tail. About 80 uA flows from vcc through an rppd into vcas, and on through a second rppd and a diode-connected npn13G2 into the tail, so V_CE1 is close to the drop across the second rppd, about 0.5 V to 0.7 V over the corners.
 
+## Offset loop
+
+The offset row does not close without help, so each cell carries the offset-cancellation loop of the architecture. The loop senses each output through a string of rppd segments, 500 kohm in all, into lpp and lpn, with a 5 pF cap_cmim between the two filtered nodes. That low-pass is the loop's one dominant pole, at 31.8 kHz by hand. The error amplifier, eight npn13G2 a side on a 20 uA tail, takes lpp and lpn on its bases. Its loads hang from vcas, which follows the output common mode one V_BE and V_CE1 up, through a tap rppd that drops 0.16 V and a load rppd that drops 0.29 V. A follower a side, two npn13G2 with its base on the tap, buffers the amplifier from the correction pair's r_pi and shifts the level down by one V_BE. Its collector is fed from vcc through an rppd, and its emitter is sunk by 50 uA through an rppd, an npn13G2 cascode and an sg13_lv_nmos, as the stage's own follower sinks are. The correction pair, four npn13G2 a side on a 1 mA tail, pulls its collector current from c1p and c1n, the emitters of Q2, so the signal path gains only the pair's collector capacitance.
+
+A 1 pF cap_cmim between fop and fon holds the correction pair's bases still in the signal band. Without it, c1p and c1n reach those bases through the pair's C_mu, and the follower's output resistance of about 500 ohm turns that into a collector current that looks like about 76 fF more on each Q2 emitter. That damped the peaking of C, on the schematic at tt with 18 fF from 2.17 dB to 0.91 dB, which the model of the PCF paper does not hold, and the model rows failed at tt and slow_hot by 27% of 1 dB. The capacitor adds a pole to the loop near 160 MHz, far above its crossover.
+
+The chain that senses outp corrects c1p. A positive output offset lowers eap, shp and fop, so the pair takes less current from c1p, the half that drives outn lets outn rise, and the offset falls. The loop divides the output offset by 1 + L, and the residual is the uncorrected offset over 1 + L plus the offsets of the amplifier, the followers and the correction pair, which L divides less or not at all.
+
+Every source of the loop is a leg of the ibias mirror under an npn13G2 cascode on vb, as the tail and the follower sinks are, so no sg13_lv_nmos sees more than 1.32 V with or without current into ibias. The amplifier's tail is one sg13_lv_nmos finger of 1 um against the mirror's 2.5 um fingers, and it runs at 18 uA to 19 uA. The correction tail adds 0.5 mA to each Q2 and Rc, so each Rc carries 2.5 mA. The Vcas divider's top rppd carries the amplifier's tail as well, and V_CE1 is set at 0.75 V instead of 0.65 V, which lifts c1p, c1n and the correction pair's emitters together and keeps the correction tail's cascode above 0.4 V at peak_high and 3.135 V.
+
+The loop's levels follow from four V_BE. The amplifier's emitters sit one V_BE under the outputs, its tap 0.16 V under vcas, the followers one V_BE under the tap and the correction emitters one V_BE lower. Because vcas and the outputs both follow vcc and the output common mode, the loop's V_CE stay within 0.4 V to 1.4 V at every corner and supply.
+
+The sizing measures the loop's figures (Sizing, below). Its report, cells/sizing.md, gives the loop gain, the ratio of the gain at 100 MHz to the gain at 1 Hz less one, from 3.75 at gain_low to 23.6 at peak_high, and the high-pass corner at every corner. A larger tap drop raises the loop gain at every corner alike, and the crossover at peak_high limits it, because the loop gain spreads about sixfold from gain_low to peak_high with temperature and the resistor corners. The tap drop of 0.16 V was taken after 40-sample runs of the offset bench on the schematic at gain_low, on the working tree before commit 07f84b6, gave 1.29 mV with a tap drop of 0.11 V and 0.76 mV with 0.16 V.
+
+`python3 tools/loop_hand.py` computes the loop gain at tt by hand, as the filter's division into the amplifier's input resistance times the amplifier's gm times the tap resistance times the correction pair's gm times Rc, with each gm and gpi read from the schematic's operating point, and the high-pass corner as the filter's pole times the square root of (1 + L) squared less two. On the tree of commit 07f84b6 it gave 11.4 by hand against 10.1 from the ac bench, 13% high, since the hand product leaves out the followers and Q3, whose gains fall just short of one, and 0.487 MHz against 0.455 MHz for the corner.
+
 ## Sizing
 
 `cedar-peak size --source 50` sizes the stage in the order of the architecture and writes the two records and a report, cells/sizing.md. Every search runs ngspice on the schematic, and the steps that judge peaking or bandwidth add the lumped wiring capacitance of the last extraction, net to net, from cells/pcf_stage.wiring.csv. `cedar-peak wiring NETLIST` writes that table from an extraction by Magic, which keeps each cap_cmim as a device, so the table holds wiring alone.
 
 | step | rule | result |
 |---|---|---|
-| counts and tail | from the frontier table cells/frontier.csv, the points that meet the gain row at gain_low and the bandwidth row at slow_hot and gain_low on klayout-pex's netlist, then the least offset sigma at 125 C | four Q1, four Q2 and four Q3 a side, 4 mA tail, 2 mA a follower |
-| Rc | the least whole ohm that gives the gain row and 0.5 dB at gain_low, by scipy's brentq on the ac bench | 145 ohm |
+| counts and tail | from the frontier table cells/frontier.csv, the points that meet the gain row at gain_low and the bandwidth row at slow_hot and gain_low on klayout-pex's netlist, then the widest whose offset sigma at 125 C is within the 1.7 mV aim | four Q1, four Q2 and four Q3 a side, 4 mA tail, 2 mA a follower |
+| Rc | the least whole ohm that gives the gain row and 0.5 dB at gain_low, by scipy's brentq on the ac bench | 146 ohm |
 | dc checks | equation (1), the V_CE window and the MOS stress, biased and with ibias at zero, and the supply current, at every corner and at 3.135 V, 3.3 V and 3.465 V | every check holds |
-| C | the largest whole fF whose peaking at peak_high stays under 0.8 dB, by bisection, then the largest of those whose overshoot there stays under 15% | 16 fF |
+| C | the largest whole fF whose peaking at peak_high stays under 0.8 dB, by bisection, then the largest of those whose overshoot there stays under 15% | 17 fF |
+| loop corner | the high-pass corner of the ac bench's second sweep at every corner, at or under 1 MHz | 0.80 MHz at fast_cold at most |
+| loop crossover | the dominant pole by hand times the square root of L squared less one at the corner of largest L, at or under 1 MHz | 0.751 MHz at peak_high |
+| loop stability | the ringing of the loop bench at the corner of largest L, under 10% | 0.035% |
+| correction range | three sigma of the uncorrected offset at gain_low, 3.61 mV, held at the input, where the correction pair must keep half of its gm | 35% of its tail steered, 87% of its gm left |
 
 The current budget is the architecture's, 8.0 mA of core current shared between the tail and the two followers, with the 100 uA of ibias and the bias networks on top, under the 10 mA row. The frontier's points all hold 8.0 mA of core current. Equation (1) of the PCF paper, V_OUT = V_IN for a cascade of identical stages, is checked as the difference between each follower output and the Q1 base of its half, within 10 mV, with the input at the stage's own output common mode. The dc checks read the node voltages of every npn13G2 and sg13_lv_nmos instance of the schematic, so a failure names its device. They run before C is chosen, since C does not move the operating point, and again on both final records. A failed check ends the command with one line that names the check, the corner, the supply and the device, and writes no record.
 
@@ -47,6 +72,10 @@ The wiring table has to come from the layout of the chosen point. The sizing was
 ## Layout
 
 `cedar-peak layout` writes build/gds/NAME.gds. KLayout instantiates the SG13_dev PCells for the record's sizes, and a gdstk generator places them in rows that are mirror images about the vertical axis, with Q1 and Q3 in common centroids and a dummy at each end of each row. A contacted ptap guard ring on vee surrounds the cell. Every net is labelled on metal in the top cell, and the ports also carry pin shapes.
+
+The rows run from the bottom as follows. Two rows hold the sg13_lv_nmos sources with their substrate taps, and the row of bias npn13G2 cascodes and diodes sits under the Q1 row. The correction pair shares the Q1 row, in a common centroid of its own at the row's ends with two dummies at each end, so that its collectors meet c1p and c1n in the one gap between the Q1 and Q2 rows. Q2 and Q3 follow. Above them the filter row holds the 5 pF filter capacitor on the axis, the follower sink resistors beside it and the two filter strings outward, and the error amplifier has a common-centroid row of its own with two dummies at each end. The top row holds the bias passives, the amplifier's loads and the loop's followers. Every second segment of an rppd string stands upside down, so that neighbouring heads meet at one end and join by a Metal1 strap, which carries the label of the inner node.
+
+The loop made the cell 42,513 um2 against 22,217 um2 before it, and c1p and c1n now run about 119 um against 65 um, because the correction pair sits at the ends of the Q1 row.
 
 Each signal net stays in the one routing gap between the rows that it joins, and none uses a side spine. Q2 sits under the Q3 of its half, and its collector rises at its middle into the gap under the Q3 row. Each Rc stands upside down in the Q3 row beside the vertical axis, with its vcc head next to the supply strap above. Each C sits at the outer end of the Q2 row, and tail runs on Metal3 over the Q1 emitters. The first layout routed every net through channels and side spines, and the wiring on c2p and c2n alone cost 4.5 GHz at slow_hot. The routing attempts below were each run with `signoff run signoff/pcf_stage.toml --only drc,lvs,pex,spec` at C of 11 fF, and the capacitance is the sum of the extracted wiring on the net.
 
@@ -65,11 +94,15 @@ The generator sizes every via array and every wire from the record's branch curr
 
 | branch | current of one device | devices |
 |---|---|---|
-| Q1 | 0.5 mA | four a side |
-| Q2, Q3 | 0.5 mA | four a side each |
-| Rc, follower sink rppd | 2 mA | one a side each |
+| Q1, Q3 | 0.5 mA | four a side each |
+| Q2 | 0.625 mA | four a side |
+| Rc | 2.5 mA | one a side |
+| follower sink rppd | 2 mA | one a side |
 | sink cascode, sink sg13_lv_nmos | 1 mA | two a side each |
 | tail cascode, tail sg13_lv_nmos | 1 mA | four each |
+| correction tail cascode and sg13_lv_nmos | 1 mA | one each |
+| loop follower sink | 50 uA | one a side |
+| amplifier tail | 20 uA | one |
 | mirror reference | 0.1 mA | one |
 
 Each supply runs as a wide strap along every routing gap that it feeds. It enters each gap from the strap of the gap that draws the most current, where its port label sits. Rc and each Q3 collector are fed straight from the vcc strap, and every mirror source is strapped to vee. A resistor head that carries current takes two rows of Via1 cuts, and the emitter, base and feedback terminals of a one-sided signal net take at least two cuts, for their resistance. The kit's contact bar feeds an npn13G2 collector strip along its whole length, so a strip is widened outward where the share of its current that runs past the cuts needs it. Each cap_cmim terminal rises through a 3 by 3 via array at every level. The follower sink rppd is 3.4 um wide, because each of its heads needs nine contacts of 0.3 mA for its 2 mA with the margin, and the sizing takes every rppd width from its contacts as well as from its body.
@@ -95,13 +128,13 @@ Sign-off extracts both cells with Magic, resistance included (`parasitics = "rc"
 
 | corner | bandwidth, Magic | bandwidth, klayout-pex | gain, Magic | gain, klayout-pex | supply current, Magic | supply current, klayout-pex |
 |---|---|---|---|---|---|---|
-| tt | 31.68 GHz | 28.91 GHz | 15.84 dB | 15.63 dB | 7.844 mA | 7.789 mA |
-| slow_hot | 23.9 GHz | 21.74 GHz | 14.16 dB | 13.99 dB | 7.573 mA | 7.52 mA |
-| fast_cold | 39.87 GHz | 36.5 GHz | 17.33 dB | 17.07 dB | 8.011 mA | 7.95 mA |
-| gain_low | 24.46 GHz | 22.58 GHz | 12.68 dB | 12.53 dB | 7.691 mA | 7.642 mA |
-| peak_high | 38.5 GHz | 34.53 GHz | 18.81 dB | 18.54 dB | 7.939 mA | 7.877 mA |
+| tt | 29.25 GHz | 26.85 GHz | 15.93 dB | 15.75 dB | 8.863 mA | 8.774 mA |
+| slow_hot | 22.56 GHz | 20.66 GHz | 14.22 dB | 14.07 dB | 8.537 mA | 8.464 mA |
+| fast_cold | 36.55 GHz | 33.76 GHz | 17.43 dB | 17.19 dB | 9.052 mA | 8.947 mA |
+| gain_low | 23.15 GHz | 21.51 GHz | 12.75 dB | 12.61 dB | 8.675 mA | 8.603 mA |
+| peak_high | 35.29 GHz | 31.94 GHz | 18.91 dB | 18.66 dB | 8.974 mA | 8.869 mA |
 
-The figures come from `make extract`, `signoff run signoff/pcf_stage.toml` and `make compare` at commit 7960867, on the stage of four Q1 a side. The two agree on every row at every corner. klayout-pex gives about 9% less bandwidth than Magic, because Magic extracts no resistance in the wires to an npn13G2, while klayout-pex puts resistance in every signal wire and about a tenth more capacitance. klayout-pex replaces each cap_cmim by a fixed capacitor of its typical value, so its runs do not follow the capacitor corners, and its peaking at peak_high is 0.219 dB where Magic's gives 0.767 dB.
+The figures come from `make extract`, `signoff run signoff/pcf_stage.toml` and `make compare` on the tree of commit 07f84b6, on the stage with its offset loop. The two agree on every row at every corner. klayout-pex gives about 8% less bandwidth than Magic, because Magic extracts no resistance in the wires to an npn13G2, while klayout-pex puts resistance in every signal wire and about a tenth more capacitance. klayout-pex replaces each cap_cmim by a fixed capacitor of its typical value, so its runs do not follow the capacitor corners, and its peaking at peak_high is 0.173 dB where Magic's gives 0.809 dB.
 
 The earlier stage of eight Q1 a side, at commit 255caa4, met the bandwidth row on Magic's netlist only, with 18.35 GHz at slow_hot against 16.45 GHz from klayout-pex. `python3 tools/wire_sensitivity.py` took the wire resistance out of that klayout-pex netlist net by net. With it gone from every signal net the bandwidth at slow_hot rose to 17.69 GHz, and c1p and c1n cost the most (16.94 GHz with theirs alone taken out), then outp and outn (16.86 GHz) and the inputs (16.80 GHz). The frontier study then showed that only four Q1 a side meet the row on klayout-pex's netlist.
 
@@ -111,7 +144,7 @@ The earlier stage of eight Q1 a side, at commit 255caa4, met the bandwidth row o
 
 `cedar-peak currents CELL` holds every contact group, via group, wire and rppd body of build/gds/CELL.gds to the limits of the SG13G2 Process Specification, Sections 2.15 and 2.8. It takes the branch currents from an operating point of the klayout-pex netlist in the dc bench at 3.465 V at every corner, with a probe of 1 ohm in series with every device terminal, and holds each branch at its largest current. An sg13_lv_nmos is probed only on the side away from its bulk, since a probe in its source degenerates the mirror, and its other side carries the opposite current. A net's current is parted over its via groups by Kirchhoff's current law, or as a network of 9 ohm a cut where the net has loops. A drawn wire carries the running sum of its flows along its length. The report, build/currents/CELL/report.md, gives every element with its margin, and the command fails on any violation. `make currents` runs it on both cells in CI.
 
-At commit 7960867 the least margin is 16.5% on pcf_stage and 16.6% on cdp_stage, at the contact group of tail at fast_cold, and no element exceeds its limit. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries `.options klu`, then a shunt of 1e12 ohm and then 1e11 ohm at every node, and the report names the setting that converged at each corner. Each setting runs at a relative tolerance of 1e-4, because the check holds the probed currents of every net to 1e-4 of their sum, and at ngspice's default of 1e-3 the probes of a follower sink of cdp_stage at gain_low disagreed by 0.4 uA in 1.84 mA. At that tolerance every corner of both cells converged with the first setting.
+With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage and 8.0% on cdp_stage, on the Metal1 of c2p beside an Rc head at fast_cold, since each Rc now carries 2.5 mA, and no element exceeds its limit. At commit 7960867, before the loop, it was 16.5% and 16.6%, at the contact group of tail. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries `.options klu`, then a shunt of 1e12 ohm and then 1e11 ohm at every node, and the report names the setting that converged at each corner. Each setting runs at a relative tolerance of 1e-4, because the check holds the probed currents of every net to 1e-4 of their sum, and at ngspice's default of 1e-3 the probes of a follower sink of cdp_stage at gain_low disagreed by 0.4 uA in 1.84 mA. At that tolerance every corner of both cells converged with the first setting.
 
 `python3 tools/currents_schematic.py pcf_stage` runs the same probes on the schematic at tt and sets each branch of the extracted netlist beside it. At commit 7960867 the follower sinks lie farthest from the schematic, at 1.863 mA and 1.879 mA on klayout-pex's netlist against 1.95 mA, 4.4% and 3.6% low, and the tail at 3.85 mA against 3.90 mA. The supply current at tt is then 7.844 mA on Magic's netlist and 7.789 mA on klayout-pex's, against 8.00 mA on the schematic, 1.9% and 2.6% low, where the architecture asks for 2%. The stage of eight Q1 a side, at commit b9ae088, held every branch within 2.5% and its supply current within 0.5%, so the narrower cell's mirror wiring costs current. The miss stands in signoff/pending. At that commit the probes moved no collector current of 0.2 mA or more on the schematic by over 0.06% from the unprobed operating point. The fault `single_cut_rc_feed` of the sign-off run leaves one Rc's vcc head on a single Via1 cut, and the check must name that cut.
 
@@ -120,33 +153,42 @@ At commit 7960867 the least margin is 16.5% on pcf_stage and 16.6% on cdp_stage,
 | bench | figure | method |
 |---|---|---|
 | dc | idd_ma | current from the stage's own vcc source, which also feeds its ibias |
-| dc | vce_max_v, vce_min_v | V_CE of every npn13G2 but the dummies, from labelled nets, input at the stage's own output common mode |
-| dc | mos_v_max_v | largest \|V_DS\|, \|V_GS\| or \|V_GD\| of the sg13_lv_nmos sources and the mirror |
+| dc | vce_max_v, vce_min_v | V_CE of every npn13G2 but the dummies, the loop's among them, from labelled nets, input at the stage's own output common mode |
+| dc | mos_v_max_v | largest \|V_DS\|, \|V_GS\| or \|V_GD\| of the sg13_lv_nmos sources, the loop's sources and the mirror |
 | dc | standby_mos_v_max_v | the same at a second operating point with no current into ibias |
 | ac | gain_db, bw_ghz, peaking_db | .ac from 10 MHz to 200 GHz at 50 points a decade, 50 ohm a side, identical-stage load with 20 fF a side |
+| ac | hp_mhz, loop_gain, loop_peaking_db | a second .ac from 1 Hz to 200 MHz at 20 points a decade: the last frequency where the gain crosses 3 dB under its 100 MHz value, 0 where it never falls that far, the ratio of the gain at 100 MHz to the gain at 1 Hz less one, and the largest gain above its 100 MHz value |
 | psrr | psrr_db | .ac from 1 Hz to 1 GHz at 10 points a decade, once from the stage's own vcc and once from the differential input, and the least ratio of the two differential gains |
 | offset | vos_mv | operating point, then the differential output offset over the differential gain at 100 MHz, signed, in mV at the input |
 | step | overshoot_pct | transient of a 20 mV differential step with 2 ps edges, 0.25 ps steps to 300 ps, the largest excursion past the mean of the last 50 ps over the step |
+| loop | ringing_pct, loop_gain | transient of 100 us with a 2 mV differential step at 0.1 us, the output's undershoot under its mean of the last 10 us over the recovery from its jump, and the jump over the final output less one |
+| startup | final_mv, settle_us, excursion_mv | by hand: transient of 100 us from the operating point with no current into ibias, ibias rising to 100 uA from 1 us to 3 us, the final output offset, the last time the output is 0.5 mV from it, and its span after the ramp |
 | model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the model of "Small-signal model of the PCF stage" against the ac bench's circuit |
+
+The sign-off runs every deck with KLU and a gmin of 1e-11. On the extracted netlist with the loop, ngspice's default solver spent about a minute on the gmin stepping of one operating point, against a few seconds with KLU. KLU alone, or with shunts of 1e11 ohm or 1e12 ohm at every node, or with a gmin of 1e-10, left one to five of the 400 mismatch runs of the psrr and offset benches, at the cold corners, without an operating point. The gmin of 1e-11 found those eleven operating points, each in a run of its own deck. A loop run whose output falls back by less than a tenth of its jump, or still moves by more than 1% of its recovery over its last 10 us, prints an error and no figure. The startup deck integrates by gear at a relative tolerance of 1e-4, because with the defaults, and at some samples with the tighter tolerance alone, the transient stopped with a timestep too small as the sources turned on.
 
 The load stage has its own supply and ibias. The input common mode follows the stage's own output common mode through a behavioural source in the bench. The decks are the short forms that the sign-off runs, 200 times each for psrr and offset. A psrr run whose supply-to-differential gain stays under 1e-9 of the single-ended one at every frequency, as a run without mismatch does, prints an error and no figure. A step run whose output still moves by more than 1% of the step over its last 50 ps prints an error and no figure too. The step is read before the self-heating of the instances settles, which over 60 ns raised the output by a further 1.8% of the step at slow_hot and 4.5% at fast_cold in runs of the bench on the schematic of commit 8e09b2d, so the overshoot it reports is the larger one.
 
 ## Results
 
-The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `make all` and `signoff run signoff/pcf_stage.toml` at commit 7960867. That run passed drc, lvs, pex, rebuilt and lock for both cells, and every row but offset and the rows of the unwritten neighbour bench. The faults doubled_c, no_cascode_sizing and single_cut_rc_feed were caught. The build of no_cascode_views failed there, because it drew its layout while another fault's build drew one, and the kit's PCell library broke under the two runs. Each PCell run now has a temporary folder of its own, and the layouts drawn that way are identical by KLayout's LayoutDiff. A clean-clone CI run at commit 5569c7c, with the same figures, failed that build again, because the layout generator stopped on the Metal4 spacing of outn and c2p once the faulted netlist had no Q2. The fault now leaves Q2 out of the layout alone, and by hand on a copy of commit 5569c7c carrying that patch it failed the breakdown row with 1.77 V at fast_cold and 3.465 V. The clean-clone run of `.ci/run` at commit bfeee20 then ended SIGNOFF OPEN with every fault caught, five of five, and the offset row again at 4.35 mV at gain_low.
+The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `make all` and `signoff run signoff/pcf_stage.toml` on the tree of commit 07f84b6. That run passed drc, lvs, pex, rebuilt and lock for both cells, and every row of the specification but those of the unwritten neighbour bench, with every one of the 400 mismatch runs of the psrr and offset benches finding its operating point.
 
 | figure | unit | tt | slow_hot | fast_cold | gain_low | peak_high |
 |---|---|---|---|---|---|---|
-| gain | dB | 15.8 | 14.2 | 17.3 | 12.7 | 18.8 |
-| bandwidth | GHz | 31.7 | 23.9 | 39.9 | 24.5 | 38.5 |
-| peaking | dB | 0.221 | 0.159 | 0.187 | 0.00642 | 0.767 |
-| supply current | mA | 7.84 | 7.57 | 8.01 | 7.69 | 7.94 |
-| least V_CE | V | 0.619 at 3.135 V | 0.533 at 3.135 V | 0.656 at 3.135 V | 0.519 at 3.135 V | 0.646 at 3.135 V |
-| largest V_CE | V | 1.12 at 3.465 V | 1.23 at 3.465 V | 1.15 at 3.465 V | 1.27 at 3.465 V | 1.2 at 3.465 V |
-| MOS stress | V | 0.532 at 3.465 V | 0.581 at 3.465 V | 0.5 at 3.465 V | 0.581 at 3.465 V | 0.488 at 3.465 V |
-| MOS stress, ibias at zero | V | 0.818 at 3.465 V | 0.828 at 3.465 V | 0.781 at 3.465 V | 0.84 at 3.465 V | 0.771 at 3.465 V |
-| least PSRR of the samples | dB | 57.3 of 40 | 55.6 of 40 | 58 of 40 | 54.6 of 40 | 59.7 of 40 |
-| offset sigma | mV | 3.32 | 4.27 | 2.59 | 4.35 | 2.57 |
-| overshoot | % | 9.49 | 8.64 | 9.13 | 5.66 | 13.9 |
+| gain | dB | 15.9 | 14.2 | 17.4 | 12.7 | 18.9 |
+| bandwidth | GHz | 29.2 | 22.6 | 36.5 | 23.2 | 35.3 |
+| peaking | dB | 0.213 | 0.146 | 0.2 | 0.00077 | 0.809 |
+| supply current | mA | 8.86 | 8.54 | 9.05 | 8.68 | 8.97 |
+| least V_CE | V | 0.634 at 3.135 V | 0.661 at 3.135 V | 0.508 at 3.135 V | 0.643 at 3.135 V | 0.463 at 3.135 V |
+| largest V_CE | V | 1.2 at 3.465 V | 1.2 at 3.465 V | 1.22 at 3.465 V | 1.27 at 3.465 V | 1.28 at 3.465 V |
+| MOS stress | V | 0.598 at 3.465 V | 0.581 at 3.465 V | 0.599 at 3.465 V | 0.592 at 3.465 V | 0.587 at 3.465 V |
+| MOS stress, ibias at zero | V | 0.929 at 3.465 V | 0.976 at 3.465 V | 0.866 at 3.465 V | 0.988 at 3.465 V | 0.856 at 3.465 V |
+| least PSRR of the samples | dB | 41.9 of 40 | 45.5 of 40 | 38.9 of 40 | 45.3 of 40 | 39 of 40 |
+| offset sigma | mV | 0.411 | 0.901 | 0.217 | 1.14 | 0.165 |
+| overshoot | % | 9.73 | 8.77 | 9.49 | 5.53 | 14.4 |
+| loop's high-pass corner | MHz | 0.458 | 0.242 | 0.823 | 0.263 | 0.778 |
+| ringing of the loop's recovery | % | 0.0651 | 0.103 | 0.0394 | 0.107 | 0.0374 |
 
-The offset row is missed at every corner, at 4.35 mV sigma at gain_low, and stands in signoff/pending until the offset-cancellation loop is built. The model rows are met at every corner, with the figures in "Small-signal model of the PCF stage". The neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 22,217 um2 of bounding box against 20,000 um2.
+The offset row is met at every corner with the loop, at 1.14 mV sigma at gain_low, against 4.35 mV without it at commit 7960867. The extracted offset lies about 50% above the schematic's 0.76 mV at gain_low, where it lay 23% above it without the loop, and the cause is not known. The loop costs the PSRR row most of its margin, from 54.6 dB to 38.9 dB at the least sample, still over the 25 dB row, and the bandwidth at slow_hot falls from 23.9 GHz to 22.6 GHz. The supply current rises by about 1 mA, to 9.05 mA at fast_cold. The model rows are met at every corner, with the figures in "Small-signal model of the PCF stage". The neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 42,513 um2 of bounding box against 20,000 um2.
+
+The start-up deck was run by hand on the schematic of the same tree at every corner, with seed 28, the sample of the largest offset at gain_low in the sign-off's offset runs, and with seed 6. The loop settled within 0.5 mV of its final output offset by 4.6 us at slow_hot and 4.1 us at gain_low with seed 28, and by 5.2 us at slow_hot with seed 6, at most 2.2 us after ibias reached 100 uA, and the output's span after the ramp was at most 14.9 mV, at slow_hot with seed 6.
