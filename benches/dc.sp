@@ -67,25 +67,27 @@ echo "vce_min_v = $&vce_min_v"
 echo "mos_v_max_v = $&mos_v_max_v"
 print vce mos v(outp) v(outn) v(xdut.tail) v(xdut.vcas) v(xdut.vb)
 
-* standby: no current into ibias, as before the reference starts
-alter iref dc = 0
-op
+* standby: no current into ibias, as before the reference starts. A sweep of the reference down to zero reaches
+* that point from the biased one, because an operating point from scratch with the loop's sources all off failed
+* at some corners.
+dc iref 100u 0 -5u
+let last = length(v(ibias)) - 1
 let standby = vector(15)
-let standby[0] = abs(v(ibias))
-let standby[1] = abs(v(xdut.taild))
-let standby[2] = abs(v(ibias) - v(xdut.taild))
-let standby[3] = abs(v(xdut.sinkdp))
-let standby[4] = abs(v(ibias) - v(xdut.sinkdp))
-let standby[5] = abs(v(xdut.sinkdn))
-let standby[6] = abs(v(ibias) - v(xdut.sinkdn))
-let standby[7] = abs(v(xdut.ead))
-let standby[8] = abs(v(ibias) - v(xdut.ead))
-let standby[9] = abs(v(xdut.fsdp))
-let standby[10] = abs(v(ibias) - v(xdut.fsdp))
-let standby[11] = abs(v(xdut.fsdn))
-let standby[12] = abs(v(ibias) - v(xdut.fsdn))
-let standby[13] = abs(v(xdut.ced))
-let standby[14] = abs(v(ibias) - v(xdut.ced))
+let standby[0] = abs((v(ibias))[last])
+let standby[1] = abs((v(xdut.taild))[last])
+let standby[2] = abs((v(ibias) - v(xdut.taild))[last])
+let standby[3] = abs((v(xdut.sinkdp))[last])
+let standby[4] = abs((v(ibias) - v(xdut.sinkdp))[last])
+let standby[5] = abs((v(xdut.sinkdn))[last])
+let standby[6] = abs((v(ibias) - v(xdut.sinkdn))[last])
+let standby[7] = abs((v(xdut.ead))[last])
+let standby[8] = abs((v(ibias) - v(xdut.ead))[last])
+let standby[9] = abs((v(xdut.fsdp))[last])
+let standby[10] = abs((v(ibias) - v(xdut.fsdp))[last])
+let standby[11] = abs((v(xdut.fsdn))[last])
+let standby[12] = abs((v(ibias) - v(xdut.fsdn))[last])
+let standby[13] = abs((v(xdut.ced))[last])
+let standby[14] = abs((v(ibias) - v(xdut.ced))[last])
 let standby_mos_v_max_v = vecmax(standby)
 echo "standby_mos_v_max_v = $&standby_mos_v_max_v"
 .endc

@@ -243,3 +243,10 @@ def test_a_loop_still_moving_at_the_end_gives_no_figure(tmp_path, pole, settles)
     figures = simulate(tmp_path, "loop.sp", "loop_stage.spice", loopgain=3, pole=pole)
     assert ("ringing_pct" in figures) == settles
     assert figures["errors"] == (0 if settles else 1)
+
+
+def test_dc_reads_standby_at_the_end_of_the_sweep_to_zero(tmp_path):
+    # The gate sits at 1.4 V with 100 uA and at 0 V with none, where the drains of 0.45 V are the largest.
+    figures = simulate(tmp_path, "dc.sp", "dc_stage.spice", vgate=1.4)
+    assert figures["mos_v_max_v"] == pytest.approx(1.4, abs=1e-6)
+    assert figures["standby_mos_v_max_v"] == pytest.approx(0.45, abs=1e-6)
