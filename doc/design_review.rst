@@ -25,8 +25,8 @@ First review
    * - 2
      - Offset and bandwidth do not both close at 125 C.
      - high
-     - The frontier study maps offset sigma against bandwidth and gain over the counts of Q1, Q2 and Q3 and the tail, on klayout-pex extractions of each point. No point meets both rows, so the sizing takes the least offset among the points that meet bandwidth (four Q1, four Q2 and four Q3 a side), and the stage needs the offset-cancellation loop, which is not built yet.
-     - "Offset and bandwidth frontier of pcf_stage", and the offset row of the sign-off run at every corner with 40 samples, which stands in pending row ``pcf_stage:spec:offset``.
+     - The frontier study maps offset sigma against bandwidth and gain over the counts of Q1, Q2 and Q3 and the tail, on klayout-pex extractions of each point. No point meets both rows without the loop, so the stage gained the offset-cancellation loop. The study then mapped the stage with its loop over the count of Q1, and the sizing takes the widest point within the 1.7 mV aim, four Q1, four Q2 and four Q3 a side.
+     - "Offset and bandwidth frontier of pcf_stage", and the offset row of the sign-off run at every corner with 40 samples, met at 1.14 mV sigma at gain_low.
    * - 3
      - Gain falls under 12 dB at gain_low with a fixed reference.
      - high

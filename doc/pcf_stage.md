@@ -10,9 +10,9 @@ Nets are named by the half whose Q1 base they follow. The half driven by inp has
 |---|---|---|
 | input pair Q1 | npn13G2, four a side | inp, inn, c1p, c1n, tail |
 | cascode Q2 | npn13G2, four a side, bases on vcas | c1p, c1n, c2p, c2n |
-| load Rc | rppd, 145 ohm | vcc, c2p, c2n |
+| load Rc | rppd, 146 ohm | vcc, c2p, c2n |
 | follower Q3 | npn13G2, four a side | c2p, c2n, outn, outp |
-| feedback C | cap_cmim, 16 fF, pcf_stage only | outn to c1p, outp to c1n |
+| feedback C | cap_cmim, 17 fF, pcf_stage only | outn to c1p, outp to c1n |
 | follower sink | rppd of 425 ohm, two npn13G2 cascodes, two sg13_lv_nmos | outn, sinkp, sinkdp and the same on the n side |
 | tail source | four npn13G2 cascodes, four sg13_lv_nmos | tail, taild |
 | mirror reference | one sg13_lv_nmos, diode connected | ibias |
@@ -65,9 +65,9 @@ The sizing measures the loop's figures (Sizing, below). Its report, cells/sizing
 
 The current budget is the architecture's, 8.0 mA of core current shared between the tail and the two followers, with the 100 uA of ibias and the bias networks on top, under the 10 mA row. The frontier's points all hold 8.0 mA of core current. Equation (1) of the PCF paper, V_OUT = V_IN for a cascade of identical stages, is checked as the difference between each follower output and the Q1 base of its half, within 10 mV, with the input at the stage's own output common mode. The dc checks read the node voltages of every npn13G2 and sg13_lv_nmos instance of the schematic, so a failure names its device. They run before C is chosen, since C does not move the operating point, and again on both final records. A failed check ends the command with one line that names the check, the corner, the supply and the device, and writes no record.
 
-No point of the frontier meets the offset row and the bandwidth row together, so the sizing takes the least offset among the points that meet bandwidth. That point leaves the offset row open, and the stage needs the offset-cancellation loop. "Offset and bandwidth frontier of pcf_stage" gives the table and the decision.
+Without the loop no point of the frontier met the offset row and the bandwidth row together, and the stage gained the offset-cancellation loop. With the loop the frontier's residual offset stays within the 1.7 mV aim at every point, so the sizing takes the widest point, four Q1 a side. "Offset and bandwidth frontier of pcf_stage" gives both tables and the decision.
 
-The wiring table has to come from the layout of the chosen point. The sizing was therefore run three times, with `cedar-peak size` and `cedar-peak wiring` on the netlist of `signoff sim signoff/pcf_stage.toml ac --corner peak_high` in turn, on the tree that became commit 7960867. The first run, on the wiring of the eight-Q1 layout, chose 17 fF, which peaked 0.968 dB at peak_high on Magic's extraction. The wiring of that four-Q1 layout gave 16 fF, and the wiring of the 16 fF layout gave the same record again. The lumped wiring underestimates the peaking of the extraction by about 0.1 dB, which the 0.8 dB target leaves room for under the 1.0 dB row.
+The wiring table has to come from the layout of the chosen point. The sizing was therefore run three times, with `cedar-peak size` and `cedar-peak wiring` on the netlist of `signoff sim signoff/pcf_stage.toml ac --corner peak_high` in turn, on the tree that became commit 7960867. The first run, on the wiring of the eight-Q1 layout, chose 17 fF, which peaked 0.968 dB at peak_high on Magic's extraction. The wiring of that four-Q1 layout gave 16 fF, and the wiring of the 16 fF layout gave the same record again. The lumped wiring underestimates the peaking of the extraction by about 0.1 dB, which the 0.8 dB target leaves room for under the 1.0 dB row. The stage with its loop took the same steps three times on the working tree before commit 07f84b6. The wiring of the loop's first layout gave 18 fF, which peaked 0.723 dB at peak_high on Magic's extraction. With the capacitor between the correction pair's bases added, the first run chose 17 fF, which peaked 0.979 dB there, and the wiring of the 17 fF layout gave the same record again, at 0.809 dB.
 
 ## Layout
 
