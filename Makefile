@@ -32,7 +32,7 @@ extract: layouts
 	$(PYTHON) -m cedar_peak extract $(CELLS) --corner $(EXTRACT_CORNERS)
 
 currents: setup
-	@for cell in $(CELLS); do $(PYTHON) -m cedar_peak currents $$cell || exit 1; done
+	$(PYTHON) -m cedar_peak currents $(CELLS)
 
 compare: setup
 	$(PYTHON) -m cedar_peak compare pcf_stage

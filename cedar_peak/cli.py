@@ -151,14 +151,18 @@ def command_currents(arguments):
     from . import currents
 
     kit_root()
-    if arguments.cell not in CELLS:
-        raise InputError(f"unknown cell '{arguments.cell}'; the cells are {', '.join(CELLS)}")
-    netlist = arguments.netlist or f"build/pex/{arguments.cell}.spice"
-    gds = arguments.gds or f"build/gds/{arguments.cell}.gds"
-    text, failing = currents.check(arguments.cell, netlist, gds, arguments.limits, arguments.folder)
-    print(text, end="")
-    if failing:
-        raise currents.CheckError(currents.violation(failing))
+    for cell in arguments.cells:
+        if cell not in CELLS:
+            raise InputError(f"unknown cell '{cell}'; the cells are {', '.join(CELLS)}")
+    if len(arguments.cells) > 1 and (arguments.netlist or arguments.gds):
+        raise InputError("--netlist and --gds name the views of one cell")
+    requests = [(cell, arguments.netlist or f"build/pex/{cell}.spice", arguments.gds or f"build/gds/{cell}.gds") for cell in arguments.cells]
+    done = currents.check(requests, arguments.limits, arguments.folder)
+    for text, _ in done:
+        print(text, end="")
+    failed = [f"{cell}: {currents.violation(failing)}" for cell, (_, failing) in zip(arguments.cells, done) if failing]
+    if failed:
+        raise currents.CheckError("; ".join(failed))
 
 
 def command_frontier(arguments):
@@ -235,9 +239,9 @@ def parser():
     both.set_defaults(run=command_compare)
 
     density = commands.add_parser("currents", help="hold every branch of the layout to the kit's current-density limits")
-    density.add_argument("cell", help="the cell to check")
-    density.add_argument("--netlist", help="the extracted netlist (default build/pex/CELL.spice)")
-    density.add_argument("--gds", help="the layout (default build/gds/CELL.gds)")
+    density.add_argument("cells", nargs="+", metavar="cell", help="the cells to check, whose runs share one pool")
+    density.add_argument("--netlist", help="the extracted netlist of a single cell (default build/pex/CELL.spice)")
+    density.add_argument("--gds", help="the layout of a single cell (default build/gds/CELL.gds)")
     density.add_argument("--limits", default=str(corners.LIMITS), help="the specification that names the corners")
     density.add_argument("--folder", default="build/currents", help="run folders and the report (default build/currents)")
     density.set_defaults(run=command_currents)

@@ -20,13 +20,15 @@ VDD = 3.465
 BENCH_CELL = "pcf_stage"
 # KLU solves these 20,000-element netlists in seconds, where the default sparse solver takes ten minutes a corner. A
 # 0 V source in series with each terminal made KLU's operating point fail at corners that changed with the extractor's
-# node order, and 1 mohm probes converged but read their current from a drop near the solver's voltage tolerance. A
-# 1 ohm probe converges at most corners, and which corner fails still changes with the node order, so a shunt at every
-# node comes next: 1e12 ohm (3.5 pA a node), then 1e11 ohm, which each converged at the corners where the first failed.
+# node order, and 1 mohm probes converged but read their current from a drop near the solver's voltage tolerance, so
+# each terminal has a 1 ohm probe.
 PROBE_OHM = 1.0
 # The balance of each net is held to 1e-4 of its current, so the solver runs at that relative tolerance. At the
 # default of 1e-3 the probes of a follower sink of the plain pair at gain_low disagreed by 0.4 uA in 1.84 mA.
-SOLVERS = (".options klu reltol=1e-4", ".options klu reltol=1e-4 rshunt=1e12", ".options klu reltol=1e-4 rshunt=1e11")
+# A shunt of 1e12 ohm at every node (3.5 pA a node) comes first, because without it KLU's operating point failed at
+# tt and slow_hot only after about a minute of gmin and source stepping, while with it every corner converged in 11 s
+# to 22 s. Which corner fails still changes with the node order, so 1e11 ohm and no shunt come next.
+SOLVERS = (".options klu reltol=1e-4 rshunt=1e12", ".options klu reltol=1e-4 rshunt=1e11", ".options klu reltol=1e-4")
 
 TERMINALS = {
     "npn13G2": ("c", "b", "e", "bn"),
@@ -250,13 +252,24 @@ def operating_point(netlist, corner, folder, bench, wanted):
 
 def simulate(netlist, chosen, folder, bench=BENCH):
     """Terminal currents of every device and the current into every port at each corner, in A, one ngspice run a corner."""
-    names = probe_names(netlist)
-    wanted = [f"port_{port}" for port in PORTS] + [f"probe{number}" for number in range(1, len(names) + 1)]
-    jobs = [(netlist, corner, folder, bench, wanted) for corner in chosen]
-    found = {}
-    for corner, (values, solver) in zip(chosen, spice.spread(operating_point, jobs)):
-        terminals = {name: values[f"probe{number}"] for number, name in enumerate(names, 1)}
-        found[corner.name] = (terminals, {port: values[f"port_{port}"] for port in PORTS}, solver)
+    return simulate_cells([(netlist, folder)], chosen, bench)[0]
+
+
+def simulate_cells(runs, chosen, bench=BENCH):
+    """simulate() for each (netlist, folder) of runs, with the runs of every cell and corner in one pool."""
+    jobs = []
+    for netlist, folder in runs:
+        wanted = [f"port_{port}" for port in PORTS] + [f"probe{number}" for number in range(1, len(probe_names(netlist)) + 1)]
+        jobs += [(netlist, corner, folder, bench, wanted) for corner in chosen]
+    results = iter(spice.spread(operating_point, jobs))
+    found = []
+    for netlist, _ in runs:
+        names, cell = probe_names(netlist), {}
+        for corner in chosen:
+            values, solver = next(results)
+            terminals = {name: values[f"probe{number}"] for number, name in enumerate(names, 1)}
+            cell[corner.name] = (terminals, {port: values[f"port_{port}"] for port in PORTS}, solver)
+        found.append(cell)
     return found
 
 
@@ -874,19 +887,22 @@ def report(cell, netlist_path, gds_path, table, elements, kit, hottest):
     return "\n".join(lines), failing
 
 
-def check(cell, netlist_path, gds_path, limits=corners.LIMITS, folder=FOLDER, bench=BENCH):
-    """Run the check of one cell; returns the report's text and writes it to folder/cell/report.md."""
-    netlist = read_netlist(netlist_path, cell)
+def check(requests, limits=corners.LIMITS, folder=FOLDER, bench=BENCH):
+    """Run the check of each (cell, netlist, layout) of requests; returns each cell's report text and failing elements,
+    and writes each report to folder/cell/report.md."""
     kit = read_kit()
-    wiring = read(gds_path, kit)
     chosen = list(corners.signoff_corners(limits).values())
-    folder = Path(folder) / cell
-    table = tabulate(netlist, simulate(netlist, chosen, folder, bench))
-    elements = Check(wiring, table).elements()
+    cells = [(cell, netlist_path, gds_path, read_netlist(netlist_path, cell), read(gds_path, kit)) for cell, netlist_path, gds_path in requests]
+    simulated = simulate_cells([(netlist, Path(folder) / cell) for cell, _, _, netlist, _ in cells], chosen, bench)
     hottest = max(corner.temp for corner in chosen)
-    text, failing = report(cell, netlist_path, gds_path, table, elements, kit, hottest)
-    write_text(folder / "report.md", text)
-    return text, failing
+    done = []
+    for (cell, netlist_path, gds_path, netlist, wiring), found in zip(cells, simulated):
+        table = tabulate(netlist, found)
+        elements = Check(wiring, table).elements()
+        text, failing = report(cell, netlist_path, gds_path, table, elements, kit, hottest)
+        write_text(Path(folder) / cell / "report.md", text)
+        done.append((text, failing))
+    return done
 
 
 def violation(failing):

@@ -320,6 +320,45 @@ def test_the_command_fails_in_one_line_without_its_netlist(tmp_path, capsys):
     assert not (tmp_path / "pcf_stage" / "report.md").exists()
 
 
+def test_the_command_takes_a_netlist_for_one_cell_alone(tmp_path, capsys):
+    from cedar_peak import cli
+
+    code = cli.main(["currents", "pcf_stage", "cdp_stage", "--netlist", str(tmp_path / "none.spice"), "--folder", str(tmp_path)])
+    error = capsys.readouterr().err
+    assert code == 2
+    assert error.count("\n") == 1 and "--netlist and --gds name the views of one cell" in error
+
+
+def test_the_command_refuses_an_unknown_cell_among_known_ones(tmp_path, capsys):
+    from cedar_peak import cli
+
+    code = cli.main(["currents", "pcf_stage", "nokit", "--folder", str(tmp_path)])
+    error = capsys.readouterr().err
+    assert code == 2
+    assert error.count("\n") == 1 and "unknown cell 'nokit'" in error
+
+
+@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
+def test_the_runs_of_two_cells_in_one_pool_return_to_their_own_cell(tmp_path, monkeypatch, order):
+    one = currents.read_netlist(write(tmp_path, NETLIST, "one.spice"), "stage")
+    other = currents.read_netlist(write(tmp_path, NETLIST.replace("X$5 \\$23 vee ptap1\n", "X$5 vcc.P1.GatPoly outn.P0.GatPoly vee rppd w=2e-06 l=3e-06\n"), "other.spice"), "stage")
+    marks = {"first": (one, 1e-3), "second": (other, 2e-3)}
+    chosen = [corners.Corner("tt"), corners.Corner("slow_hot", process="ss", temp=125.0)]
+
+    def operating_point(netlist, corner, folder, bench, wanted):
+        scale = next(amps for cell, amps in marks.values() if cell is netlist) * (1 if corner.name == "tt" else 3)
+        return {name: scale for name in wanted}, f"solver of {Path(folder).name}"
+
+    monkeypatch.setattr(currents, "operating_point", operating_point)
+    runs = [(marks[name][0], tmp_path / name) for name in order]
+    found = currents.simulate_cells(runs, chosen)
+    for name, cell in zip(order, found):
+        netlist, amps = marks[name]
+        assert len(cell["tt"][0]) == len(currents.probe_names(netlist))
+        assert set(cell["tt"][0].values()) == {amps} and set(cell["slow_hot"][0].values()) == {3 * amps}
+        assert cell["tt"][1]["vcc"] == amps and cell["tt"][2] == f"solver of {name}"
+
+
 def test_an_unlabelled_net_that_carries_current_fails(tmp_path):
     drawing = Drawing()
     low, high = drawing.resistor(0)

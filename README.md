@@ -43,8 +43,8 @@ Both cells have the ports below.
 | `cedar-peak layout` | build/gds/pcf_stage.gds and build/gds/cdp_stage.gds |
 | `cedar-peak devices --ic-ma 0.25 --vce 0.6 --corner tt` | gm, r_pi, C_pi, C_mu, C_CS, r_o and r_b of one npn13G2 instance, from ngspice |
 | `cedar-peak predict` | the model of the PCF paper against ngspice on the schematic at the nine pairings of cornerHBT and cornerRES, in build/predict/study.md |
-| `cedar-peak extract pcf_stage --corner tt slow_hot` | build/pex/pcf_stage.spice from klayout-pex (or the own estimate where klayout-pex is missing), and the ac and dc benches on it in build/pex/pcf_stage/table.md |
-| `cedar-peak currents pcf_stage` | every cut, contact, wire and rppd body of the layout held to the kit's current-density limits, in build/currents/pcf_stage/report.md |
+| `cedar-peak extract pcf_stage cdp_stage --corner tt slow_hot` | build/pex/CELL.spice from klayout-pex (or the own estimate where klayout-pex is missing), and the ac and dc benches on it in build/pex/CELL/table.md |
+| `cedar-peak currents pcf_stage cdp_stage` | every cut, contact, wire and rppd body of each layout held to the kit's current-density limits, in build/currents/CELL/report.md |
 | `cedar-peak compare pcf_stage` | the rows on the sign-off netlist against the design-loop netlist, corner by corner, in build/pex/pcf_stage/compare.md |
 
 The records, schematics, sizing report, frontier table and wiring table are committed, and the sizing reads the last two. After a change of layout, `make wiring` after a sign-off run writes the wiring table again, and `cedar-peak size` then sizes on it. `make extract`, `make currents` and `make compare` run the last three commands on both cells, and CI runs them after the build. The current-density check and the comparison fail CI on a violation, and on a disagreement of the two extractions that has no row in signoff/pending. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. `make study` runs `cedar-peak predict` on the records under build/cells, and fails when a pairing misses the model's 20% limits without a row in signoff/pending. doc/model.md describes the model and its accuracy. Bad input, such as a source resistance of zero or less, an unknown option or corner, a garbled record or netlist, a failed ngspice run or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.

@@ -144,7 +144,7 @@ The earlier stage of eight Q1 a side, at commit 255caa4, met the bandwidth row o
 
 `cedar-peak currents CELL` holds every contact group, via group, wire and rppd body of build/gds/CELL.gds to the limits of the SG13G2 Process Specification, Sections 2.15 and 2.8. It takes the branch currents from an operating point of the klayout-pex netlist in the dc bench at 3.465 V at every corner, with a probe of 1 ohm in series with every device terminal, and holds each branch at its largest current. An sg13_lv_nmos is probed only on the side away from its bulk, since a probe in its source degenerates the mirror, and its other side carries the opposite current. A net's current is parted over its via groups by Kirchhoff's current law, or as a network of 9 ohm a cut where the net has loops. A drawn wire carries the running sum of its flows along its length. The report, build/currents/CELL/report.md, gives every element with its margin, and the command fails on any violation. `make currents` runs it on both cells in CI.
 
-With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage and 8.0% on cdp_stage, on the Metal1 of c2p beside an Rc head at fast_cold, since each Rc now carries 2.5 mA, and no element exceeds its limit. At commit 7960867, before the loop, it was 16.5% and 16.6%, at the contact group of tail. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries `.options klu`, then a shunt of 1e12 ohm and then 1e11 ohm at every node, and the report names the setting that converged at each corner. Each setting runs at a relative tolerance of 1e-4, because the check holds the probed currents of every net to 1e-4 of their sum, and at ngspice's default of 1e-3 the probes of a follower sink of cdp_stage at gain_low disagreed by 0.4 uA in 1.84 mA. At that tolerance every corner of both cells converged with the first setting.
+With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage and 8.0% on cdp_stage, on the Metal1 of c2p beside an Rc head at fast_cold, since each Rc now carries 2.5 mA, and no element exceeds its limit. At commit 7960867, before the loop, it was 16.5% and 16.6%, at the contact group of tail. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries a shunt of 1e12 ohm at every node, then 1e11 ohm, then no shunt, and the report names the setting that converged at each corner. Each setting runs at a relative tolerance of 1e-4, because the check holds the probed currents of every net to 1e-4 of their sum, and at ngspice's default of 1e-3 the probes of a follower sink of cdp_stage at gain_low disagreed by 0.4 uA in 1.84 mA. The shunt of 1e12 ohm comes first since the extraction of commit 65d6e47, on which `.options klu` alone failed at tt and slow_hot of pcf_stage only after about 54 s of gmin and source stepping each, while the shunt converged at all five corners in 11 s to 22 s. With that order `make currents` took 56 s of wall time and 222 s of processor time for both cells on eight cores, where pcf_stage alone had taken 156 s and 347 s in the old order, and the least margin was 8.0% on each cell.
 
 `python3 tools/currents_schematic.py pcf_stage` runs the same probes on the schematic at tt and sets each branch of the extracted netlist beside it. At commit 7960867 the follower sinks lie farthest from the schematic, at 1.863 mA and 1.879 mA on klayout-pex's netlist against 1.95 mA, 4.4% and 3.6% low, and the tail at 3.85 mA against 3.90 mA. The supply current at tt is then 7.844 mA on Magic's netlist and 7.789 mA on klayout-pex's, against 8.00 mA on the schematic, 1.9% and 2.6% low, where the architecture asks for 2%. The stage of eight Q1 a side, at commit b9ae088, held every branch within 2.5% and its supply current within 0.5%, so the narrower cell's mirror wiring costs current. The miss stands in signoff/pending. At that commit the probes moved no collector current of 0.2 mA or more on the schematic by over 0.06% from the unprobed operating point. The fault `single_cut_rc_feed` of the sign-off run leaves one Rc's vcc head on a single Via1 cut, and the check must name that cut.
 
