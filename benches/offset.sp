@@ -18,18 +18,16 @@ vsignaln common sourcen dc 0 ac 0.5 180
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
-.control
-op
-let offset = v(outp) - v(outn)
-* The ac run makes a new plot without the operating point's vectors, so the offset is kept as text.
-set offset_v = "$&offset"
+* The ac run keeps its operating point as the plot op1, so one operating point gives both the offset and the gain.
+.options keepopinfo
 
+.control
 * gain at 100 MHz
 ac lin 1 100e6 100e6
 let response = (v(outp) - v(outn)) / (v(sourcep) - v(sourcen))
 * The magnitude carries the sign of the real part, so an inverting stage refers its offset with the sign turned.
 let gain = mag(response) * real(response) / abs(real(response))
-let vos_mv = 1000 * ($offset_v) / gain
+let vos_mv = 1000 * (op1.v(outp) - op1.v(outn)) / gain
 echo "vos_mv = $&vos_mv"
 .endc
 .end

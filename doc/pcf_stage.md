@@ -159,13 +159,15 @@ With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage a
 | ac | gain_db, bw_ghz, peaking_db | .ac from 10 MHz to 200 GHz at 50 points a decade, 50 ohm a side, identical-stage load with 20 fF a side |
 | ac | hp_mhz, loop_gain, loop_peaking_db | a second .ac from 1 Hz to 200 MHz at 20 points a decade: the last frequency where the gain crosses 3 dB under its 100 MHz value, 0 where it never falls that far, the ratio of the gain at 100 MHz to the gain at 1 Hz less one, and the largest gain above its 100 MHz value |
 | psrr | psrr_db | .ac from 1 Hz to 1 GHz at 10 points a decade, once from the stage's own vcc and once from the differential input, and the least ratio of the two differential gains |
-| offset | vos_mv | operating point, then the differential output offset over the differential gain at 100 MHz, signed, in mV at the input |
+| offset | vos_mv | one .ac point at 100 MHz that keeps its operating point, the differential output offset of that operating point over the differential gain at 100 MHz, signed, in mV at the input |
 | step | overshoot_pct | transient of a 20 mV differential step with 2 ps edges, 0.25 ps steps to 300 ps, the largest excursion past the mean of the last 50 ps over the step |
 | loop | ringing_pct, loop_gain | transient of 100 us with a 2 mV differential step at 0.1 us, the output's undershoot under its mean of the last 10 us over the recovery from its jump, and the jump over the final output less one |
 | startup | final_mv, settle_us, excursion_mv | by hand: transient of 100 us from the operating point with no current into ibias, ibias rising to 100 uA from 1 us to 3 us, the final output offset, the last time the output is 0.5 mV from it, and its span after the ramp |
 | model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the model of "Small-signal model of the PCF stage" against the ac bench's circuit |
 
 The dc bench reaches its standby point by that sweep, because an operating point from scratch with every source of the loop off found no solution for the stage under the no-cascode fault at tt and 3.135 V. The sign-off runs every deck with KLU and a gmin of 1e-11. On the extracted netlist with the loop, ngspice's default solver spent about a minute on the gmin stepping of one operating point, against a few seconds with KLU. KLU alone, or with shunts of 1e11 ohm or 1e12 ohm at every node, or with a gmin of 1e-10, left one to five of the 400 mismatch runs of the psrr and offset benches, at the cold corners, without an operating point. The gmin of 1e-11 found those eleven operating points, each in a run of its own deck. A loop run whose output falls back by less than a tenth of its jump, or still moves by more than 1% of its recovery over its last 10 us, prints an error and no figure. The startup deck integrates by gear at a relative tolerance of 1e-4, because with the defaults, and at some samples with the tighter tolerance alone, the transient stopped with a timestep too small as the sources turned on.
+
+The offset bench reads its offset from the operating point that its .ac run keeps (`.options keepopinfo`), where it once ran a separate operating point first, because each operating point of the extracted stage takes about 3 s of its 672 Newton iterations and the bench runs 200 times. `signoff sim signoff/pcf_stage.toml offset --corner gain_low --samples 40` on the tree after commit 0d27241 gave a sigma of 1.139606 mV, the figure of the former deck in the sign-off run of that commit's parent to the last digit, in 108 s of processor time for the 40 samples, where one sample of the former deck took 6.6 s.
 
 The load stage has its own supply and ibias. The input common mode follows the stage's own output common mode through a behavioural source in the bench. The decks are the short forms that the sign-off runs, 200 times each for psrr and offset. A psrr run whose supply-to-differential gain stays under 1e-9 of the single-ended one at every frequency, as a run without mismatch does, prints an error and no figure. A step run whose output still moves by more than 1% of the step over its last 50 ps prints an error and no figure too. The step is read before the self-heating of the instances settles, which over 60 ns raised the output by a further 1.8% of the step at slow_hot and 4.5% at fast_cold in runs of the bench on the schematic of commit 8e09b2d, so the overshoot it reports is the larger one.
 
