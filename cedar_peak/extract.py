@@ -553,25 +553,33 @@ def prepare(cells, corner_names, extractor, kpex, root, limits):
     return picked, jobs, kpex
 
 
-def extract(paths, extractor, picked, kpex):
-    """Extract one cell, run its benches at each corner, and write its netlist and table together."""
+def netlist_text(paths, extractor, kpex):
+    """One cell's extracted netlist and the seconds it took."""
     start = time.monotonic()
     text = run_kpex(paths, kpex) if extractor == "kpex" else estimate(paths)
-    extracted = time.monotonic()
-    candidate = paths.folder / "netlist.spice"
-    write_text(candidate, text)
-    runs = [(deck(paths, bench, corner, candidate, extractor), paths.folder / corner.name / bench) for corner in picked for bench in BENCHES]
-    spice.spread(spice.run, runs)
-    rows = [(corner.name, row(paths.folder / corner.name)) for corner in picked]
-    report = table(paths.cell, extractor, rows)
-    write_text(paths.netlist, text)
-    write_text(paths.folder / "table.md", report)
-    return report, extracted - start, time.monotonic() - extracted
+    return text, time.monotonic() - start
 
 
 def main(cells, corner_names, extractor, kpex, root, limits):
+    """Extract every cell at once, since klayout-pex takes one core a cell, then run the benches of every cell and
+    corner in one pool, and write each cell's netlist and table together."""
     picked, jobs, kpex = prepare(cells, corner_names, extractor, kpex, root, limits)
-    for paths, chosen in jobs:
-        report, extraction_s, benches_s = extract(paths, chosen, picked, kpex)
+    extracted = spice.spread(netlist_text, [(paths, chosen, kpex) for paths, chosen in jobs])
+
+    start = time.monotonic()
+    runs = []
+    for (paths, chosen), (text, _) in zip(jobs, extracted):
+        candidate = paths.folder / "netlist.spice"
+        write_text(candidate, text)
+        runs += [(deck(paths, bench, corner, candidate, chosen), paths.folder / corner.name / bench) for corner in picked for bench in BENCHES]
+    spice.spread(spice.run, runs)
+    benches_s = time.monotonic() - start
+
+    for (paths, chosen), (text, extraction_s) in zip(jobs, extracted):
+        rows = [(corner.name, row(paths.folder / corner.name)) for corner in picked]
+        report = table(paths.cell, chosen, rows)
+        write_text(paths.netlist, text)
+        write_text(paths.folder / "table.md", report)
         print(report, end="")
-        print(f"{paths.cell} took {extraction_s:.0f} s to extract with {chosen} and {benches_s:.0f} s to simulate, and wrote {paths.netlist} and {paths.folder / 'table.md'}")
+        print(f"{paths.cell} took {extraction_s:.0f} s to extract with {chosen}, and wrote {paths.netlist} and {paths.folder / 'table.md'}")
+    print(f"the benches of {len(jobs)} {'cell' if len(jobs) == 1 else 'cells'} at {len(picked)} corners took {benches_s:.0f} s")
