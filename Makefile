@@ -38,7 +38,7 @@ compare: setup
 	$(PYTHON) -m cedar_peak compare pcf_stage
 
 test: setup
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 
 study: records
 	$(PYTHON) -m cedar_peak predict --records build/cells --folder build/predict
