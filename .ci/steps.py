@@ -206,7 +206,11 @@ class Run:
                 if step.state != "waiting":
                     continue
                 blocking = [other for other in step.after if states[other] in ("failed", "not started")]
-                if self.stop_signal or blocking:
+                # A stopped run still waits for the steps it ends, so that the reason given does not depend on
+                # whether the signal came before or after they were seen to end.
+                if not blocking and not all(states[other] == "passed" for other in step.after):
+                    continue
+                if blocking or self.stop_signal:
                     step.state = states[step.name] = "not started"
                     step.status = 1
                     if blocking:
@@ -214,11 +218,10 @@ class Run:
                     else:
                         step.reason = f"the run was stopped by signal {self.stop_signal}"
                     print(f"ci: {step.name} not started, because {step.reason}", flush=True)
-                    changed = True
-                elif all(states[other] == "passed" for other in step.after):
+                else:
                     self.start(step)
                     states[step.name] = step.state
-                    changed = True
+                changed = True
 
     def run(self):
         begun = time.monotonic()
