@@ -43,7 +43,7 @@ test: setup
 study: records
 	$(PYTHON) -m cedar_peak predict --records build/cells --folder build/predict
 
-signoff: all
+signoff: all extract
 	signoff run signoff/pcf_stage.toml
 
 clean:

@@ -189,7 +189,7 @@ One reviewer read the specification and the changed plan of the loop and ran abo
      - At fast_cold and 3.135 V, mismatch sample 9 finds no operating point, where the stage without the loop converges. A nodeset on lpp and lpn or a shunt of 1e12 ohm at every node converges to -0.015 mV, and a transient of the same sample settles to the same state.
      - low
      - None. The circuit has one state and the failure is the solver's. The sign-off runs the offset bench at 3.3 V, where all 200 runs converged in the review.
-     - The offset and psrr rows of the sign-off run, whose runs fail the row if ngspice fails.
+     - The offset and psrr rows of the sign-off run, whose runs fail the row if ngspice fails, and pending row ``open:solver:mismatch_op``. The failing samples move with the node order of Magic's extraction, which changes with the size of the environment that signoff runs in, and three of six orders tried at commit 91232c9 left one to three of the 200 offset runs without an operating point.
    * - 23
      - While ibias rises at gain_low and 3.465 V, sample 1, the follower sink cascode XQFSp0 reaches 1.860 V of V_CE while it carries a tenth of its current. The stage's own sink cascode XQSp0 reaches 2.064 V in the same run.
      - low
@@ -208,3 +208,28 @@ The sizing's checks of the plan cover equation (1), the V_CE window and the MOS 
 The plan's loop drives the correction pair's bases from the followers alone. Through the pair's C_mu and the followers' output resistance, the signal on the Q2 emitters then came back as collector current, about 76 fF more on each Q2 emitter, which damped the peaking of C and which the model of the PCF paper does not hold. The model rows failed at tt and slow_hot on the first sign-off run of the loop, by 27% of 1 dB. A 1 pF cap_cmim between the two bases removes that path in the signal band and adds a loop pole near 160 MHz.
 
 The plan biases each cascode base from vcc through a divider. In a first schematic run with a plain rppd divider of 60 uA, the base current of the 8 mA of cascodes pulled the bases down to 1.05 V at slow_hot, the source drains fell to 0.25 V, and a sink cascode reached 1.49 V at 3.465 V. The divider's lower leg is therefore an rppd in series with a diode-connected npn13G2, carrying 200 uA, so that the drains sit near the drop across that rppd at every temperature. The bias networks then draw about 0.28 mA instead of the plan's 0.15 mA, within the 10 mA supply row.
+
+Review of the clock neighbour and CI plan
+-----------------------------------------
+
+The fifth review read the plan's paragraphs on the package layout, the charge pump and CI, and the CI script, and numbered its findings from 24. Entries 24 and 26 belong to CI and are built. Entry 25 belongs to the charge pump, entry 27 to the bwx bench, entry 28 to the behavioural loop and entry 29 to the package move of the first clock-neighbour issue, none of which is built, and the pending rows of those parts hold them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - Side by side only fills idle cores, so on two cores the wall time is at least the processor time over two, about 110 minutes for the 219 processor-minutes that a clean-clone run of commit 65d6e47 took, and nothing printed the processor time.
+     - high
+     - ``.ci/run`` starts its steps through ``.ci/steps.py``, which prints the wall and processor time of every step and of the whole run. The processor time was cut where it was spent twice or lost. The current-density check tries the shunt that converges first, where the plain setting failed at two corners after about a minute each, in its own run and in both of the sign-off's runs of it. The offset bench takes its operating point from its .ac run. The model study no longer sizes the stage again. No row, sample, corner or fault was dropped.
+     - The time table of the README, from a clean clone at eight cores and one held to two cores, and ``tests/test_ci_steps.py``.
+   * - 26
+     - The sign-off's fault single_cut_rc_feed runs ``cedar-peak currents`` on a copy that reads ``build/pex``, so a sign-off beside an unfinished extraction would blame the fault. ``make extract`` redraws ``build/gds`` and ``make study`` sizes into ``build/cells``, which the sign-off reads.
+     - medium
+     - The sign-off and the current-density check start after the extraction, and the comparison after the sign-off. A step beside another calls make with ``-o`` on every prerequisite that another step owns.
+     - ``tests/test_ci_steps.py`` (a step that fails among passing ones, a killed step, a step whose log goes missing, and steps after a failed one, each of which fails the run), and the green clean-clone runs of the time table.

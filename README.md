@@ -8,10 +8,10 @@ Two commands set everything up on a fresh machine of the project's kind. Each in
 
 | command | what it does |
 |---|---|
-| `make signoff` | sizes the default 50 ohm design, writes its netlists and layouts under build/, and runs the sign-off on them |
+| `make signoff` | sizes the default 50 ohm design, writes its netlists and layouts under build/, extracts them with klayout-pex for the fault that reads that extraction, and runs the sign-off on them |
 | `make test` | runs the tests |
 
-`tools/install` installs the Python package with its dependencies (numpy, scipy, sympy, jinja2, spicelib, gdstk, klayout and pytest) and any of make, rsync, patch, ngspice, KLayout, Magic and Netgen that the machine lacks. It also builds build/kpex-venv, a Python 3.12 environment with klayout-pex 0.11.1 for the design-loop extraction, from the Python 3.12 of pyenv or of PATH. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`.
+`tools/install` installs the Python package with its dependencies (numpy, scipy, sympy, jinja2, spicelib, gdstk, klayout, pytest and pytest-xdist) and any of make, rsync, patch, ngspice, KLayout, Magic and Netgen that the machine lacks. It also builds build/kpex-venv, a Python 3.12 environment with klayout-pex 0.11.1 for the design-loop extraction, from the Python 3.12 of pyenv or of PATH. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 
 The sign-off command `signoff` is required and comes with the machine. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints in full.
 
@@ -63,6 +63,8 @@ signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy
 | loop | ringing_pct and loop_gain, from the output's recovery over 100 us after a 2 mV differential step at 0.1 us |
 | model | bw_error_pct, peaking_error_pct, from `cedar-peak predict` on the extracted netlist |
 
+Magic numbers the nodes of its extraction differently with the size of the environment that signoff runs in, and on some of those orders one to three of the 400 mismatch runs of the psrr and offset benches find no operating point with any solver setting tried. That stands in signoff/pending as open:solver:mismatch_op. `.ci/run` therefore starts its runner under the Python interpreter itself, not a version manager's shim, which would lengthen PATH for every step.
+
 Two rows of the project's own hold the offset-cancellation loop: loop_corner keeps the closed-loop high-pass corner at or under 1 MHz, and loop_stability keeps the ringing of the loop's recovery under 10%. benches/startup.sp is run by hand. It ramps ibias from zero over 2 us and prints the output offset the loop settles to (final_mv), the time it takes to come within 0.5 mV of it (settle_us) and the output's excursion after the ramp (excursion_mv).
 
 The sign-off run also plants five faults, each a patch under tests/faults/ applied to a copy of the project. Each was first run by hand on a copy, and each entry names a check that the copy really fails.
@@ -75,6 +77,41 @@ The sign-off run also plants five faults, each a patch under tests/faults/ appli
 | no_cascode_sizing | the sizing leaves Q2 out of the circuit it checks | `cedar-peak size`, which must stop naming the breakdown check |
 
 Every row, bench, fault and cell of the specification that is not met or not built yet has a row in signoff/pending, with its reason. No release is cut while that list holds a row.
+
+## Continuous integration
+
+`.ci/run` runs the steps of .ci/steps.toml through .ci/steps.py and then prints signoff/pending whole. A step starts as soon as every step in its `after` list has passed, so the steps that do not read each other's output run side by side. A step beside another calls make with `-o` on every prerequisite that another step owns, so that no step redraws build/gds or sizes into build/cells under another.
+
+| step | after | command | reads |
+|---|---|---|---|
+| setup | | `make setup` | pyproject.toml, tools/install |
+| tests | setup | `make -o setup test` | the sources and tests/ |
+| build | setup | `make -o setup all` | cells/ |
+| extract | build | `make -o setup -o layouts extract` | build/gds, cells/*.spice |
+| study | build | `make -o setup -o records study` | build/cells |
+| currents | extract | `make -o setup currents` | build/pex, build/gds |
+| signoff | extract | `signoff run signoff/pcf_stage.toml` | build/gds, build/cells, and build/pex through the fault single_cut_rc_feed |
+| compare | extract, signoff | `make -o setup compare` | build/pex, build/signoff |
+
+Each step writes its output to build/ci/STEP.log, which the runner prints whole when the step ends, followed by the step's wall time and processor time. The processor time is the user and system time of the step and of every process that it waited for. A step fails the run when it exits non-zero, is killed by a signal, leaves no log, or cannot start because a step that it comes after failed. The runner then names every failed step and exits with the status of the first of them in the file's order. The sign-off takes every core (`signoff run -j` sets fewer), and the runs of the current-density check beside it share them.
+
+### Time table
+
+Both runs were `.ci/run` on a clean clone of commit d9b1c7e with an empty HOME. The eight-core run had the machine to itself, and the two-core run was held to two of its cores by `taskset -c 0,1 .ci/run`. Every step passed, and the sign-off ended SIGNOFF OPEN with every failure in signoff/pending.
+
+| step | eight cores, wall s | eight cores, processor s | two cores, wall s | two cores, processor s |
+|---|---|---|---|---|
+| setup | 19.9 | 19.0 | 21.3 | 20.0 |
+| tests | 86.3 | 215.1 | 232.0 | 208.7 |
+| build | 71.2 | 141.8 | 135.8 | 128.8 |
+| extract | 194.6 | 800.0 | 450.4 | 785.9 |
+| study | 8.8 | 31.6 | 49.7 | 33.0 |
+| currents | 49.5 | 177.8 | 149.0 | 149.8 |
+| signoff | 370.6 | 2470.9 | 1395.9 | 2561.2 |
+| compare | 0.5 | 1.2 | 1.1 | 1.0 |
+| whole run | 656.8 | 3857.3 | 2004.4 | 3888.5 |
+
+The whole run took 11 minutes on eight cores and 33 minutes on two, within the 20 and 60 minutes that CI is given and under the 45 minutes aimed at on two cores. At commit 65d6e47, a clean-clone run that shared its machine with other runs took 219 processor-minutes one step after another. On this machine alone, `signoff run signoff/pcf_stage.toml` on the tree of that commit took 66 processor-minutes, where the sign-off step above took 41. The current-density check's shunt order, the offset bench's single operating point and the study without a second sizing made most of the difference. The neighbour bench and the charge pump's sign-off are not built yet, so their share of the table cannot be estimated from a processor time. Each issue that adds them measures this table again before it lands. On two cores the wall time is at least half the processor time.
 
 ## Tools
 

@@ -144,7 +144,7 @@ The earlier stage of eight Q1 a side, at commit 255caa4, met the bandwidth row o
 
 `cedar-peak currents CELL` holds every contact group, via group, wire and rppd body of build/gds/CELL.gds to the limits of the SG13G2 Process Specification, Sections 2.15 and 2.8. It takes the branch currents from an operating point of the klayout-pex netlist in the dc bench at 3.465 V at every corner, with a probe of 1 ohm in series with every device terminal, and holds each branch at its largest current. An sg13_lv_nmos is probed only on the side away from its bulk, since a probe in its source degenerates the mirror, and its other side carries the opposite current. A net's current is parted over its via groups by Kirchhoff's current law, or as a network of 9 ohm a cut where the net has loops. A drawn wire carries the running sum of its flows along its length. The report, build/currents/CELL/report.md, gives every element with its margin, and the command fails on any violation. `make currents` runs it on both cells in CI.
 
-With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage and 8.0% on cdp_stage, on the Metal1 of c2p beside an Rc head at fast_cold, since each Rc now carries 2.5 mA, and no element exceeds its limit. At commit 7960867, before the loop, it was 16.5% and 16.6%, at the contact group of tail. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries a shunt of 1e12 ohm at every node, then 1e11 ohm, then no shunt, and the report names the setting that converged at each corner. Each setting runs at a relative tolerance of 1e-4, because the check holds the probed currents of every net to 1e-4 of their sum, and at ngspice's default of 1e-3 the probes of a follower sink of cdp_stage at gain_low disagreed by 0.4 uA in 1.84 mA. The shunt of 1e12 ohm comes first since the extraction of commit 65d6e47, on which `.options klu` alone failed at tt and slow_hot of pcf_stage only after about 54 s of gmin and source stepping each, while the shunt converged at all five corners in 11 s to 22 s. With that order `make currents` took 56 s of wall time and 222 s of processor time for both cells on eight cores, where pcf_stage alone had taken 156 s and 347 s in the old order, and the least margin was 8.0% on each cell.
+With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage and 8.0% on cdp_stage, on the Metal1 of c2p beside an Rc head at fast_cold, since each Rc now carries 2.5 mA, and no element exceeds its limit. At commit 7960867, before the loop, it was 16.5% and 16.6%, at the contact group of tail. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries a shunt of 1e12 ohm at every node, then 1e11 ohm, then no shunt, and the report names the setting that converged at each corner. Each setting runs at a relative tolerance of 1e-4, because the check holds the probed currents of every net to 1e-4 of their sum, and at ngspice's default of 1e-3 the probes of a follower sink of cdp_stage at gain_low disagreed by 0.4 uA in 1.84 mA. The shunt of 1e12 ohm comes first since the extraction of commit 65d6e47, on which `.options klu` alone failed at tt and slow_hot of pcf_stage only after about 54 s of gmin and source stepping each, while the shunt converged at all five corners in 11 s to 22 s. With that order `make currents` on the tree of commit 0d27241 took 56 s of wall time and 222 s of processor time for both cells on eight cores, where pcf_stage alone had taken 156 s and 347 s in the old order, and the least margin was 8.0% on each cell.
 
 `python3 tools/currents_schematic.py pcf_stage` runs the same probes on the schematic at tt and sets each branch of the extracted netlist beside it. At commit 7960867 the follower sinks lie farthest from the schematic, at 1.863 mA and 1.879 mA on klayout-pex's netlist against 1.95 mA, 4.4% and 3.6% low, and the tail at 3.85 mA against 3.90 mA. The supply current at tt is then 7.844 mA on Magic's netlist and 7.789 mA on klayout-pex's, against 8.00 mA on the schematic, 1.9% and 2.6% low, where the architecture asks for 2%. The stage of eight Q1 a side, at commit b9ae088, held every branch within 2.5% and its supply current within 0.5%, so the narrower cell's mirror wiring costs current. The miss stands in signoff/pending. At that commit the probes moved no collector current of 0.2 mA or more on the schematic by over 0.06% from the unprobed operating point. The fault `single_cut_rc_feed` of the sign-off run leaves one Rc's vcc head on a single Via1 cut, and the check must name that cut.
 
@@ -165,9 +165,9 @@ With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage a
 | startup | final_mv, settle_us, excursion_mv | by hand: transient of 100 us from the operating point with no current into ibias, ibias rising to 100 uA from 1 us to 3 us, the final output offset, the last time the output is 0.5 mV from it, and its span after the ramp |
 | model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the model of "Small-signal model of the PCF stage" against the ac bench's circuit |
 
-The dc bench reaches its standby point by that sweep, because an operating point from scratch with every source of the loop off found no solution for the stage under the no-cascode fault at tt and 3.135 V. The sign-off runs every deck with KLU and a gmin of 1e-11. On the extracted netlist with the loop, ngspice's default solver spent about a minute on the gmin stepping of one operating point, against a few seconds with KLU. KLU alone, or with shunts of 1e11 ohm or 1e12 ohm at every node, or with a gmin of 1e-10, left one to five of the 400 mismatch runs of the psrr and offset benches, at the cold corners, without an operating point. The gmin of 1e-11 found those eleven operating points, each in a run of its own deck. A loop run whose output falls back by less than a tenth of its jump, or still moves by more than 1% of its recovery over its last 10 us, prints an error and no figure. The startup deck integrates by gear at a relative tolerance of 1e-4, because with the defaults, and at some samples with the tighter tolerance alone, the transient stopped with a timestep too small as the sources turned on.
+The dc bench reaches its standby point by that sweep, because an operating point from scratch with every source of the loop off found no solution for the stage under the no-cascode fault at tt and 3.135 V. The sign-off runs every deck with KLU and a gmin of 1e-11. On the extracted netlist with the loop, ngspice's default solver spent about a minute on the gmin stepping of one operating point, against a few seconds with KLU. KLU alone, or with shunts of 1e11 ohm or 1e12 ohm at every node, or with a gmin of 1e-10, left one to five of the 400 mismatch runs of the psrr and offset benches, at the cold corners, without an operating point. The gmin of 1e-11 found those eleven operating points, each in a run of its own deck. Which samples fail changes with the node order of Magic's extraction, and that order changes with the size of the environment that signoff runs in. On the tree of commit 91232c9, three of six orders tried left one to three of the 200 offset runs without an operating point, two of 500 runs on the schematic failed, and each other setting tried failed other samples. Each failure starts with nodes between rppd segments going singular, and it stands in signoff/pending as open:solver:mismatch_op. A loop run whose output falls back by less than a tenth of its jump, or still moves by more than 1% of its recovery over its last 10 us, prints an error and no figure. The startup deck integrates by gear at a relative tolerance of 1e-4, because with the defaults, and at some samples with the tighter tolerance alone, the transient stopped with a timestep too small as the sources turned on.
 
-The offset bench reads its offset from the operating point that its .ac run keeps (`.options keepopinfo`), where it once ran a separate operating point first, because each operating point of the extracted stage takes about 3 s of its 672 Newton iterations and the bench runs 200 times. `signoff sim signoff/pcf_stage.toml offset --corner gain_low --samples 40` on the tree after commit 0d27241 gave a sigma of 1.139606 mV, the figure of the former deck in the sign-off run of that commit's parent to the last digit, in 108 s of processor time for the 40 samples, where one sample of the former deck took 6.6 s.
+The offset bench reads its offset from the operating point that its .ac run keeps (`.options keepopinfo`), where it once ran a separate operating point first, because an operating point of the extracted stage took 672 Newton iterations and about 3 s at tt, and the bench runs 200 times. `signoff sim signoff/pcf_stage.toml offset --corner gain_low --samples 40` on the tree after commit 0d27241 gave a sigma of 1.139606 mV, the figure of the former deck in the sign-off run of that commit's parent to the last digit, in 108 s of processor time for the 40 samples, where one sample of the former deck took 6.6 s.
 
 The load stage has its own supply and ibias. The input common mode follows the stage's own output common mode through a behavioural source in the bench. The decks are the short forms that the sign-off runs, 200 times each for psrr and offset. A psrr run whose supply-to-differential gain stays under 1e-9 of the single-ended one at every frequency, as a run without mismatch does, prints an error and no figure. A step run whose output still moves by more than 1% of the step over its last 50 ps prints an error and no figure too. The step is read before the self-heating of the instances settles, which over 60 ns raised the output by a further 1.8% of the step at slow_hot and 4.5% at fast_cold in runs of the bench on the schematic of commit 8e09b2d, so the overshoot it reports is the larger one.
 
