@@ -115,6 +115,34 @@ def project(tmp_path, gds=True):
     return tmp_path
 
 
+@pytest.mark.parametrize("cells", [("pcf_stage", "cdp_stage"), ("cdp_stage", "pcf_stage")])
+def test_the_cells_extracted_at_once_keep_their_own_netlists_and_tables(tmp_path, monkeypatch, cells):
+    root = project(tmp_path)
+    shutil.copy(ROOT / "cells" / "cdp_stage.spice", root / "cells")
+    shutil.copytree(ROOT / "benches", root / "benches")
+    (root / "build" / "gds" / "cdp_stage.gds").write_bytes(b"not read by the stand-in extractor")
+    gains = {"pcf_stage": 15.0, "cdp_stage": 11.0}
+
+    def netlist_text(paths, extractor, kpex):
+        return f"* stand-in netlist of {paths.cell}\n", 1.0
+
+    def run(deck, folder, names=()):
+        cell = "pcf_stage" if "stand-in netlist of pcf_stage" in Path(deck.split(".include ")[1].split()[0]).read_text() else "cdp_stage"
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = {"ac": f"gain_db = {gains[cell]}\nbw_ghz = {gains[cell] + 1}\npeaking_db = 0.5\n", "dc": f"idd_ma = {gains[cell] / 2}\n"}
+        (folder / "run.out").write_text(lines[folder.name])
+        return {}
+
+    monkeypatch.setattr(extract, "netlist_text", netlist_text)
+    monkeypatch.setattr(extract.spice, "run", run)
+    extract.main(list(cells), ["tt", "slow_hot"], "estimate", None, root, ROOT / "signoff/pcf_stage.limits.toml")
+    for cell, gain in gains.items():
+        assert (root / "build" / "pex" / f"{cell}.spice").read_text() == f"* stand-in netlist of {cell}\n"
+        table = (root / "build" / "pex" / cell / "table.md").read_text()
+        assert f"| tt | estimate | {gain:.4g} | {gain + 1:.4g} | 0.5 | {gain / 2:.4g} |" in table
+        assert f"| slow_hot | estimate | {gain:.4g} |" in table
+
+
 def test_a_missing_gds_fails_and_writes_nothing(tmp_path, capsys):
     root = project(tmp_path, gds=False)
     assert cli.main(["extract", "pcf_stage", "--extractor", "estimate", "--root", str(root), "--limits", str(ROOT / "signoff/pcf_stage.limits.toml")]) == 2
