@@ -94,7 +94,7 @@ def workers():
 
 
 def spread(function, jobs):
-    """Call function on each job, as many at once as there are cores; each job starts its own ngspice."""
+    """Call function on each job, as many at once as there are cores; each job starts its own ngspice or extractor."""
     jobs = list(jobs)
     if len(jobs) <= 1:
         return [function(*job) for job in jobs]

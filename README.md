@@ -63,7 +63,7 @@ signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy
 | loop | ringing_pct and loop_gain, from the output's recovery over 100 us after a 2 mV differential step at 0.1 us |
 | model | bw_error_pct, peaking_error_pct, from `cedar-peak predict` on the extracted netlist |
 
-Magic numbers the nodes of its extraction differently with the size of the environment that signoff runs in, and on some of those orders one to three of the 400 mismatch runs of the psrr and offset benches find no operating point with any solver setting tried. That stands in signoff/pending as open:solver:mismatch_op. `.ci/run` therefore starts its runner under the Python interpreter itself, not a version manager's shim, which would lengthen PATH for every step.
+Magic numbers the nodes of its extraction differently with the size of the environment that signoff runs in, and on some of those orders a few mismatch runs of the psrr and offset benches find no operating point with any solver setting tried. doc/pcf_stage.md gives the runs, and signoff/pending holds it as open:solver:mismatch_op. `.ci/run` therefore starts its runner under the Python interpreter itself, not a version manager's shim, which would lengthen PATH for every step.
 
 Two rows of the project's own hold the offset-cancellation loop: loop_corner keeps the closed-loop high-pass corner at or under 1 MHz, and loop_stability keeps the ringing of the loop's recovery under 10%. benches/startup.sp is run by hand. It ramps ibias from zero over 2 us and prints the output offset the loop settles to (final_mv), the time it takes to come within 0.5 mV of it (settle_us) and the output's excursion after the ramp (excursion_mv).
 
@@ -111,7 +111,7 @@ Both runs were `.ci/run` on a clean clone of commit d9b1c7e with an empty HOME. 
 | compare | 0.5 | 1.2 | 1.1 | 1.0 |
 | whole run | 656.8 | 3857.3 | 2004.4 | 3888.5 |
 
-The whole run took 11 minutes on eight cores and 33 minutes on two, within the 20 and 60 minutes that CI is given and under the 45 minutes aimed at on two cores. At commit 65d6e47, a clean-clone run that shared its machine with other runs took 219 processor-minutes one step after another. On this machine alone, `signoff run signoff/pcf_stage.toml` on the tree of that commit took 66 processor-minutes, where the sign-off step above took 41. The current-density check's shunt order, the offset bench's single operating point and the study without a second sizing made most of the difference. The neighbour bench and the charge pump's sign-off are not built yet, so their share of the table cannot be estimated from a processor time. Each issue that adds them measures this table again before it lands. On two cores the wall time is at least half the processor time.
+The whole run took 11 minutes on eight cores and 33 minutes on two, within the 20 and 60 minutes that CI is given and under the 45 minutes aimed at on two cores. On this machine alone, `signoff run signoff/pcf_stage.toml` on the tree of that commit took 66 processor-minutes, where the sign-off step above took 41. The current-density check's shunt order, the offset bench's single operating point and the study without a second sizing made most of the difference. The neighbour bench and the charge pump's sign-off are not built yet, so their share of the table cannot be estimated from a processor time. Each issue that adds them measures this table again before it lands. On two cores the wall time is at least half the processor time.
 
 ## Tools
 
