@@ -165,7 +165,7 @@ With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage a
 | startup | final_mv, settle_us, excursion_mv | by hand: transient of 100 us from the operating point with no current into ibias, ibias rising to 100 uA from 1 us to 3 us, the final output offset, the last time the output is 0.5 mV from it, and its span after the ramp |
 | model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the model of "Small-signal model of the PCF stage" against the ac bench's circuit |
 
-The dc bench reaches its standby point by that sweep, because an operating point from scratch with every source of the loop off found no solution for the stage under the no-cascode fault at tt and 3.135 V. The sign-off runs every deck with KLU and a gmin of 1e-11. On the extracted netlist with the loop, ngspice's default solver spent about a minute on the gmin stepping of one operating point, against a few seconds with KLU. KLU alone, or with shunts of 1e11 ohm or 1e12 ohm at every node, or with a gmin of 1e-10, left one to five of the 400 mismatch runs of the psrr and offset benches, at the cold corners, without an operating point. The gmin of 1e-11 found those eleven operating points, each in a run of its own deck. Which samples fail changes with the node order of Magic's extraction, and that order changes with the size of the environment that signoff runs in. On the tree of commit 91232c9, three of six orders tried left one to three of the 200 offset runs without an operating point, two of 500 runs on the schematic failed, and each other setting tried failed other samples. Each failure starts with nodes between rppd segments going singular, and it stands in signoff/pending as open:solver:mismatch_op. A loop run whose output falls back by less than a tenth of its jump, or still moves by more than 1% of its recovery over its last 10 us, prints an error and no figure. The startup deck integrates by gear at a relative tolerance of 1e-4, because with the defaults, and at some samples with the tighter tolerance alone, the transient stopped with a timestep too small as the sources turned on.
+The dc bench reaches its standby point by that sweep, because an operating point from scratch with every source of the loop off found no solution for the stage under the no-cascode fault at tt and 3.135 V. The sign-off runs every deck with KLU and a gmin of 1e-11. On the extracted netlist with the loop, ngspice's default solver spent about a minute on the gmin stepping of one operating point, against a few seconds with KLU. KLU alone, or with shunts of 1e11 ohm or 1e12 ohm at every node, or with a gmin of 1e-10, left one to five of the 400 mismatch runs of the psrr and offset benches, at the cold corners, without an operating point. The gmin of 1e-11 found those eleven operating points, each in a run of its own deck. Which samples fail changes with the node order of Magic's extraction, and that order changes with the size of the environment that signoff runs in. On the tree of commit 91232c9, `signoff sim signoff/pcf_stage.toml offset --samples 40` under six environments of different sizes gave six node orders, and three of them left one to three of the 200 offset runs without an operating point. Op-only decks of the schematic at the five corners and seeds 1 to 100, from the schematic offset deck of the same run, failed in two of 500 runs with a gmin of 1e-11 and in two other runs with 1e-12. Each other setting tried either failed some of the five failing extracted decks or, converging on them, failed other samples in a wider run. Each failure starts with nodes between rppd segments going singular, and it stands in signoff/pending as open:solver:mismatch_op. A loop run whose output falls back by less than a tenth of its jump, or still moves by more than 1% of its recovery over its last 10 us, prints an error and no figure. The startup deck integrates by gear at a relative tolerance of 1e-4, because with the defaults, and at some samples with the tighter tolerance alone, the transient stopped with a timestep too small as the sources turned on.
 
 The offset bench reads its offset from the operating point that its .ac run keeps (`.options keepopinfo`), where it once ran a separate operating point first, because an operating point of the extracted stage took 672 Newton iterations and about 3 s at tt, and the bench runs 200 times. `signoff sim signoff/pcf_stage.toml offset --corner gain_low --samples 40` on the tree after commit 0d27241 gave a sigma of 1.139606 mV, the figure of the former deck in the sign-off run of that commit's parent to the last digit, in 108 s of processor time for the 40 samples, where one sample of the former deck took 6.6 s.
 
