@@ -1,0 +1,147 @@
+import argparse
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|interrupted due to error|Timestep too small|simulation\(s\) aborted")
+OPTION = re.compile(r"^\.option seed=", re.I)
+
+
+def shuffle(text, seed):
+    lines = text.splitlines()
+    out, body, inside = [], [], False
+    for line in lines:
+        word = line.split(None, 1)[0].lower() if line.strip() else ""
+        if word == ".subckt":
+            if inside:
+                raise SystemExit("node_orders: a .subckt inside another")
+            out.append(line)
+            inside, body = True, []
+        elif word == ".ends":
+            if not inside:
+                raise SystemExit("node_orders: an .ends without its .subckt")
+            devices = []
+            for entry in body:
+                if entry.startswith("+"):
+                    if not devices:
+                        raise SystemExit("node_orders: a continuation line opens a subcircuit")
+                    devices[-1].append(entry)
+                else:
+                    devices.append([entry])
+            if seed:
+                random.Random(seed).shuffle(devices)
+            out.extend(entry for device in devices for entry in device)
+            out.append(line)
+            inside = False
+        elif inside:
+            body.append(line)
+        else:
+            out.append(line)
+    if inside:
+        raise SystemExit("node_orders: a .subckt without its .ends")
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise SystemExit("node_orders: the netlist holds no .subckt")
+    return "\n".join(out) + "\n"
+
+
+def verdict(log):
+    figures = {}
+    for line in log.splitlines():
+        if ERROR.search(line):
+            return None
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures or None
+
+
+def deck(text, netlist, options):
+    if not any(OPTION.match(line) for line in text.splitlines()):
+        raise SystemExit("node_orders: a run deck has no .option seed= line")
+    lines = []
+    for line in text.splitlines():
+        if line.strip() == ".include cells.spice":
+            line = f".include {netlist}"
+        elif options and OPTION.match(line):
+            line = f"{line} {options}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, spice):
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice), OMP_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, timeout=900)
+    return verdict((folder / "run.log").read_text(errors="replace"))
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="node_orders")
+    parser.add_argument("folder", type=Path, help="a folder of signoff sim, such as build/signoff/pcf_stage.sim.offset")
+    parser.add_argument("--orders", type=int, nargs="+", default=[0, 1, 2, 3])
+    parser.add_argument("--options", default="", help="more solver options for the .option line")
+    parser.add_argument("--out", type=Path, default=Path("build/node_orders"))
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args()
+
+    if shutil.which("ngspice") is None:
+        raise SystemExit("node_orders: ngspice is not on PATH")
+    spice = arguments.folder / "spice"
+    runs = sorted(arguments.folder.glob("spec/*/*_sample_*/run.sp"))
+    if not (spice / ".spiceinit").is_file() or not runs:
+        raise SystemExit(f"node_orders: {arguments.folder} holds no .spiceinit or no mismatch runs of signoff sim")
+    netlists = {(run_deck.parent / "cells.spice").read_text() for run_deck in runs}
+    if len(netlists) != 1:
+        raise SystemExit("node_orders: the runs do not share one netlist")
+    netlist = netlists.pop()
+    bench = runs[0].parent.parent.name
+
+    # shuffled orders
+    jobs = []
+    for order in arguments.orders:
+        root = (arguments.out / bench / f"order_{order}").resolve()
+        shutil.rmtree(root, ignore_errors=True)
+        root.mkdir(parents=True)
+        (root / "cells.spice").write_text(shuffle(netlist, order))
+        for run_deck in runs:
+            folder = root / run_deck.parent.name
+            folder.mkdir()
+            (folder / "run.sp").write_text(deck(run_deck.read_text(), root / "cells.spice", arguments.options))
+            jobs.append((order, run_deck.parent.name, folder))
+
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        results = list(pool.map(lambda job: run(job[2], spice.resolve()), jobs))
+
+    # failures, and order 0 against the runs of signoff sim
+    print("| order | runs | runs without a figure |")
+    print("|---|---|---|")
+    for order in arguments.orders:
+        failed = sorted(name for (each, name, _), result in zip(jobs, results) if each == order and result is None)
+        count = sum(1 for job in jobs if job[0] == order)
+        print(f"| {order} | {count} | {len(failed)}{': ' + ', '.join(failed) if failed else ''} |")
+    with open(arguments.out / bench / "figures.csv", "w") as table:
+        table.write("order,run,figure,value\n")
+        for (order, name, _), result in zip(jobs, results):
+            for figure, value in sorted((result or {}).items()):
+                table.write(f"{order},{name},{figure},{value!r}\n")
+    if 0 in arguments.orders:
+        original = {run_deck.parent.name: verdict((run_deck.parent / "run.log").read_text(errors="replace"))
+                    for run_deck in runs if (run_deck.parent / "run.log").is_file()}
+        differences = [abs(value - original[name][figure]) for (order, name, _), result in zip(jobs, results)
+                       if order == 0 and result and original.get(name)
+                       for figure, value in result.items() if figure in original[name]]
+        if not differences:
+            raise SystemExit("node_orders: order 0 shares no figure with the runs of signoff sim")
+        print(f"order 0 against signoff sim: {len(differences)} figures, largest difference {max(differences):.3g}")
+    if any(result is None for result in results):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
