@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -67,3 +68,40 @@ def test_deck_points_at_the_shuffled_netlist_and_adds_options(tmp_path):
 def test_deck_without_a_seed_fails(tmp_path):
     with pytest.raises(SystemExit, match="no .option seed"):
         node_orders.deck(".include cells.spice\n", tmp_path / "cells.spice", "")
+
+
+def runs_folder(tmp_path, benches):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    for bench in benches:
+        folder = tmp_path / "spec" / bench / "tt_sample_1"
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(".option seed=1\n.include cells.spice\n")
+    return tmp_path
+
+
+def test_runs_of_one_bench_are_taken(tmp_path):
+    folder = runs_folder(tmp_path, ["offset", "psrr"])
+    assert [run.parent.parent.name for run in node_orders.mismatch_runs(folder, "psrr")] == ["psrr"]
+
+
+def test_runs_of_two_benches_without_a_name_fail(tmp_path):
+    with pytest.raises(SystemExit, match="name one with --bench"):
+        node_orders.mismatch_runs(runs_folder(tmp_path, ["offset", "psrr"]))
+
+
+def test_folder_without_runs_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no mismatch runs"):
+        node_orders.mismatch_runs(runs_folder(tmp_path, []))
+
+
+@pytest.mark.parametrize("status, figures", [(0, {"vos_mv": 0.25}), (1, None)])
+def test_run_that_exits_non_zero_fails(tmp_path, monkeypatch, status, figures):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text(f"#!/bin/sh\necho 'vos_mv = 0.25'\nexit {status}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    (tmp_path / "run.sp").write_text("* one run\n")
+    assert node_orders.run(tmp_path, tmp_path) == figures

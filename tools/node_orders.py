@@ -74,16 +74,29 @@ def deck(text, netlist, options):
     return "\n".join(lines) + "\n"
 
 
+def mismatch_runs(folder, bench=None):
+    runs = sorted(folder.glob(f"spec/{bench or '*'}/*_sample_*/run.sp"))
+    benches = {run_deck.parent.parent.name for run_deck in runs}
+    if len(benches) > 1:
+        raise SystemExit(f"node_orders: {folder} holds the runs of {', '.join(sorted(benches))}; name one with --bench")
+    if not (folder / "spice" / ".spiceinit").is_file() or not runs:
+        raise SystemExit(f"node_orders: {folder} holds no .spiceinit or no mismatch runs")
+    return runs
+
+
 def run(folder, spice):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice), OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, timeout=900)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, timeout=900)
+    if done.returncode != 0:
+        return None
     return verdict((folder / "run.log").read_text(errors="replace"))
 
 
 def main():
     parser = argparse.ArgumentParser(prog="node_orders")
-    parser.add_argument("folder", type=Path, help="a folder of signoff sim, such as build/signoff/pcf_stage.sim.offset")
+    parser.add_argument("folder", type=Path, help="a folder of signoff, such as build/signoff/pcf_stage or build/signoff/pcf_stage.sim.offset")
+    parser.add_argument("--bench", help="the bench whose runs to take, where the folder holds several")
     parser.add_argument("--orders", type=int, nargs="+", default=[0, 1, 2, 3])
     parser.add_argument("--options", default="", help="more solver options for the .option line")
     parser.add_argument("--out", type=Path, default=Path("build/node_orders"))
@@ -93,9 +106,7 @@ def main():
     if shutil.which("ngspice") is None:
         raise SystemExit("node_orders: ngspice is not on PATH")
     spice = arguments.folder / "spice"
-    runs = sorted(arguments.folder.glob("spec/*/*_sample_*/run.sp"))
-    if not (spice / ".spiceinit").is_file() or not runs:
-        raise SystemExit(f"node_orders: {arguments.folder} holds no .spiceinit or no mismatch runs of signoff sim")
+    runs = mismatch_runs(arguments.folder, arguments.bench)
     netlists = {(run_deck.parent / "cells.spice").read_text() for run_deck in runs}
     if len(netlists) != 1:
         raise SystemExit("node_orders: the runs do not share one netlist")
@@ -118,7 +129,7 @@ def main():
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         results = list(pool.map(lambda job: run(job[2], spice.resolve()), jobs))
 
-    # failures, and order 0 against the runs of signoff sim
+    # failures, and order 0 against the signoff runs
     print("| order | runs | runs without a figure |")
     print("|---|---|---|")
     for order in arguments.orders:
@@ -137,8 +148,8 @@ def main():
                        if order == 0 and result and original.get(name)
                        for figure, value in result.items() if figure in original[name]]
         if not differences:
-            raise SystemExit("node_orders: order 0 shares no figure with the runs of signoff sim")
-        print(f"order 0 against signoff sim: {len(differences)} figures, largest difference {max(differences):.3g}")
+            raise SystemExit("node_orders: order 0 shares no figure with the signoff runs")
+        print(f"order 0 against the signoff runs: {len(differences)} figures, largest difference {max(differences):.3g}")
     if any(result is None for result in results):
         sys.exit(1)
 

@@ -51,7 +51,7 @@ The records, schematics, sizing report, frontier table and wiring table are comm
 
 ## Sign-off
 
-signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy of the locked specification. Both cells are extracted with wire resistance (`parasitics = "rc"`). The benches are plain ngspice decks in benches/, and every sign-off simulation runs with KLU and a gmin of 1e-11, because the extracted stage with its offset loop found its operating points slowly or not at all without them.
+signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy of the locked specification. Both cells are extracted with wire resistance (`parasitics = "rc"`). The benches are plain ngspice decks in benches/, and every sign-off simulation runs with KLU, a gmin of 1e-11, a dynamic gmin stepping that lowers gmin by a factor of 2 a step and a shunt of 1e12 ohm at every node, because the extracted stage with its offset loop found its operating points slowly or not at all without them. Which mismatch runs failed without the last two changed with the order of Magic's extraction, so `tools/node_orders.py` runs them again on shuffled orders.
 
 | bench | figures |
 |---|---|
@@ -62,8 +62,6 @@ signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy
 | step | overshoot_pct, for a 20 mV differential step with 2 ps edges |
 | loop | ringing_pct and loop_gain, from the output's recovery over 100 us after a 2 mV differential step at 0.1 us |
 | model | bw_error_pct, peaking_error_pct, from `cedar-peak predict` on the extracted netlist |
-
-Magic numbers the nodes of its extraction differently with the size of the environment that signoff runs in, and on some of those orders a few mismatch runs of the psrr and offset benches find no operating point with any solver setting tried. doc/pcf_stage.md gives the runs, and signoff/pending holds it as open:solver:mismatch_op. `.ci/run` therefore starts its runner under the Python interpreter itself, not a version manager's shim, which would lengthen PATH for every step.
 
 Two rows of the project's own hold the offset-cancellation loop: loop_corner keeps the closed-loop high-pass corner at or under 1 MHz, and loop_stability keeps the ringing of the loop's recovery under 10%. benches/startup.sp is run by hand. It ramps ibias from zero over 2 us and prints the output offset the loop settles to (final_mv), the time it takes to come within 0.5 mV of it (settle_us) and the output's excursion after the ramp (excursion_mv).
 
@@ -125,6 +123,7 @@ The scripts in tools/ give second opinions and are run by hand.
 | `python3 tools/currents_schematic.py pcf_stage` | the branch currents of the extracted netlist against the schematic at tt |
 | `python3 tools/half_circuit.py FOLDER` | the model's half circuit as linear ngspice elements, for splitting the model's error |
 | `python3 tools/model_speed.py FOLDER` | the time of one model evaluation against one ngspice .ac run |
+| `python3 tools/node_orders.py FOLDER --bench BENCH` | the mismatch runs of one bench in a folder of signoff again on shuffled device orders of their netlist, and the runs that found no operating point |
 | `python3 tools/loop_hand.py` | the offset loop's gain and high-pass corner at tt by hand, from the operating point's gm and gpi, against the ac bench |
 
 ## Documents
