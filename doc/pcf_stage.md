@@ -199,4 +199,6 @@ The table gives the worst figure at each corner on Magic's extraction with resis
 
 The offset row is met at every corner with the loop, at 1.14 mV sigma at gain_low, against 4.35 mV without it at commit 7960867. The extracted offset lies about 50% above the schematic's 0.76 mV at gain_low, where it lay 23% above it without the loop, and the cause is not known. The loop costs the PSRR row most of its margin, from 54.6 dB to 38.9 dB at the least sample, still over the 25 dB row, and the bandwidth at slow_hot falls from 23.9 GHz to 22.6 GHz. The supply current rises by about 1 mA, to 9.05 mA at fast_cold. The model rows are met at every corner, with the figures in "Small-signal model of the PCF stage". The neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 42,513 um2 of bounding box against 20,000 um2.
 
+With the sign-off's solver settings, `signoff run signoff/pcf_stage.toml --only spec` on the tree of commit 32441d7 found every operating point of its 400 mismatch runs. `python3 tools/node_orders.py FOLDER --bench offset --orders 0 9 10 11` and `--bench psrr --orders 0 1 2 3`, with FOLDER a copy of that run's build/signoff/pcf_stage, found the operating point in all 800 runs of each, and order 0 gave the figures of the sign-off run to the last digit. Its order 1 writes the same netlist as order 1 at commit 71a3615, so it holds the four psrr runs that failed there, and they now converge.
+
 The start-up deck was run by hand on the schematic of the same tree at every corner, with seed 28, the sample of the largest offset at gain_low in the sign-off's offset runs, and with seed 6. The loop settled within 0.5 mV of its final output offset by 4.6 us at slow_hot and 4.1 us at gain_low with seed 28, and by 5.2 us at slow_hot with seed 6, at most 2.2 us after ibias reached 100 uA, and the output's span after the ramp was at most 14.9 mV, at slow_hot with seed 6.
