@@ -103,5 +103,6 @@ def test_run_that_exits_non_zero_fails(tmp_path, monkeypatch, status, figures):
     fake.write_text(f"#!/bin/sh\necho 'vos_mv = 0.25'\nexit {status}\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
-    (tmp_path / "run.sp").write_text("* one run\n")
-    assert node_orders.run(tmp_path, tmp_path) == figures
+    (tmp_path / "kit" / "ihp-sg13g2").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    assert node_orders.run(tmp_path / "run", "* one run\n") == figures

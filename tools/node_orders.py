@@ -1,12 +1,12 @@
 import argparse
-import os
 import random
 import re
 import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from cedar_peak import spice
+from cedar_peak.record import InputError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|interrupted due to error|Timestep too small|simulation\(s\) aborted")
@@ -79,18 +79,17 @@ def mismatch_runs(folder, bench=None):
     benches = {run_deck.parent.parent.name for run_deck in runs}
     if len(benches) > 1:
         raise SystemExit(f"node_orders: {folder} holds the runs of {', '.join(sorted(benches))}; name one with --bench")
-    if not (folder / "spice" / ".spiceinit").is_file() or not runs:
-        raise SystemExit(f"node_orders: {folder} holds no .spiceinit or no mismatch runs")
+    if not runs:
+        raise SystemExit(f"node_orders: {folder} holds no mismatch runs")
     return runs
 
 
-def run(folder, spice):
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice), OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, timeout=900)
-    if done.returncode != 0:
+def run(folder, text):
+    try:
+        spice.run(text, folder)
+    except spice.SimulationError:
         return None
-    return verdict((folder / "run.log").read_text(errors="replace"))
+    return verdict((folder / "run.out").read_text(errors="replace"))
 
 
 def main():
@@ -100,12 +99,14 @@ def main():
     parser.add_argument("--orders", type=int, nargs="+", default=[0, 1, 2, 3])
     parser.add_argument("--options", default="", help="more solver options for the .option line")
     parser.add_argument("--out", type=Path, default=Path("build/node_orders"))
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args()
 
     if shutil.which("ngspice") is None:
         raise SystemExit("node_orders: ngspice is not on PATH")
-    spice = arguments.folder / "spice"
+    try:
+        spice.kit_root()
+    except InputError as error:
+        raise SystemExit(f"node_orders: {error}") from None
     runs = mismatch_runs(arguments.folder, arguments.bench)
     netlists = {(run_deck.parent / "cells.spice").read_text() for run_deck in runs}
     if len(netlists) != 1:
@@ -121,30 +122,27 @@ def main():
         root.mkdir(parents=True)
         (root / "cells.spice").write_text(shuffle(netlist, order))
         for run_deck in runs:
-            folder = root / run_deck.parent.name
-            folder.mkdir()
-            (folder / "run.sp").write_text(deck(run_deck.read_text(), root / "cells.spice", arguments.options))
-            jobs.append((order, run_deck.parent.name, folder))
+            text = deck(run_deck.read_text(), root / "cells.spice", arguments.options)
+            jobs.append((order, run_deck.parent.name, root / run_deck.parent.name, text))
 
-    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        results = list(pool.map(lambda job: run(job[2], spice.resolve()), jobs))
+    results = spice.spread(run, [(folder, text) for _, _, folder, text in jobs])
 
     # failures, and order 0 against the signoff runs
     print("| order | runs | runs without a figure |")
     print("|---|---|---|")
     for order in arguments.orders:
-        failed = sorted(name for (each, name, _), result in zip(jobs, results) if each == order and result is None)
+        failed = sorted(name for (each, name, _, _), result in zip(jobs, results) if each == order and result is None)
         count = sum(1 for job in jobs if job[0] == order)
         print(f"| {order} | {count} | {len(failed)}{': ' + ', '.join(failed) if failed else ''} |")
     with open(arguments.out / bench / "figures.csv", "w") as table:
         table.write("order,run,figure,value\n")
-        for (order, name, _), result in zip(jobs, results):
+        for (order, name, _, _), result in zip(jobs, results):
             for figure, value in sorted((result or {}).items()):
                 table.write(f"{order},{name},{figure},{value!r}\n")
     if 0 in arguments.orders:
         original = {run_deck.parent.name: verdict((run_deck.parent / "run.log").read_text(errors="replace"))
                     for run_deck in runs if (run_deck.parent / "run.log").is_file()}
-        differences = [abs(value - original[name][figure]) for (order, name, _), result in zip(jobs, results)
+        differences = [abs(value - original[name][figure]) for (order, name, _, _), result in zip(jobs, results)
                        if order == 0 and result and original.get(name)
                        for figure, value in result.items() if figure in original[name]]
         if not differences:
