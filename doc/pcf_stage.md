@@ -167,7 +167,7 @@ With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage a
 
 The dc bench reaches its standby point by that sweep, because an operating point from scratch with every source of the loop off found no solution for the stage under the no-cascode fault at tt and 3.135 V. The sign-off runs every deck with KLU, a gmin of 1e-11, a dynamic gmin stepping that lowers gmin by a factor of 2 a step and a shunt of 1e12 ohm at every node. On the extracted netlist with the loop, ngspice's default solver spent about a minute on the gmin stepping of one operating point, against a few seconds with KLU. KLU alone, or with shunts of 1e11 ohm or 1e12 ohm at every node, or with a gmin of 1e-10, left one to five of the 400 mismatch runs of the psrr and offset benches, at the cold corners, without an operating point. The gmin of 1e-11 found those eleven operating points, each in a run of its own deck.
 
-Which runs fail changes with the order in which Magic writes the devices of its extraction, and that order changes with the size of the environment that signoff runs in. `python3 tools/node_orders.py FOLDER --bench BENCH --orders 0 1 2 3` takes the mismatch runs of BENCH that `signoff run` or `signoff sim` left in FOLDER, writes their netlist again with its devices shuffled by a fixed seed for each order, runs every deck on each order and counts the runs without a figure. Order 0 keeps Magic's order and must give the figures of the signoff run again. Shuffling also hands the mismatch draws to other instances, so each order is a fresh set of 200 samples. On the tree of commit 71a3615, with the runs of `signoff sim signoff/pcf_stage.toml offset --samples 40`, orders 1, 2 and 3 left 4, 1 and 3 of their 200 runs without an operating point. Each failed run began with KLU calling a node between rppd segments singular, and then failed in the dynamic gmin stepping, which lowers gmin by a factor of 10 a step, in true gmin stepping, in source stepping and in the transient operating point. With `--options gminfactor=2` every run of orders 0 to 3 converged, and order 0 gave the 200 offsets of signoff sim within 1.6e-5 mV, so the factor changes the path to the operating point and not the point. On the tree of commit 938a7a9, which runs with that factor, orders 7 and 8 still left one run each without an operating point. Both failed with every factor from 1.25 to 10, the first converged with Sparse 1.3, and both converged with the shunt. With `--options rshunt=1e12` on the same runs, all 1,800 runs of orders 0 to 8 converged, and order 0 moved no offset by more than 0.68 uV. Sparse 1.3 took about 16 s and 21 s of processor time on two runs that KLU solves in about 3 s, so the sign-off keeps KLU. The psrr bench has the offset bench's operating point, and on order 1 of commit 71a3615 it failed in the same four samples. `signoff run signoff/pcf_stage.toml --only spec` on the tree of commit 32441d7, with the shunt, gave the table under Results again to its three digits, except the MOS stress with ibias at zero, 0.928 V against 0.929 V at tt and 0.865 V against 0.866 V at fast_cold, and the ringing of the loop's recovery, 0.0613% against 0.0651% at tt, 0.039% against 0.0394% at fast_cold and 0.0375% against 0.0374% at peak_high, where the row's limit is 10%. The runs of the shuffled orders with the sign-off's settings are given under Results.
+Which runs fail changes with the order in which Magic writes the devices of its extraction, and that order changes with the size of the environment that signoff runs in. `python3 tools/node_orders.py FOLDER --bench BENCH --orders 0 1 2 3` takes the mismatch runs of BENCH that `signoff run` or `signoff sim` left in FOLDER, writes their netlist again with its devices shuffled by a fixed seed for each order, runs every deck on each order and counts the runs without a figure. Order 0 keeps Magic's order and must give the figures of the signoff run again. Shuffling also hands the mismatch draws to other instances, so each order is a fresh set of 200 samples. On the tree of commit 71a3615, with the runs of `signoff sim signoff/pcf_stage.toml offset --samples 40`, orders 1, 2 and 3 left 4, 1 and 3 of their 200 runs without an operating point. Each failed run began with KLU calling a node between rppd segments singular, and then failed in the dynamic gmin stepping, which lowers gmin by a factor of 10 a step, in true gmin stepping, in source stepping and in the transient operating point. With `--options gminfactor=2` every run of orders 0 to 3 converged, and order 0 gave the 200 offsets of signoff sim within 1.6e-5 mV, so the factor changes the path to the operating point and not the point. On the tree of commit 938a7a9, which runs with that factor, orders 7 and 8 still left one run each without an operating point. Both failed with every factor from 1.25 to 10, the first converged with Sparse 1.3, and both converged with the shunt. With `--options rshunt=1e12` on the same runs, all 1,800 runs of orders 0 to 8 converged, and order 0 moved no offset by more than 0.68 uV. Sparse 1.3 took 16 s and 21 s of processor time on the offset decks of fast_cold sample 3 and tt sample 1 from `signoff sim signoff/pcf_stage.toml offset --samples 40` at commit 938a7a9, run again by hand with klu taken out of their .option line, where KLU solves such a run in about 3 s, so the sign-off keeps KLU. The psrr bench has the offset bench's operating point, and on order 1 of commit 71a3615 it failed in the same four samples. `signoff run signoff/pcf_stage.toml --only spec` on the tree of commit 32441d7, with the shunt, gave the table under Results again to its three digits, except the MOS stress with ibias at zero, 0.928 V against 0.929 V at tt and 0.865 V against 0.866 V at fast_cold, and the ringing of the loop's recovery, 0.0613% against 0.0651% at tt, 0.039% against 0.0394% at fast_cold and 0.0375% against 0.0374% at peak_high, where the row's limit is 10%. The runs of the shuffled orders with the sign-off's settings are given under Results.
 
 On the decks of the four failing runs of order 1 with `optran 1 1 1 50n 300u 10u` at the head of their control section, ngspice's transient operating point converged into a second state of the bench, in which the input, which follows the output common mode, sits at 2.64 V at tt, Q1 saturates and the differential gain at 100 MHz falls to 0.005. A transient operating point is therefore no fallback for these benches.
 
