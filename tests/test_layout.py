@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 from collections import Counter
 from pathlib import Path
@@ -325,6 +326,19 @@ def test_two_inputs_a_side_lay_out(tmp_path):
     (tmp_path / "cells" / "pcf_stage.json").write_text(json.dumps(record))
     (tmp_path / "cells" / "pcf_stage.spice").write_text(netlist.render(record, "test"))
     build_cell("pcf_stage", root=tmp_path)
+
+
+def test_two_builds_write_the_same_stream(built, tmp_path):
+    # Magic numbers the devices of its extraction in the order of the cells, so a second interpreter with another hash
+    # seed must write the stream byte for byte.
+    import subprocess
+    import sys
+
+    shutil.copytree(built["folder"] / "cells", tmp_path / "cells")
+    draw = f"from cedar_peak.layout import build_cell; build_cell({built['cell']!r})"
+    subprocess.run([sys.executable, "-c", draw], cwd=tmp_path, env={**os.environ, "PYTHONHASHSEED": "7", "PYTHONPATH": str(ROOT)}, check=True)
+    first = built["folder"] / "build" / "gds" / f"{built['cell']}.gds"
+    assert (tmp_path / "build" / "gds" / f"{built['cell']}.gds").read_bytes() == first.read_bytes()
 
 
 def test_each_pcell_run_has_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
