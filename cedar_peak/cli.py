@@ -165,6 +165,16 @@ def command_currents(arguments):
         raise currents.CheckError("; ".join(failed))
 
 
+def command_bench(arguments):
+    from . import ladder
+
+    kit_root()
+    values, rung = ladder.bench(arguments.deck, arguments.netlist, arguments.header, arguments.folder, arguments.figures)
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    print(f"the operating point came from solver rung {rung} of {len(ladder.RUNGS)}")
+
+
 def command_frontier(arguments):
     from . import frontier
 
@@ -245,6 +255,14 @@ def parser():
     density.add_argument("--limits", default=str(corners.LIMITS), help="the specification that names the corners")
     density.add_argument("--folder", default="build/currents", help="run folders and the report (default build/currents)")
     density.set_defaults(run=command_currents)
+
+    ladder = commands.add_parser("bench", help="run a bench deck on one corner's netlist, trying the solver ladder's settings in turn")
+    ladder.add_argument("deck", help="the bench deck, such as benches/offset.sp")
+    ladder.add_argument("--figures", nargs="+", required=True, help="the names of the figures to print")
+    ladder.add_argument("--netlist", required=True, help="the cells, as signoff gives them in $SIGNOFF_NETLIST")
+    ladder.add_argument("--header", required=True, help="the corner's model, option and temperature lines, $SIGNOFF_HEADER")
+    ladder.add_argument("--folder", required=True, help="the folder of the run, $SIGNOFF_DIR")
+    ladder.set_defaults(run=command_bench)
 
     frontier = commands.add_parser("frontier", help="offset sigma against klayout-pex bandwidth and gain over the grid of counts and tail current")
     frontier.add_argument("--plot", action="store_true", help="redraw doc/frontier.svg and the table of doc/frontier.md from cells/frontier.csv without simulating")

@@ -65,6 +65,12 @@ def test_deck_points_at_the_shuffled_netlist_and_adds_options(tmp_path):
     assert f".include {tmp_path / 'cells.spice'}\n" in out
 
 
+def test_deck_of_the_solver_ladder_points_at_the_shuffled_netlist(tmp_path):
+    text = ".option seed=27 klu\n.include /signoff/spec/offset/tt_sample_27/cells.spice\n.include /kit/models.lib\n"
+    out = node_orders.deck(text, tmp_path / "cells.spice", "")
+    assert out.splitlines()[1:] == [f".include {tmp_path / 'cells.spice'}", ".include /kit/models.lib"]
+
+
 def test_deck_without_a_seed_fails(tmp_path):
     with pytest.raises(SystemExit, match="no .option seed"):
         node_orders.deck(".include cells.spice\n", tmp_path / "cells.spice", "")
@@ -83,6 +89,17 @@ def runs_folder(tmp_path, benches):
 def test_runs_of_one_bench_are_taken(tmp_path):
     folder = runs_folder(tmp_path, ["offset", "psrr"])
     assert [run.parent.parent.name for run in node_orders.mismatch_runs(folder, "psrr")] == ["psrr"]
+
+
+def test_runs_of_the_solver_ladder_are_taken_from_their_first_rung(tmp_path):
+    folder = tmp_path / "spec" / "psrr" / "tt_sample_1" / "rung_1"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(".option seed=1\n")
+    (folder.parent / "rung_2").mkdir()
+    (folder.parent / "rung_2" / "run.sp").write_text(".option seed=1 pivrel=0.1\n")
+    runs = node_orders.mismatch_runs(tmp_path)
+    assert runs == [folder / "run.sp"]
+    assert node_orders.home(runs[0]) == folder.parent
 
 
 def test_runs_of_two_benches_without_a_name_fail(tmp_path):

@@ -66,7 +66,8 @@ def deck(text, netlist, options):
         raise SystemExit("node_orders: a run deck has no .option seed= line")
     lines = []
     for line in text.splitlines():
-        if line.strip() == ".include cells.spice":
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).name == "cells.spice":
             line = f".include {netlist}"
         elif options and OPTION.match(line):
             line = f"{line} {options}"
@@ -74,9 +75,15 @@ def deck(text, netlist, options):
     return "\n".join(lines) + "\n"
 
 
+def home(run_deck):
+    """The run's own folder: that of the deck, or above it where the solver ladder wrote its first rung."""
+    return run_deck.parent.parent if run_deck.parent.name == "rung_1" else run_deck.parent
+
+
 def mismatch_runs(folder, bench=None):
-    runs = sorted(folder.glob(f"spec/{bench or '*'}/*_sample_*/run.sp"))
-    benches = {run_deck.parent.parent.name for run_deck in runs}
+    # A deck bench leaves its deck in the run's folder, and a bench run through `cedar-peak bench` in rung_1 below it.
+    runs = sorted([*folder.glob(f"spec/{bench or '*'}/*_sample_*/run.sp"), *folder.glob(f"spec/{bench or '*'}/*_sample_*/rung_1/run.sp")])
+    benches = {home(run_deck).parent.name for run_deck in runs}
     if len(benches) > 1:
         raise SystemExit(f"node_orders: {folder} holds the runs of {', '.join(sorted(benches))}; name one with --bench")
     if not runs:
@@ -108,11 +115,11 @@ def main():
     except InputError as error:
         raise SystemExit(f"node_orders: {error}") from None
     runs = mismatch_runs(arguments.folder, arguments.bench)
-    netlists = {(run_deck.parent / "cells.spice").read_text() for run_deck in runs}
+    netlists = {(home(run_deck) / "cells.spice").read_text() for run_deck in runs}
     if len(netlists) != 1:
         raise SystemExit("node_orders: the runs do not share one netlist")
     netlist = netlists.pop()
-    bench = runs[0].parent.parent.name
+    bench = home(runs[0]).parent.name
 
     # shuffled orders
     jobs = []
@@ -123,7 +130,7 @@ def main():
         (root / "cells.spice").write_text(shuffle(netlist, order))
         for run_deck in runs:
             text = deck(run_deck.read_text(), root / "cells.spice", arguments.options)
-            jobs.append((order, run_deck.parent.name, root / run_deck.parent.name, text))
+            jobs.append((order, home(run_deck).name, root / home(run_deck).name, text))
 
     results = spice.spread(run, [(folder, text) for _, _, folder, text in jobs])
 
@@ -140,8 +147,8 @@ def main():
             for figure, value in sorted((result or {}).items()):
                 table.write(f"{order},{name},{figure},{value!r}\n")
     if 0 in arguments.orders:
-        original = {run_deck.parent.name: verdict((run_deck.parent / "run.log").read_text(errors="replace"))
-                    for run_deck in runs if (run_deck.parent / "run.log").is_file()}
+        logs = [next((home(run_deck) / name for name in ("run.log", "command.log") if (home(run_deck) / name).is_file()), None) for run_deck in runs]
+        original = {log.parent.name: verdict(log.read_text(errors="replace")) for log in logs if log}
         differences = [abs(value - original[name][figure]) for (order, name, _, _), result in zip(jobs, results)
                        if order == 0 and result and original.get(name)
                        for figure, value in result.items() if figure in original[name]]

@@ -46,12 +46,13 @@ Both cells have the ports below.
 | `cedar-peak extract pcf_stage cdp_stage --corner tt slow_hot` | build/pex/CELL.spice from klayout-pex (or the own estimate where klayout-pex is missing), and the ac and dc benches on it in build/pex/CELL/table.md |
 | `cedar-peak currents pcf_stage cdp_stage` | every cut, contact, wire and rppd body of each layout held to the kit's current-density limits, in build/currents/CELL/report.md |
 | `cedar-peak compare pcf_stage` | the rows on the sign-off netlist against the design-loop netlist, corner by corner, in build/pex/pcf_stage/compare.md |
+| `cedar-peak bench DECK --figures NAME --netlist N --header H --folder F` | the named figures of a bench deck on one corner's netlist, from the first clean run of the solver ladder, as the sign-off's psrr and offset benches run it |
 
 The records, schematics, sizing report, frontier table and wiring table are committed, and the sizing reads the last two. After a change of layout, `make wiring` after a sign-off run writes the wiring table again, and `cedar-peak size` then sizes on it. `make extract`, `make currents` and `make compare` run the last three commands on both cells, and CI runs them after the build. The current-density check and the comparison fail CI on a violation, and on a disagreement of the two extractions that has no row in signoff/pending. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. `make study` runs `cedar-peak predict` on the records under build/cells, and fails when a pairing misses the model's 20% limits without a row in signoff/pending. doc/model.md describes the model and its accuracy. Bad input, such as a source resistance of zero or less, an unknown option or corner, a garbled record or netlist, a failed ngspice run or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.
 
 ## Sign-off
 
-signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy of the locked specification. Both cells are extracted with wire resistance (`parasitics = "rc"`). The benches are plain ngspice decks in benches/, and every sign-off simulation runs with KLU, a gmin of 1e-11, a dynamic gmin stepping that lowers gmin by a factor of 2 a step and a shunt of 1e12 ohm at every node, because the extracted stage with its offset loop found its operating points slowly or not at all without them. Which mismatch runs failed without the last two changed with the order of Magic's extraction, so `tools/node_orders.py` runs them again on shuffled orders.
+signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy of the locked specification. Both cells are extracted with wire resistance (`parasitics = "rc"`). The benches are plain ngspice decks in benches/, and every sign-off simulation runs with KLU, a gmin of 1e-11, a dynamic gmin stepping that lowers gmin by a factor of 2 a step and a shunt of 1e12 ohm at every node, because the extracted stage with its offset loop found its operating points slowly or not at all without them. About one mismatch run in a thousand still finds no operating point with these settings, and which one changes with the order in which Magic writes the devices of its extraction. The mismatch benches, psrr and offset, therefore run through `cedar-peak bench`, which runs the deck with the sign-off's settings and, where ngspice fails, again with one setting changed at a time, and prints the figures of the first run that ends clean. signoff takes those figures as printed. `tools/node_orders.py` runs the mismatch runs again on shuffled device orders.
 
 | bench | figures |
 |---|---|
