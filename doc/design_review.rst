@@ -188,8 +188,8 @@ One reviewer read the specification and the changed plan of the loop and ran abo
    * - 22
      - At fast_cold and 3.135 V, mismatch sample 9 finds no operating point, where the stage without the loop converges. A nodeset on lpp and lpn or a shunt of 1e12 ohm at every node converges to -0.015 mV, and a transient of the same sample settles to the same state.
      - low
-     - The circuit has one state and the failure is the solver's. On other device orders of Magic's extraction about one mismatch run in a hundred failed at 3.3 V too, so the sign-off's dynamic gmin stepping lowers gmin by a factor of 2 a step, where ngspice's default is 10, and a shunt of 1e12 ohm sits at every node.
-     - The offset and psrr rows of the sign-off run, whose runs fail the row if ngspice fails, and ``tools/node_orders.py`` on shuffled device orders ("pcf_stage and cdp_stage", Benches and Results).
+     - The circuit has one state and the failure is the solver's. On other device orders of Magic's extraction about one mismatch run in a hundred failed at 3.3 V too, so the sign-off's dynamic gmin stepping lowers gmin by a factor of 2 a step, where ngspice's default is 10, and a shunt of 1e12 ohm sits at every node. CI's device order still lost one run of each mismatch bench, so psrr and offset run through ``cedar-peak bench``, which tries the sign-off's settings and then one change of them at a time.
+     - The offset and psrr rows of the sign-off run, whose runs fail the row if no rung finds the operating point, ``tools/node_orders.py`` on shuffled device orders, and the ladder on two of Magic's device orders ("pcf_stage and cdp_stage", Benches and Results).
    * - 23
      - While ibias rises at gain_low and 3.465 V, sample 1, the follower sink cascode XQFSp0 reaches 1.860 V of V_CE while it carries a tenth of its current. The stage's own sink cascode XQSp0 reaches 2.064 V in the same run.
      - low

@@ -158,8 +158,8 @@ With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage a
 | dc | standby_mos_v_max_v | the same with no current into ibias, at the end of a dc sweep of the reference from 100 uA down to zero |
 | ac | gain_db, bw_ghz, peaking_db | .ac from 10 MHz to 200 GHz at 50 points a decade, 50 ohm a side, identical-stage load with 20 fF a side |
 | ac | hp_mhz, loop_gain, loop_peaking_db | a second .ac from 1 Hz to 200 MHz at 20 points a decade: the last frequency where the gain crosses 3 dB under its 100 MHz value, 0 where it never falls that far, the ratio of the gain at 100 MHz to the gain at 1 Hz less one, and the largest gain above its 100 MHz value |
-| psrr | psrr_db | .ac from 1 Hz to 1 GHz at 10 points a decade, once from the stage's own vcc and once from the differential input, and the least ratio of the two differential gains |
-| offset | vos_mv | one .ac point at 100 MHz that keeps its operating point, the differential output offset of that operating point over the differential gain at 100 MHz, signed, in mV at the input |
+| psrr | psrr_db | .ac from 1 Hz to 1 GHz at 10 points a decade, once from the stage's own vcc and once from the differential input, and the least ratio of the two differential gains, run through `cedar-peak bench` |
+| offset | vos_mv | one .ac point at 100 MHz that keeps its operating point, the differential output offset of that operating point over the differential gain at 100 MHz, signed, in mV at the input, run through `cedar-peak bench` |
 | step | overshoot_pct | transient of a 20 mV differential step with 2 ps edges, 0.25 ps steps to 300 ps, the largest excursion past the mean of the last 50 ps over the step |
 | loop | ringing_pct, loop_gain | transient of 100 us with a 2 mV differential step at 0.1 us, the output's undershoot under its mean of the last 10 us over the recovery from its jump, and the jump over the final output less one |
 | startup | final_mv, settle_us, excursion_mv | by hand: transient of 100 us from the operating point with no current into ibias, ibias rising to 100 uA from 1 us to 3 us, the final output offset, the last time the output is 0.5 mV from it, and its span after the ramp |
@@ -167,9 +167,22 @@ With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage a
 
 The dc bench reaches its standby point by that sweep, because an operating point from scratch with every source of the loop off found no solution for the stage under the no-cascode fault at tt and 3.135 V. The sign-off runs every deck with KLU, a gmin of 1e-11, a dynamic gmin stepping that lowers gmin by a factor of 2 a step and a shunt of 1e12 ohm at every node. On the extracted netlist with the loop, ngspice's default solver spent about a minute on the gmin stepping of one operating point, against a few seconds with KLU. KLU alone, or with shunts of 1e11 ohm or 1e12 ohm at every node, or with a gmin of 1e-10, left one to five of the 400 mismatch runs of the psrr and offset benches, at the cold corners, without an operating point. The gmin of 1e-11 found those eleven operating points, each in a run of its own deck.
 
-Which runs fail changes with the order in which Magic writes the devices of its extraction, and that order changes with the size of the environment that signoff runs in. `python3 tools/node_orders.py FOLDER --bench BENCH --orders 0 1 2 3` takes the mismatch runs of BENCH that `signoff run` or `signoff sim` left in FOLDER, writes their netlist again with its devices shuffled by a fixed seed for each order, runs every deck on each order and counts the runs without a figure. Order 0 keeps Magic's order and must give the figures of the signoff run again. Shuffling also hands the mismatch draws to other instances, so each order is a fresh set of 200 samples. On the tree of commit 71a3615, with the runs of `signoff sim signoff/pcf_stage.toml offset --samples 40`, orders 1, 2 and 3 left 4, 1 and 3 of their 200 runs without an operating point. Each failed run began with KLU calling a node between rppd segments singular, and then failed in the dynamic gmin stepping, which lowers gmin by a factor of 10 a step, in true gmin stepping, in source stepping and in the transient operating point. With `--options gminfactor=2` every run of orders 0 to 3 converged, and order 0 gave the 200 offsets of signoff sim within 1.6e-5 mV, so the factor changes the path to the operating point and not the point. On the tree of commit 938a7a9, which runs with that factor, orders 7 and 8 still left one run each without an operating point. Both failed with every factor from 1.25 to 10, the first converged with Sparse 1.3, and both converged with the shunt. With `--options rshunt=1e12` on the same runs, all 1,800 runs of orders 0 to 8 converged, and order 0 moved no offset by more than 0.68 uV. Sparse 1.3 took 16 s and 21 s of processor time on the offset decks of fast_cold sample 3 and tt sample 1 from `signoff sim signoff/pcf_stage.toml offset --samples 40` at commit 938a7a9, run again by hand with klu taken out of their .option line, where KLU solves such a run in about 3 s, so the sign-off keeps KLU. The psrr bench has the offset bench's operating point, and on order 1 of commit 71a3615 it failed in the same four samples. `signoff run signoff/pcf_stage.toml --only spec` on the tree of commit 32441d7, with the shunt, gave the table under Results again to its three digits, except the MOS stress with ibias at zero, 0.928 V against 0.929 V at tt and 0.865 V against 0.866 V at fast_cold, and the ringing of the loop's recovery, 0.0613% against 0.0651% at tt, 0.039% against 0.0394% at fast_cold and 0.0375% against 0.0374% at peak_high, where the row's limit is 10%. The runs of the shuffled orders with the sign-off's settings are given under Results.
+Which runs fail changes with the order in which Magic writes the devices of its extraction, and that order changes with the size of the environment that signoff runs in. The same stream of commit 44a0d5a, extracted by `signoff run signoff/pcf_stage.toml --only pex` once as it stood and once with a variable of 3,000 characters added to the environment, gave two different netlists, in which the pieces of the same nets are numbered differently. Until that commit the stream itself changed from build to build too, because gdstk wrote the device cells in no fixed order and stamped the time. It now writes them by name with a fixed stamp, and a test builds each cell twice in interpreters of different hash seeds and compares the bytes. `python3 tools/node_orders.py FOLDER --bench BENCH --orders 0 1 2 3` takes the mismatch runs of BENCH that `signoff run` or `signoff sim` left in FOLDER, writes their netlist again with its devices shuffled by a fixed seed for each order, runs every deck on each order and counts the runs without a figure. Order 0 keeps Magic's order and must give the figures of the signoff run again. Shuffling also hands the mismatch draws to other instances, so each order is a fresh set of 200 samples. On the tree of commit 71a3615, with the runs of `signoff sim signoff/pcf_stage.toml offset --samples 40`, orders 1, 2 and 3 left 4, 1 and 3 of their 200 runs without an operating point. Each failed run began with KLU calling a node between rppd segments singular, and then failed in the dynamic gmin stepping, which lowers gmin by a factor of 10 a step, in true gmin stepping, in source stepping and in the transient operating point. With `--options gminfactor=2` every run of orders 0 to 3 converged, and order 0 gave the 200 offsets of signoff sim within 1.6e-5 mV, so the factor changes the path to the operating point and not the point. On the tree of commit 938a7a9, which runs with that factor, orders 7 and 8 still left one run each without an operating point. Both failed with every factor from 1.25 to 10, the first converged with Sparse 1.3, and both converged with the shunt. With `--options rshunt=1e12` on the same runs, all 1,800 runs of orders 0 to 8 converged, and order 0 moved no offset by more than 0.68 uV. Sparse 1.3 took 16 s and 21 s of processor time on the offset decks of fast_cold sample 3 and tt sample 1 from `signoff sim signoff/pcf_stage.toml offset --samples 40` at commit 938a7a9, run again by hand with klu taken out of their .option line, where KLU solves such a run in about 3 s, so the sign-off keeps KLU. The psrr bench has the offset bench's operating point, and on order 1 of commit 71a3615 it failed in the same four samples. `signoff run signoff/pcf_stage.toml --only spec` on the tree of commit 32441d7, with the shunt, gave the table under Results again to its three digits, except the MOS stress with ibias at zero, 0.928 V against 0.929 V at tt and 0.865 V against 0.866 V at fast_cold, and the ringing of the loop's recovery, 0.0613% against 0.0651% at tt, 0.039% against 0.0394% at fast_cold and 0.0375% against 0.0374% at peak_high, where the row's limit is 10%. The runs of the shuffled orders with the sign-off's settings are given under Results.
 
 On the decks of the four failing runs of order 1 with `optran 1 1 1 50n 300u 10u` at the head of their control section, ngspice's transient operating point converged into a second state of the bench, in which the input, which follows the output common mode, sits at 2.64 V at tt, Q1 saturates and the differential gain at 100 MHz falls to 0.005. A transient operating point is therefore no fallback for these benches.
+
+CI's run of commit a76defb still lost tt sample 5 of both the psrr and the offset bench. `signoff sim signoff/pcf_stage.toml offset --samples 40` on the tree of commit 44a0d5a, run ten times with a variable of 17, 130, 251, 388, 509, 640, 777, 901, 1,033 or 1,160 characters added to the environment, gave four device orders. The order of 388 characters lost tt sample 5 as CI had, and the other three found all 200 operating points. Each single change of the settings moved the failures and did not remove them. With pivrel=0.1 added, the order of 388 found tt sample 5 and the other three lost it, and with pivrel=1 the four orders lost 19 of the first 783 runs. The transient operating point, tried again with the input held in a window of 0.8 V to 1.6 V under vcc so that it could not reach the second state, gave 337 mV for tt sample 34 of the order of 17 characters, where the sign-off's settings give 0.151 mV, and 272 mV, -150 mV and -1,159 mV for the same run with other lengths, ramps and steps of its transient, so it returns an unsettled state and no operating point. The first iteration fails in nearly every run, in 188 of the 200 of the order of 17 characters with VBIC's temperature limiting receiving NaN. A deck of the schematic stage alone with every source at zero fails its first iteration in the same way, and no longer does with its sg13_lv_nmos replaced by resistors, so the trouble starts at the mirror and the sinks, which are off at the initial guess. Gmin stepping then finds the operating point in most runs and misses it in a few.
+
+The psrr and offset benches therefore run through `cedar-peak bench`, which writes the deck with signoff's header and netlist, runs it with the sign-off's settings and, where ngspice fails, runs it again on the next rung of a fixed ladder. The rungs add pivrel=0.1, set gminfactor=10, and set rshunt=1e11, one at a time. It prints the figures of the first run that ends clean and the rung that gave them, and exits non-zero when no rung does. signoff takes its figures as printed.
+
+| rung | .option line |
+|---|---|
+| 1 | the sign-off's, klu gmin=1e-11 gminfactor=2 rshunt=1e12 |
+| 2 | the sign-off's with pivrel=0.1 |
+| 3 | the sign-off's with gminfactor=10 |
+| 4 | the sign-off's with rshunt=1e11 |
+
+On the tree of commit 50878a8, `signoff sim signoff/pcf_stage.toml offset --samples 40` and `signoff sim signoff/pcf_stage.toml psrr --samples 40` with the environment padded by 388 and by 17 characters found every figure. On the order of 388 characters, 199 runs of each bench took rung 1 and tt sample 5 took rung 2, with an offset of -0.303278 mV. Run by hand on that sample, rung 3 gives -0.303278 mV and rung 4 -0.301998 mV. On the order of 17 characters all 400 runs took rung 1. The 399 offsets of rung 1 on the two orders equal those of signoff's own deck runs of the same orders and samples at commit 44a0d5a to the last printed digit, which compares the command with a second simulation by signoff. The least PSRR was 38.94 dB at fast_cold on both orders.
 
 A loop run whose output falls back by less than a tenth of its jump, or still moves by more than 1% of its recovery over its last 10 us, prints an error and no figure. The startup deck integrates by gear at a relative tolerance of 1e-4, because with the defaults, and at some samples with the tighter tolerance alone, the transient stopped with a timestep too small as the sources turned on.
 
