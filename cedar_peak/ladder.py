@@ -4,8 +4,8 @@ from pathlib import Path
 from .record import InputError
 from .spice import SimulationError, run
 
-# The first rung keeps the sign-off's .option line and each later one changes one setting of it. A mismatch run of the extracted stage that finds no
-# operating point with one setting has found it with each of the others, and the settings move an offset by a few uV.
+# The first rung keeps the sign-off's .option line and each later one changes one setting of it. The one run of the
+# stage's manual that failed on the first rung found its operating point on each of the others, within 1.3 uV of offset.
 RUNGS = ({}, {"pivrel": "0.1"}, {"gminfactor": "10"}, {"rshunt": "1e11"})
 
 OPTION = re.compile(r"^\.options?\s", re.I)

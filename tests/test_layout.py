@@ -329,8 +329,7 @@ def test_two_inputs_a_side_lay_out(tmp_path):
 
 
 def test_two_builds_write_the_same_stream(built, tmp_path):
-    # Magic numbers the devices of its extraction in the order of the cells, so a second interpreter with another hash
-    # seed must write the stream byte for byte.
+    # A second interpreter with another hash seed must write the stream byte for byte.
     import subprocess
     import sys
 

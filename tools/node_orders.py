@@ -6,10 +6,10 @@ import sys
 from pathlib import Path
 
 from cedar_peak import spice
+from cedar_peak.ladder import TROUBLE
 from cedar_peak.record import InputError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|interrupted due to error|Timestep too small|simulation\(s\) aborted")
 OPTION = re.compile(r"^\.option seed=", re.I)
 
 
@@ -53,7 +53,7 @@ def shuffle(text, seed):
 def verdict(log):
     figures = {}
     for line in log.splitlines():
-        if ERROR.search(line):
+        if TROUBLE.search(line):
             return None
         match = FIGURE.match(line)
         if match:

@@ -1273,8 +1273,8 @@ def build(record_path, netlist_path, devices_gds, devices_json, out_gds):
             number, texttype = PIN[metal]
             top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=texttype))
 
-    # gdstk gives the dependencies in no fixed order and stamps the stream with the time, and Magic numbers the devices
-    # in the order of the cells, so the cells go by name and the stamp is fixed to keep one build like the next.
+    # gdstk gives the dependencies in no fixed order and stamps the stream with the time, so the cells go by name and
+    # the stamp is fixed, which keeps the stream of one build like the next.
     out = gdstk.Library(made["record"]["cell"], unit=1e-6, precision=1e-9)
     out.add(top, *sorted(top.dependencies(True), key=lambda cell: cell.name))
     os.makedirs(os.path.dirname(os.path.abspath(out_gds)), exist_ok=True)
