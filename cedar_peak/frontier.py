@@ -41,22 +41,23 @@ class FrontierError(RuntimeError):
 
 
 def order(point):
-    return (point.tail_ma, point.q1, point.cascodes, point.q3)
+    return (point.tail_ma, point.q1, point.q1_nx, point.cascodes, point.q3)
 
 
 def grid():
     """The design points of the study with the offset loop at 8.0 mA of core current, in the order of the table."""
-    # Two Q1 a side are left out, because the layout generator finds no room for a cut on the base of XQ1n1.
-    points = [sizing.Point(q1=q1, q3=4, tail_ma=4.0) for q1 in (4, 6, 8)]
+    # Two Q1 of Nx=1 a side are left out, because the strap of their 1 mA emitters leaves no room for a base cut.
+    shapes = ((1, 4), (2, 2), (2, 4), (4, 1), (4, 2), (6, 1), (8, 1))
+    points = [sizing.Point(q1=q1, q1_nx=nx, q3=4, tail_ma=4.0) for q1, nx in shapes]
     return tuple(sorted(points, key=order))
 
 
-def label(q1, q2, q3, tail_ma):
-    return f"q1_{q1}-q2_{q2}-q3_{q3}-tail_{tail_ma:g}ma"
+def label(q1, q1_nx, q2, q3, tail_ma):
+    return f"q1_{q1}x{q1_nx}-q2_{q2}-q3_{q3}-tail_{tail_ma:g}ma"
 
 
 def point_label(point):
-    return label(point.q1, point.cascodes, point.q3, point.tail_ma)
+    return label(point.q1, point.q1_nx, point.cascodes, point.q3, point.tail_ma)
 
 
 def first_line(error):
@@ -77,6 +78,7 @@ def sigma(values):
 @dataclass(frozen=True)
 class Row:
     q1: int
+    q1_nx: int
     q2: int
     q3: int
     tail_ma: float
@@ -88,15 +90,16 @@ class Row:
     bw_gain_low_ghz: float
     gain_gain_low_db: float
     loop_gain_gain_low: float
+    q1_rise_k: float
     extractor: str
 
     @property
     def name(self):
-        return label(self.q1, self.q2, self.q3, self.tail_ma)
+        return label(self.q1, self.q1_nx, self.q2, self.q3, self.tail_ma)
 
     @property
     def key(self):
-        return (self.tail_ma, self.q1, self.q2, self.q3)
+        return (self.tail_ma, self.q1, self.q1_nx, self.q2, self.q3)
 
 
 COLUMNS = tuple(field.name for field in fields(Row))
@@ -235,7 +238,7 @@ def axes(rows, bounds, frame=Frame()):
 
 
 def point_text(row):
-    text = f"{row.q1}/{row.q2}/{row.q3}"
+    text = f"{row.q1}x{row.q1_nx}/{row.q2}/{row.q3}"
     return text if row.tail_ma == sizing.TAIL_MA else f"{text} at {row.tail_ma:g} mA"
 
 
@@ -296,7 +299,7 @@ def plot(rows, bounds, frame=Frame()):
         taken.append(box)
         parts.append(f'<circle id="{row.name}" cx="{cx:.2f}" cy="{cy:.2f}" r="4" fill="#1f4e9c"/>')
         parts.append(f'<text x="{anchor[0]:.2f}" y="{anchor[1]:.2f}">{escape(text)}</text>')
-    parts.append(f'<text x="{left + 6}" y="{bottom - 8}" fill="#555555">labels give Q1/Q2/Q3 a side, at a 4 mA tail unless marked</text>')
+    parts.append(f'<text x="{left + 6}" y="{bottom - 8}" fill="#555555">labels give Q1 count x Nx, Q2 and Q3 a side, at a 4 mA tail unless marked</text>')
     parts.append("</svg>")
     return "\n".join(parts) + "\n"
 
@@ -304,17 +307,18 @@ def plot(rows, bounds, frame=Frame()):
 def markdown(rows, bounds):
     """The table block of doc/frontier.md, with the rows each point misses."""
     head = [
-        "Q1", "Q2", "Q3", "tail (mA)", "follower (mA)", "Rc (ohm)",
+        "Q1", "Q1 Nx", "Q2", "Q3", "tail (mA)", "follower (mA)", "Rc (ohm)",
         "offset sigma at slow_hot (mV)", "offset sigma at gain_low (mV)",
-        "bandwidth at slow_hot (GHz)", "bandwidth at gain_low (GHz)", "gain at gain_low (dB)", "loop gain at gain_low", "rows missed",
+        "bandwidth at slow_hot (GHz)", "bandwidth at gain_low (GHz)", "gain at gain_low (dB)", "loop gain at gain_low",
+        "Q1 rise at 125 C (K)", "rows missed",
     ]
     lines = ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
     for row in sorted(rows, key=lambda row: row.key):
         cells = [
-            str(row.q1), str(row.q2), str(row.q3), f"{row.tail_ma:g}", f"{row.follower_ma:g}", f"{row.rc_ohm:g}",
+            str(row.q1), str(row.q1_nx), str(row.q2), str(row.q3), f"{row.tail_ma:g}", f"{row.follower_ma:g}", f"{row.rc_ohm:g}",
             f"{row.offset_slow_hot_mv:.2f}", f"{row.offset_gain_low_mv:.2f}",
             f"{row.bw_slow_hot_ghz:.2f}", f"{row.bw_gain_low_ghz:.2f}", f"{row.gain_gain_low_db:.2f}", f"{row.loop_gain_gain_low:.2f}",
-            ", ".join(misses(row, bounds)) or "none",
+            f"{row.q1_rise_k:.2f}", ", ".join(misses(row, bounds)) or "none",
         ]
         lines.append("| " + " | ".join(cells) + " |")
     extractors = sorted({row.extractor for row in rows})
@@ -392,6 +396,10 @@ def design(point, folder):
         # The bench comes from the project's benches folder, and only the netlist from the point's own.
         deck = extract.deck(extract.Paths(Path("."), CELL), "ac", corner, paths.netlist, "kpex")
         figures[name] = spice.run(deck, paths.folder / name / "ac", extract.FIGURES["ac"] + ("loop_gain",))
+
+    # Q1's self-heating on the schematic
+    heat = procedure.self_heating(sized, root / "heat", EXTRACTED_CORNERS)
+    figures["q1_rise_k"] = heat["Q1"].rise_k
     return Design(closed, sized, figures)
 
 
@@ -415,11 +423,11 @@ def row(found, samples):
         values = [samples[(name, seed)] for seed in SEEDS]
         offsets[name] = round(sigma(values), 4)
     return Row(
-        q1=point.q1, q2=point.cascodes, q3=point.q3, tail_ma=point.tail_ma, follower_ma=point.follower_ma, rc_ohm=point.rc_ohm,
+        q1=point.q1, q1_nx=point.q1_nx, q2=point.cascodes, q3=point.q3, tail_ma=point.tail_ma, follower_ma=point.follower_ma, rc_ohm=point.rc_ohm,
         offset_slow_hot_mv=offsets["slow_hot"], offset_gain_low_mv=offsets["gain_low"],
         bw_slow_hot_ghz=round(figures["slow_hot"]["bw_ghz"], 4), bw_gain_low_ghz=round(figures["gain_low"]["bw_ghz"], 4),
         gain_gain_low_db=round(figures["gain_low"]["gain_db"], 4), loop_gain_gain_low=round(figures["gain_low"]["loop_gain"], 4),
-        extractor=EXTRACTOR,
+        q1_rise_k=round(figures["q1_rise_k"], 4), extractor=EXTRACTOR,
     )
 
 

@@ -43,6 +43,9 @@ LEAST_GM_LEFT = 0.5
 STEERING_CORNER = "gain_low"
 
 SUPPLIES = (3.135, 3.3, 3.465)
+
+# The kit's npn13G2 model holds from -40 C to 125 C, and its thermal node carries each junction's rise in kelvin.
+JUNCTION_MAX_C = 125.0
 GAIN_CORNER = "gain_low"
 BANDWIDTH_CORNER = "slow_hot"
 PEAKING_CORNER = "peak_high"
@@ -134,7 +137,7 @@ class Finding:
     def describe(self):
         side = "under" if self.check == "headroom" else "over"
         return (
-            f"{self.check} check fails at {self.corner}, {self.vdd:g} V: {self.device} has {self.value:.4g} {self.unit}, "
+            f"{self.check} check fails at {self.corner}, {self.vdd:g} V: {self.device} has {self.value:.{5 if self.unit == 'C' else 4}g} {self.unit}, "
             f"{side} the limit of {self.limit:g} {self.unit}"
         )
 
@@ -414,6 +417,82 @@ def confirm(record, folder, rows=None, names=None):
     return len(points)
 
 
+def group_of(name):
+    """The group of an instance name, such as Q1 of XQ1p0, QS of XQSn1 and QT of XQT2."""
+    match = re.fullmatch(r"X(Q\w*?)[pn]?\d+", name)
+    if not match:
+        raise InputError(f"{name} is not the name of an npn13G2 instance of the stage")
+    return match.group(1)
+
+
+def heating_deck(record, corner):
+    """The dc bench's circuit at its operating point, with the thermal node of every npn13G2 printed."""
+    circuit = bench_body("dc.sp", record["source_ohm"], record["cell"]).split(".control", 1)[0]
+    text = schematic(record)
+    names = [name for name, _, model, _ in netlist.instances(text) if model == "npn13G2"]
+    lines = ["op"] + [f'echo "rise_{name} = $&v(xdut.{name.lower()}.t)"' for name in names]
+    control = ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    return f"* self-heating of the sizing at {corner.name}, {corner.vdd:g} V\n{corners.header(corner)}{text}\n{circuit}{control}", names
+
+
+def rises(record, corner, folder):
+    """Each npn13G2 instance's rise over the ambient, in kelvin."""
+    deck_text, names = heating_deck(record, corner)
+    values = run(deck_text, folder, [f"rise_{name}" for name in names])
+    return {name: values[f"rise_{name}"] for name in names}
+
+
+@dataclass(frozen=True)
+class Heat:
+    rise_k: float
+    corner: str
+    vdd: float
+    device: str
+    ambient_c: float
+    nx: int = 1
+
+    @property
+    def junction_c(self):
+        return self.ambient_c + self.rise_k
+
+
+def hot_corners(table):
+    hottest = max(corner.temp for corner in table.values())
+    return [corner for corner in table.values() if corner.temp == hottest]
+
+
+def hottest(measured, sizes=None):
+    """Each group's largest rise over the runs, from (corner, rises) pairs, with each instance's Nx from sizes."""
+    sizes = sizes or {}
+    found = {}
+    for corner, values in measured:
+        for name, rise in values.items():
+            group = group_of(name)
+            if group not in found or rise > found[group].rise_k:
+                found[group] = Heat(rise, corner.name, corner.vdd, name, corner.temp, sizes.get(name, 1))
+    return found
+
+
+def self_heating(record, folder, names=None):
+    """The largest rise of each group at the hot corners and every supply."""
+    table = corners.signoff_corners()
+    chosen = [corner for corner in hot_corners(table) if names is None or corner.name in names]
+    points = [dataclasses.replace(corner, vdd=vdd) for corner in chosen for vdd in SUPPLIES]
+    jobs = [(record, point, Path(folder) / f"{point.name}_{point.vdd:g}") for point in points]
+    sizes = {name: int(parameters.get("Nx", "1")) for name, _, model, parameters in netlist.instances(schematic(record)) if model == "npn13G2"}
+    return hottest(zip(points, spread(rises, jobs)), sizes)
+
+
+def junction_findings(heat):
+    """Each group whose junction passes the model's range, the hottest first."""
+    found = [
+        Finding("junction", one.corner, one.vdd, one.device, one.junction_c, JUNCTION_MAX_C, "C")
+        for one in heat.values()
+        if one.junction_c > JUNCTION_MAX_C
+    ]
+    return sorted(found, key=lambda finding: -finding.value)
+
+
 def worst(found):
     """The first check in the order of the findings, and its largest breach."""
     order = ("equation (1)", "headroom", "breakdown", "mos stress", "standby stress", "supply current")
@@ -437,8 +516,14 @@ def largest_offset(point):
 
 def choose(points, rows):
     """Gain and bandwidth first, then offset at 125 C: the widest point within the offset aim, else the least offset;
-    where no point meets bandwidth, the widest that meets gain."""
-    gaining = [point for point in points if point["gain_gain_low_db"] >= rows["gain"]["min"]]
+    where no point meets bandwidth, the widest that meets gain. Only a Q1 count that the layout draws as a common
+    centroid is taken."""
+    from .layout.generator import common_centroid
+
+    drawn = [point for point in points if common_centroid(int(point["q1"]))]
+    if not drawn:
+        raise SizingError("centroid check fails: no point of the frontier has a Q1 count that the layout draws as a common centroid")
+    gaining = [point for point in drawn if point["gain_gain_low_db"] >= rows["gain"]["min"]]
     if not gaining:
         raise SizingError(f"gain check fails at {GAIN_CORNER}: no point of the frontier gives {rows['gain']['min']:g} dB")
     wide = [point for point in gaining if least_bandwidth(point) >= rows["bandwidth"]["min"]]
@@ -451,7 +536,7 @@ def choose(points, rows):
 
 
 def point_of(chosen):
-    return sizing.Point(q1=int(chosen["q1"]), q2=int(chosen["q2"]), q3=int(chosen["q3"]), tail_ma=chosen["tail_ma"])
+    return sizing.Point(q1=int(chosen["q1"]), q1_nx=int(chosen["q1_nx"]), q2=int(chosen["q2"]), q3=int(chosen["q3"]), tail_ma=chosen["tail_ma"])
 
 
 @dataclass
@@ -473,18 +558,24 @@ def size(source_ohm, folder, frontier=FRONTIER, wiring=None, limits_path=corners
     confirm(sizing.size(source_ohm, "pcf_stage", point), folder / "confirm" / "biased", rows)
     point = pick_feedback(point, source_ohm, pairs, folder / "feedback")
     records = {cell: sizing.size(source_ohm, cell, point) for cell in ("pcf_stage", "cdp_stage")}
+    heat = {}
     for cell, record in records.items():
         confirm(record, folder / "confirm" / cell, rows)
+        heat[cell] = self_heating(record, folder / "heat" / cell)
+        record["self_heating"] = {
+            "ambient_c": next(iter(heat[cell].values())).ambient_c,
+            "rise_k": {group: round(one.rise_k, 2) for group, one in sorted(heat[cell].items())},
+        }
     figures = {}
     for name in (GAIN_CORNER, BANDWIDTH_CORNER, PEAKING_CORNER):
         figures[name] = run(wired_deck("ac.sp", records["pcf_stage"], corners.find(name), pairs), folder / "figures" / name, ("gain_db", "bw_ghz", "peaking_db"))
     overshoot = overshoot_pct(point, source_ohm, pairs, folder / "figures" / "step")
     loop = check_loop(records["pcf_stage"], pairs, largest_offset(chosen), folder / "loop")
     sources = (Path(frontier), Path(wiring or WIRING))
-    return Sizing(records, report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot, loop))
+    return Sizing(records, report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot, loop, heat["pcf_stage"]))
 
 
-def report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot, loop):
+def report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot, loop, heat):
     aim = OFFSET_AIM_MV
     lines = [
         f"# Sizing of pcf_stage at {source_ohm:g} ohm",
@@ -509,4 +600,19 @@ def report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot, l
         "|---|---|---|",
     ]
     lines += [f"| {name} | {values['loop_gain']:.3g} | {values['hp_mhz']:.3g} |" for name, values in loop.corners.items()]
+
+    # self-heating at the hot corners
+    breaches = junction_findings(heat)
+    lines += [
+        "",
+        f"The junction check takes each npn13G2 group's largest rise at the hot corners and {', '.join(f'{vdd:g}' for vdd in SUPPLIES)} V. "
+        f"It reports and does not end the sizing, because at an ambient of {JUNCTION_MAX_C:g} C every junction that dissipates passes the model's {JUNCTION_MAX_C:g} C.",
+        "",
+        "| group | Nx | rise (K) | junction (C) | where |",
+        "|---|---|---|---|---|",
+    ]
+    for group, one in sorted(heat.items(), key=lambda item: -item[1].rise_k):
+        lines.append(f"| {group} | {one.nx} | {one.rise_k:.2f} | {one.junction_c:.1f} | {one.device} at {one.corner}, {one.vdd:g} V |")
+    if breaches:
+        lines += ["", f"{len(breaches)} of {len(heat)} groups pass {JUNCTION_MAX_C:g} C, the hottest {breaches[0].device} at {breaches[0].value:.1f} C."]
     return "\n".join(lines) + "\n"

@@ -13,6 +13,8 @@ RESISTOR = {"w_um": float, "l_um": float, "count": int}
 CAPACITOR = {"w_um": float, "l_um": float}
 NPN = {"count": int, "nx": int}
 MOS = {"finger_w_um": float, "l_um": float, "fingers": int, "count": int}
+# a table of numbers by group name, such as the rise of each npn13G2 group
+BY_GROUP = "by group"
 
 SCHEMA = {
     "cell": str,
@@ -44,9 +46,11 @@ SCHEMA = {
         "correction": {"count": int, "nx": int, "cascode": NPN, "mos": MOS, "bypass": CAPACITOR},
     },
     "layout": {"q1_dummies": int, "q3_dummies": int},
+    "self_heating": {"ambient_c": float, "rise_k": BY_GROUP},
 }
 
-OPTIONAL = {"c"}
+# A record drawn up without the sizing's ngspice runs, as the frontier's points are, has no self_heating.
+OPTIONAL = {"c", "self_heating"}
 CELLS = ("pcf_stage", "cdp_stage")
 
 
@@ -65,6 +69,12 @@ def check(record, schema=SCHEMA, where="record"):
         value = record[key]
         if isinstance(kind, dict):
             check(value, kind, name)
+        elif kind == BY_GROUP:
+            if not isinstance(value, dict) or not value:
+                raise InputError(f"{name} is not a table of groups")
+            for group, number in value.items():
+                if not group or isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number < 0:
+                    raise InputError(f"{name}.{group} is not a number of zero or more: {number!r}")
         elif kind is str:
             if not isinstance(value, str) or not value:
                 raise InputError(f"{name} is not a name: {value!r}")

@@ -19,6 +19,8 @@ Q1_COUNT = 8
 Q3_COUNT = 4
 DEVICE_MA = 0.5
 CASCODE_MA = 1.0
+# A 1 mA cascode of Nx=1 rose 13.4 K at gain_low and 3.465 V, and one of Nx=2 rises about as much as Q2 and Q3.
+CASCODE_NX = 2
 FEEDBACK_FF = 16.0
 
 GAIN_TARGET_DB = 13.0
@@ -121,6 +123,7 @@ class Point:
     """One design point of the stage: counts a side, currents, and the load and feedback values."""
 
     q1: int = Q1_COUNT
+    q1_nx: int = 1
     q3: int = Q3_COUNT
     q2: int = 0
     tail_ma: float = TAIL_MA
@@ -169,17 +172,17 @@ def size(source_ohm, cell="pcf_stage", point=Point()):
         "ibias_ua": IBIAS_UA,
         "tail_ma": point.tail_ma,
         "follower_ma": follower_ma,
-        "q1": {"count": point.q1, "nx": 1},
+        "q1": {"count": point.q1, "nx": point.q1_nx},
         "q2": {"count": point.cascodes, "nx": 1},
         "q3": {"count": point.q3, "nx": 1},
         "rc": resistor(rc_ohm, RC_WIDTH_UM),
         "c": {"w_um": cmim_side(point.c_ff), "l_um": cmim_side(point.c_ff)},
         "sink": {
             "series": resistor(SINK_DROP_V / (follower_ma * 1e-3), rppd_width(follower_ma)),
-            "cascode": {"count": math.ceil(round(follower_ma / CASCODE_MA, 9)), "nx": 1},
+            "cascode": {"count": math.ceil(round(follower_ma / CASCODE_MA, 9)), "nx": CASCODE_NX},
             "mos": mos(follower_ma),
         },
-        "tail": {"cascode": {"count": math.ceil(round(point.tail_ma / CASCODE_MA, 9)), "nx": 1}, "mos": mos(point.tail_ma)},
+        "tail": {"cascode": {"count": math.ceil(round(point.tail_ma / CASCODE_MA, 9)), "nx": CASCODE_NX}, "mos": mos(point.tail_ma)},
         "mirror": mos(IBIAS_UA / 1000),
         "reference": {
             "top": resistor(reference_top_ohm, BIAS_WIDTH_UM, SEGMENT_UM),
@@ -230,7 +233,7 @@ def loop():
         "correction": {
             "count": CORRECTION_COUNT,
             "nx": 1,
-            "cascode": {"count": math.ceil(round(CORRECTION_MA / CASCODE_MA, 9)), "nx": 1},
+            "cascode": {"count": math.ceil(round(CORRECTION_MA / CASCODE_MA, 9)), "nx": CASCODE_NX},
             "mos": mos(CORRECTION_MA),
             "bypass": {"w_um": cmim_side(CORRECTION_BYPASS_FF), "l_um": cmim_side(CORRECTION_BYPASS_FF)},
         },

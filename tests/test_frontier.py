@@ -14,11 +14,11 @@ BOUNDS = frontier.Limits(offset_mv=2.0, bandwidth_ghz=18.0, gain_db=12.0)
 SVG = "{http://www.w3.org/2000/svg}"
 
 
-def made(q1=8, q2=4, q3=4, tail_ma=4.0, offset=2.5, bandwidth=17.0, gain=12.8):
+def made(q1=8, q2=4, q3=4, tail_ma=4.0, offset=2.5, bandwidth=17.0, gain=12.8, nx=1):
     return frontier.Row(
-        q1=q1, q2=q2, q3=q3, tail_ma=tail_ma, follower_ma=round((8.0 - tail_ma) / 2, 6), rc_ohm=120.0,
+        q1=q1, q1_nx=nx, q2=q2, q3=q3, tail_ma=tail_ma, follower_ma=round((8.0 - tail_ma) / 2, 6), rc_ohm=120.0,
         offset_slow_hot_mv=offset, offset_gain_low_mv=offset + 0.05, bw_slow_hot_ghz=bandwidth, bw_gain_low_ghz=bandwidth + 0.1,
-        gain_gain_low_db=gain, loop_gain_gain_low=3.5, extractor=frontier.EXTRACTOR,
+        gain_gain_low_db=gain, loop_gain_gain_low=3.5, q1_rise_k=3.4, extractor=frontier.EXTRACTOR,
     )
 
 
@@ -63,12 +63,12 @@ def test_csv_holding_one_point_twice_is_not_written():
     [
         (lambda lines: lines[1:], "line 1 is not the mark"),
         (lambda lines: [lines[0], lines[1].replace("rc_ohm", "rc")] + lines[2:], "line 2 does not name the columns"),
-        (lambda lines: lines[:3] + [lines[3].rsplit(",", 1)[0]] + lines[4:], "line 4 has 12 fields, not 13"),
+        (lambda lines: lines[:3] + [lines[3].rsplit(",", 1)[0]] + lines[4:], "line 4 has 14 fields, not 15"),
         (lambda lines: lines[:3] + [lines[3].replace("1.66", "1.6.6")] + lines[4:], r"line 4: offset_slow_hot_mv = '1.6.6' is not a number"),
         (lambda lines: lines[:3] + [lines[3].replace("16,", "16.5,", 1)] + lines[4:], r"line 4: q1 = '16.5' is not a whole count"),
         (lambda lines: lines[:3] + [lines[3].replace("1.66", "nan")] + lines[4:], "is not a finite number"),
         (lambda lines: lines[:3] + [lines[3].rsplit(",", 1)[0] + ", "] + lines[4:], "line 4: extractor is empty"),
-        (lambda lines: lines + [lines[3]], "line 6 repeats the point q1_16-q2_4-q3_4-tail_4ma"),
+        (lambda lines: lines + [lines[3]], "line 6 repeats the point q1_16x1-q2_4-q3_4-tail_4ma"),
         (lambda lines: lines[:2], "holds no point"),
         (lambda lines: [], "line 1 is not the mark"),
     ],
@@ -97,8 +97,8 @@ def test_plot_command_without_csv_fails_with_one_line(tmp_path, monkeypatch, cap
 
 def test_grid_order_and_content():
     points = frontier.grid()
-    found = [(point.q1, point.cascodes, point.q3, point.tail_ma) for point in points]
-    assert found == [(4, 4, 4, 4.0), (6, 4, 4, 4.0), (8, 4, 4, 4.0)]
+    found = [(point.q1, point.q1_nx, point.cascodes, point.q3, point.tail_ma) for point in points]
+    assert found == [(1, 4, 4, 4, 4.0), (2, 2, 4, 4, 4.0), (2, 4, 4, 4, 4.0), (4, 1, 4, 4, 4.0), (4, 2, 4, 4, 4.0), (6, 1, 4, 4, 4.0), (8, 1, 4, 4, 4.0)]
     assert all(point.tail_ma + 2 * point.follower_ma == pytest.approx(8.0) for point in points)
     assert all(point.rc_ohm == 0.0 and point.c_ff == sizing.FEEDBACK_FF for point in points)
     assert len({frontier.point_label(point) for point in points}) == len(points)
@@ -173,7 +173,7 @@ def test_document_table_goes_between_the_markers():
     filled = frontier.fill(text, frontier.markdown([made(offset=1.9, bandwidth=18.5, gain=12.5)], BOUNDS))
     assert "old table" not in filled
     assert filled.startswith("# title\n") and filled.endswith(f"{frontier.END}\n\nafter\n")
-    assert "| 8 | 4 | 4 | 4 | 2 | 120 | 1.90 | 1.95 | 18.50 | 18.60 | 12.50 | 3.50 | none |" in filled
+    assert "| 8 | 1 | 4 | 4 | 4 | 2 | 120 | 1.90 | 1.95 | 18.50 | 18.60 | 12.50 | 3.50 | 3.40 | none |" in filled
 
 
 @pytest.mark.parametrize(
@@ -188,6 +188,7 @@ def test_document_without_its_markers_fails(text):
 def fake_design(point, folder):
     closed = dataclasses.replace(point, rc_ohm=100.0 + point.q1)
     figures = {"slow_hot": {"bw_ghz": 30.0 - point.q1, "gain_db": 13.0}, "gain_low": {"bw_ghz": 31.0 - point.q1, "gain_db": 12.0 + point.q3 / 10, "loop_gain": 3.0 + point.q1 / 10}}
+    figures["q1_rise_k"] = 2.0 + point.q1_nx
     return frontier.Design(closed, {"q1": point.q1}, figures)
 
 
@@ -207,6 +208,7 @@ def test_study_gathers_forty_samples_a_corner_into_each_row(monkeypatch, tmp_pat
     assert first.offset_gain_low_mv == pytest.approx(1.0 * math.sqrt(40 / 39), abs=1e-4)
     assert (second.bw_slow_hot_ghz, second.bw_gain_low_ghz, second.gain_gain_low_db) == (22.0, 23.0, 12.4)
     assert (first.loop_gain_gain_low, second.loop_gain_gain_low) == (4.6, 3.8)
+    assert (first.q1_nx, first.q1_rise_k) == (1, 3.0)
     assert second.extractor == frontier.EXTRACTOR
 
 
@@ -226,7 +228,7 @@ def test_failed_point_stops_the_study_with_one_line_naming_it(monkeypatch, tmp_p
         frontier.main(table, picture, doc, tmp_path / "runs", [sizing.Point(q1=8), sizing.Point(q1=12), sizing.Point(q1=16)])
     message = str(caught.value)
     assert "\n" not in message
-    assert message.startswith("frontier point q1_12-q2_4-q3_4-tail_4ma: ")
+    assert message.startswith("frontier point q1_12x1-q2_4-q3_4-tail_4ma: ")
     assert "ngspice exited with 1" in message
     assert not table.exists() and not picture.exists()
     assert doc.read_text() == f"{frontier.BEGIN}\n{frontier.END}\n"
@@ -240,7 +242,7 @@ def test_failed_sample_names_its_point(monkeypatch, tmp_path):
 
     monkeypatch.setattr(frontier, "design", fake_design)
     monkeypatch.setattr(frontier, "sample", failing)
-    with pytest.raises(frontier.FrontierError, match=r"^frontier point q1_8-q2_4-q3_4-tail_4ma: ngspice printed no value of vos_mv$"):
+    with pytest.raises(frontier.FrontierError, match=r"^frontier point q1_8x1-q2_4-q3_4-tail_4ma: ngspice printed no value of vos_mv$"):
         frontier.study([sizing.Point(q1=8)], tmp_path)
 
 

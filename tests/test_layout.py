@@ -328,6 +328,36 @@ def test_two_inputs_a_side_lay_out(tmp_path):
     build_cell("pcf_stage", root=tmp_path)
 
 
+@pytest.mark.parametrize("count, centred", [(1, False), (2, False), (3, False), (4, True), (6, False), (8, True), (12, True)])
+def test_only_blocks_of_four_pairs_draw_a_common_centroid(count, centred):
+    assert generator.common_centroid(count) == centred
+    order = generator.centroid_order(count)
+    positions = {side: [slot for slot, p in enumerate(order) if p == side] for side in (True, False)}
+    assert (sum(positions[True]) / count == sum(positions[False]) / count) == centred
+
+
+@pytest.mark.parametrize("nx, name", [(1, "npn13G2_nx1"), (2, "npn13G2_nx2"), (10, "npn13G2_nx10")])
+def test_an_npn_of_each_nx_of_the_model_is_drawn(nx, name):
+    assert generator.variant("npn13G2", {"Nx": str(nx)}) == (name, {"Nx": nx, "le": "0.9u", "we": "0.07u"})
+
+
+@pytest.mark.parametrize("nx", ["0", "11", "two"])
+def test_an_npn_outside_the_model_raises(nx):
+    with pytest.raises(LayoutError, match="npn13G2"):
+        generator.variant("npn13G2", {"Nx": nx})
+
+
+def test_two_inputs_of_nx_2_a_side_lay_out(tmp_path):
+    from cedar_peak import netlist, sizing
+
+    (tmp_path / "cells").mkdir()
+    record = sizing.size(50, "pcf_stage", sizing.Point(q1=2, q1_nx=2, q3=4))
+    (tmp_path / "cells" / "pcf_stage.json").write_text(json.dumps(record))
+    (tmp_path / "cells" / "pcf_stage.spice").write_text(netlist.render(record, "test"))
+    assert build_cell("pcf_stage", root=tmp_path).is_file()
+    assert "npn13G2_nx2" in json.loads((tmp_path / "build" / "layout" / "pcf_stage" / "devices.json").read_text())["cells"]
+
+
 def test_two_builds_write_the_same_stream(built, tmp_path):
     # A second interpreter with another hash seed must write the stream byte for byte.
     import subprocess

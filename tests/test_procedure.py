@@ -24,7 +24,7 @@ ROWS = {
 
 def frontier_point(q1, offset, bandwidth, gain=14.0):
     return {
-        "q1": q1, "q2": 4, "q3": 4, "tail_ma": 4.0, "offset_slow_hot_mv": offset, "offset_gain_low_mv": offset,
+        "q1": q1, "q1_nx": 1, "q2": 4, "q3": 4, "tail_ma": 4.0, "offset_slow_hot_mv": offset, "offset_gain_low_mv": offset,
         "bw_slow_hot_ghz": bandwidth, "bw_gain_low_ghz": bandwidth + 0.5, "gain_gain_low_db": gain,
     }
 
@@ -63,14 +63,26 @@ def test_the_widest_point_is_chosen_when_none_meets_bandwidth(order):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_the_widest_point_within_the_offset_aim_is_chosen_in_either_order(order):
-    points = [frontier_point(2, 1.6, 24.0), frontier_point(4, 1.1, 21.0)]
+    points = [frontier_point(4, 1.6, 24.0), frontier_point(8, 1.1, 21.0)]
     chosen, wide = procedure.choose([points[index] for index in order], ROWS)
-    assert wide and chosen["q1"] == 2
+    assert wide and chosen["q1"] == 4
 
 
-@pytest.mark.parametrize("offset, q1", [(1.699, 2), (1.701, 4)])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_wider_point_that_is_no_common_centroid_gives_way_in_either_order(order):
+    points = [frontier_point(2, 1.35, 21.09) | {"q1_nx": 2}, frontier_point(4, 0.76, 20.95)]
+    chosen, wide = procedure.choose([points[index] for index in order], ROWS)
+    assert wide and chosen["q1"] == 4
+
+
+def test_no_point_drawn_as_a_common_centroid_stops_the_sizing():
+    with pytest.raises(SizingError, match="centroid check fails"):
+        procedure.choose([frontier_point(2, 1.0, 30.0), frontier_point(6, 1.0, 30.0)], ROWS)
+
+
+@pytest.mark.parametrize("offset, q1", [(1.699, 4), (1.701, 8)])
 def test_a_point_just_over_the_offset_aim_gives_way_to_one_within_it(offset, q1):
-    points = [frontier_point(2, offset, 24.0), frontier_point(4, 1.69, 21.0)]
+    points = [frontier_point(4, offset, 24.0), frontier_point(8, 1.69, 21.0)]
     chosen, _ = procedure.choose(points, ROWS)
     assert chosen["q1"] == q1
 
@@ -97,7 +109,7 @@ def frontier_text(*rows):
 
 def test_frontier_table_reads_back(tmp_path):
     path = tmp_path / "frontier.csv"
-    path.write_text(frontier_text("8,4,4,4.0,2.0,120.0,2.6,2.5,18.4,18.6,14.1,3.5,klayout-pex 0.11.1"))
+    path.write_text(frontier_text("8,1,4,4,4.0,2.0,120.0,2.6,2.5,18.4,18.6,14.1,3.5,3.4,klayout-pex 0.11.1"))
     points = procedure.load_frontier(path)
     assert points[0]["bw_gain_low_ghz"] == 18.6 and procedure.largest_offset(points[0]) == 2.6
 
@@ -107,7 +119,7 @@ def test_frontier_table_reads_back(tmp_path):
     [
         (None, "cannot be read"),
         ("q1,q2\n8,4\n", "line 1 is not the mark"),
-        (frontier_text("8,4,4,4.0,2.0,120.0,two,2.5,18.4,18.6,14.1,3.5,klayout-pex 0.11.1"), "is not a number"),
+        (frontier_text("8,1,4,4,4.0,2.0,120.0,two,2.5,18.4,18.6,14.1,3.5,3.4,klayout-pex 0.11.1"), "is not a number"),
         (frontier_text(), "holds no point"),
     ],
 )
@@ -282,8 +294,8 @@ def test_size_with_a_garbled_frontier_gives_one_line_and_writes_nothing(tmp_path
 
 
 def test_point_of_a_frontier_row_keeps_its_counts():
-    point = procedure.point_of(frontier_point(12, 2.0, 18.0) | {"q2": 6, "q3": 2, "tail_ma": 5.0})
-    assert dataclasses.astuple(point)[:4] == (12, 2, 6, 5.0)
+    point = procedure.point_of(frontier_point(12, 2.0, 18.0) | {"q1_nx": 2, "q2": 6, "q3": 2, "tail_ma": 5.0})
+    assert dataclasses.astuple(point)[:5] == (12, 2, 2, 6, 5.0)
 
 
 def test_a_seed_draws_from_the_mismatch_sections():

@@ -58,13 +58,17 @@ def test_cmim_side_against_hand_calculation():
 
 
 def test_committed_records_are_the_sizing_of_a_whole_ohm_and_whole_femtofarad_point():
+    # The sizing's ngspice runs add the self-heating table, which sizing.size alone does not draw up.
     pcf = json.loads((ROOT / "cells" / "pcf_stage.json").read_text())
-    counts = {"q1": pcf["q1"]["count"], "q3": pcf["q3"]["count"], "q2": pcf["q2"]["count"], "tail_ma": pcf["tail_ma"]}
+    heat = pcf.pop("self_heating")
+    counts = {"q1": pcf["q1"]["count"], "q1_nx": pcf["q1"]["nx"], "q3": pcf["q3"]["count"], "q2": pcf["q2"]["count"], "tail_ma": pcf["tail_ma"]}
     farad_ff = round(pcf["c"]["w_um"] * pcf["c"]["l_um"] * sizing.CMIM_FF_UM2)
     found = [ohm for ohm in range(40, 401) if sizing.size(50, "pcf_stage", sizing.Point(**counts, rc_ohm=float(ohm), c_ff=float(farad_ff))) == pcf]
     assert len(found) == 1
     point = sizing.Point(**counts, rc_ohm=float(found[0]), c_ff=float(farad_ff))
-    assert json.loads((ROOT / "cells" / "cdp_stage.json").read_text()) == sizing.size(50, "cdp_stage", point)
+    plain = json.loads((ROOT / "cells" / "cdp_stage.json").read_text())
+    assert set(plain.pop("self_heating")["rise_k"]) == set(heat["rise_k"])
+    assert plain == sizing.size(50, "cdp_stage", point)
 
 
 @pytest.mark.parametrize("path", [("q1", "count"), ("rc", "w_um"), ("vcas", "top"), ("layout",)])

@@ -56,6 +56,7 @@ ROW_LIMIT = 60000
 ENCLOSURE = 60
 EDGE = 5
 EMITTER_UP = 500
+NX_MOST = 10
 
 CUT_LIMIT = CUT_LIMIT_MA["Via1"]
 METAL1_NARROW = WIRE_LIMIT["Metal1"][1]
@@ -281,9 +282,9 @@ def variant(model, parameters):
     try:
         if model == "npn13G2":
             nx = int(parameters.get("Nx", "1"))
-            if nx != 1:
-                raise LayoutError(f"an npn13G2 with Nx={nx} is not drawn; the rows take Nx=1")
-            return "npn13G2_nx1", {"Nx": nx, "le": "0.9u", "we": "0.07u"}
+            if not 1 <= nx <= NX_MOST:
+                raise LayoutError(f"an npn13G2 with Nx={nx} is not drawn; the kit's model holds Nx from 1 to {NX_MOST}")
+            return f"npn13G2_nx{nx}", {"Nx": nx, "le": "0.9u", "we": "0.07u"}
         if model == "rppd":
             if int(parameters.get("b", "0")) != 0:
                 raise LayoutError("a bent rppd is not drawn; give b=0 and more segments")
@@ -327,6 +328,13 @@ def centroid_order(count):
     else:
         left = [index % 2 == 0 for index in range(count)]
     return left + [not one for one in reversed(left)]
+
+
+def common_centroid(count):
+    """Whether a centroid row of count pairs puts the p and n sides at the same mean slot."""
+    order = centroid_order(count)
+    sides = {side: [slot for slot, p in enumerate(order) if p == side] for side in (True, False)}
+    return sum(sides[True]) * len(sides[False]) == sum(sides[False]) * len(sides[True])
 
 
 class Planner:
