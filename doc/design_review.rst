@@ -25,8 +25,8 @@ First review
    * - 2
      - Offset and bandwidth do not both close at 125 C.
      - high
-     - The frontier study maps offset sigma against bandwidth and gain over the counts of Q1, Q2 and Q3 and the tail, on klayout-pex extractions of each point. No point meets both rows without the loop, so the stage gained the offset-cancellation loop. The study then mapped the stage with its loop over the count of Q1, and the sizing takes the widest point within the 1.7 mV aim, four Q1, four Q2 and four Q3 a side.
-     - "Offset and bandwidth frontier of pcf_stage", and the offset row of the sign-off run at every corner with 40 samples, met at 1.14 mV sigma at gain_low.
+     - The frontier study maps offset sigma against bandwidth and gain over the counts of Q1, Q2 and Q3 and the tail, on klayout-pex extractions of each point. No point meets both rows without the loop, so the stage gained the offset-cancellation loop. The study then mapped the stage with its loop over the count and Nx of Q1, and the sizing takes the widest point within the 1.7 mV aim whose Q1 count the layout draws as a common centroid, four Q1 of Nx=1, four Q2 and four Q3 a side.
+     - "Offset and bandwidth frontier of pcf_stage", and the offset row of the sign-off run at every corner with 40 samples, met at 1.06 mV sigma at gain_low.
    * - 3
      - Gain falls under 12 dB at gain_low with a fixed reference.
      - high
@@ -128,7 +128,7 @@ The fourth review read the plan's error amplifier in the offset loop, and entrie
    * - 12
      - A 1 mA correction pair alone gives a loop gain near 1 at gain_low, which halves the offset only to about 1.8 mV before the pair's own offset.
      - medium
-     - An error amplifier and a follower a side drive the correction pair. ``cedar-peak size`` measures the loop gain at every corner from the loaded operating point, as the ratio of the gain at 100 MHz to the gain at 1 Hz less one, and reports it in cells/sizing.md, from 3.75 at gain_low to 23.6 at peak_high on the schematic.
+     - An error amplifier and a follower a side drive the correction pair. ``cedar-peak size`` measures the loop gain at every corner from the loaded operating point, as the ratio of the gain at 100 MHz to the gain at 1 Hz less one, and reports it in cells/sizing.md, from 3.74 at gain_low to 23.3 at peak_high on the schematic.
      - The offset row at every corner with 40 samples in the sign-off run, the loop table of cells/sizing.md, and ``python3 tools/loop_hand.py``, which sets the loop gain at tt by hand against the ac bench.
    * - 14
      - Driving the correction pair's bases straight from the amplifier's loads, the amplifier's gain collapses on the pair's r_pi.
@@ -148,8 +148,8 @@ The fourth review read the plan's error amplifier in the offset loop, and entrie
    * - 17
      - One Q1 a side at 2 mA runs above the model's temperature range.
      - low
-     - None taken. Q1 stays at 0.5 mA an instance, four Nx=1 instances a side, and the sizing does not yet read the thermal node of each instance.
-     - Pending row ``unbuilt:check:thermal_rise``.
+     - ``cedar-peak size`` reads the thermal node of every npn13G2 at the hot corners and at every supply, and writes each group's largest rise into the record and cells/sizing.md. The 1 mA cascodes of the tail, the follower sinks and the correction tail take Nx=2, which lowered the largest rise from 13.4 K to 6.9 K. The frontier maps Q1's count and Nx with Q1's rise. The hot corners are themselves at 125 C, so no junction that dissipates can stay at or under 125 C, and the check reports without ending the sizing.
+     - ``tests/test_heating.py``, which holds the thermal node to the kit's rth times the dissipated power by hand at Nx=1 and Nx=4, and pending row ``unmet:check:thermal_rise`` with the hottest junction and three attempts ("Offset and bandwidth frontier of pcf_stage", Self-heating).
 
 Review of the built loop
 ------------------------
@@ -203,7 +203,7 @@ The plan has scipy.optimize search the model and ngspice confirm the chosen poin
 
 The plan's no-cascode fault in the views patches the netlist and layout generators. The layout generator routes its rows around the Q2 of the schematic, and with Q2 gone from the netlist it stopped on crossing verticals or on the Metal4 spacing of outn and c2p, which is a crash and no catch. The patch therefore leaves Q2 out of the layout alone, keeping the metal of its pins, and the committed schematic keeps Q2. The layout then differs from the schematic, so the sign-off keeps the labels c1 and c2 of the joined net readable for the dc bench.
 
-The sizing's checks of the plan cover equation (1), the V_CE window and the MOS stress. Entry 17 of the design review, from its reading of the error amplifier in the offset loop, also asks the sizing to check the thermal-node rise of each junction at the hot corners and to report it, which is not built yet and stands in pending row ``unbuilt:check:thermal_rise``.
+The sizing's checks of the plan cover equation (1), the V_CE window and the MOS stress, and a failed check ends the sizing. Entry 17 of the design review adds a check of each junction's thermal-node rise at the hot corners. That check reports and does not end the sizing, because at an ambient of 125 C any junction that dissipates passes the model's 125 C, so no record could be written. Its breach stands in pending row ``unmet:check:thermal_rise``.
 
 The plan's loop drives the correction pair's bases from the followers alone. Through the pair's C_mu and the followers' output resistance, the signal on the Q2 emitters then came back as collector current, about 76 fF more on each Q2 emitter, which damped the peaking of C and which the model of the PCF paper does not hold. The model rows failed at tt and slow_hot on the first sign-off run of the loop, by 27% of 1 dB. A 1 pF cap_cmim between the two bases removes that path in the signal band and adds a loop pole near 160 MHz.
 

@@ -36,9 +36,9 @@ Both cells have the ports below.
 
 | command | output |
 |---|---|
-| `cedar-peak size --source 50` | the sizing records cells/pcf_stage.json and cells/cdp_stage.json and the report cells/sizing.md, from the frontier table and the wiring of the last extraction |
+| `cedar-peak size --source 50` | the sizing records cells/pcf_stage.json and cells/cdp_stage.json, with each npn13G2 group's self-heating rise at the hot corners, and the report cells/sizing.md, from the frontier table and the wiring of the last extraction |
 | `cedar-peak wiring NETLIST` | cells/pcf_stage.wiring.csv, the lumped wiring capacitance of an extraction by Magic, for the sizing |
-| `cedar-peak frontier` | cells/frontier.csv, doc/frontier.svg and the table of doc/frontier.md, the offset and bandwidth frontier of the stage with its loop over the count of Q1 |
+| `cedar-peak frontier` | cells/frontier.csv, doc/frontier.svg and the table of doc/frontier.md, the offset and bandwidth frontier of the stage with its loop over the count and Nx of Q1 |
 | `cedar-peak netlist` | cells/pcf_stage.spice and cells/cdp_stage.spice from the records |
 | `cedar-peak layout` | build/gds/pcf_stage.gds and build/gds/cdp_stage.gds |
 | `cedar-peak devices --ic-ma 0.25 --vce 0.6 --corner tt` | gm, r_pi, C_pi, C_mu, C_CS, r_o and r_b of one npn13G2 instance, from ngspice |
@@ -125,6 +125,7 @@ The scripts in tools/ give second opinions and are run by hand.
 | `python3 tools/half_circuit.py FOLDER` | the model's half circuit as linear ngspice elements, for splitting the model's error |
 | `python3 tools/model_speed.py FOLDER` | the time of one model evaluation against one ngspice .ac run |
 | `python3 tools/node_orders.py FOLDER --bench BENCH` | the mismatch runs of one bench in a folder of signoff again on shuffled device orders of their netlist, and the runs that found no operating point |
+| `python3 tools/junction_attempts.py` | the hottest junction at the hot corners with the 1 mA cascodes at Nx of 1, 2 and 4, on the committed record |
 | `python3 tools/loop_hand.py` | the offset loop's gain and high-pass corner at tt by hand, from the operating point's gm and gpi, against the ac bench |
 
 ## Documents

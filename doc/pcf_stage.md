@@ -10,11 +10,11 @@ Nets are named by the half whose Q1 base they follow. The half driven by inp has
 |---|---|---|
 | input pair Q1 | npn13G2, four a side | inp, inn, c1p, c1n, tail |
 | cascode Q2 | npn13G2, four a side, bases on vcas | c1p, c1n, c2p, c2n |
-| load Rc | rppd, 146 ohm | vcc, c2p, c2n |
+| load Rc | rppd, 144 ohm | vcc, c2p, c2n |
 | follower Q3 | npn13G2, four a side | c2p, c2n, outn, outp |
-| feedback C | cap_cmim, 17 fF, pcf_stage only | outn to c1p, outp to c1n |
-| follower sink | rppd of 425 ohm, two npn13G2 cascodes, two sg13_lv_nmos | outn, sinkp, sinkdp and the same on the n side |
-| tail source | four npn13G2 cascodes, four sg13_lv_nmos | tail, taild |
+| feedback C | cap_cmim, 16 fF, pcf_stage only | outn to c1p, outp to c1n |
+| follower sink | rppd of 425 ohm, two npn13G2 cascodes of Nx=2, two sg13_lv_nmos | outn, sinkp, sinkdp and the same on the n side |
+| tail source | four npn13G2 cascodes of Nx=2, four sg13_lv_nmos | tail, taild |
 | mirror reference | one sg13_lv_nmos, diode connected | ibias |
 | cascode base reference | rppd from vcc, rppd and a diode-connected npn13G2 to vee, cap_cmim bypass | vb, vbd |
 | Vcas network | rppd from vcc, rppd and a diode-connected npn13G2 into the tail, cap_cmim bypass | vcas, vcasd |
@@ -22,7 +22,7 @@ Nets are named by the half whose Q1 base they follow. The half driven by inp has
 | error amplifier | npn13G2, eight a side, 20 uA tail, rppd loads from vcas through a tap | lpp, lpn, eae, eap, ean, shp, shn |
 | loop followers | npn13G2, two a side, base on the tap, collector fed from vcc through an rppd, 50 uA sink | shp, shn, fcp, fcn, fop, fon, fsp, fsn, fsdp, fsdn |
 | correction pair | npn13G2, four a side, 1 mA tail, collectors on the Q2 emitters, 1 pF cap_cmim between its bases | fop, fon, c1p, c1n, ce |
-| loop sources | an npn13G2 cascode on vb over an sg13_lv_nmos, for the amplifier and the correction tail | eae, ead, ce, ced |
+| loop sources | an npn13G2 cascode on vb over an sg13_lv_nmos, for the amplifier and for the correction tail, whose cascode is of Nx=2 | eae, ead, ce, ced |
 
 The values come from cells/pcf_stage.json, which `cedar-peak size --source 50` writes. The figures in this table are rounded from the record.
 
@@ -44,7 +44,7 @@ Every source of the loop is a leg of the ibias mirror under an npn13G2 cascode o
 
 The loop's levels follow from four V_BE. The amplifier's emitters sit one V_BE under the outputs, its tap 0.16 V under vcas, the followers one V_BE under the tap and the correction emitters one V_BE lower. Because vcas and the outputs both follow vcc and the output common mode, the loop's V_CE stay within 0.4 V to 1.4 V at every corner and supply.
 
-The sizing measures the loop's figures (Sizing, below). Its report, cells/sizing.md, gives the loop gain, the ratio of the gain at 100 MHz to the gain at 1 Hz less one, from 3.75 at gain_low to 23.6 at peak_high, and the high-pass corner at every corner. A larger tap drop raises the loop gain at every corner alike, and the crossover at peak_high limits it, because the loop gain spreads about sixfold from gain_low to peak_high with temperature and the resistor corners. The tap drop of 0.16 V was taken after 40-sample runs of the offset bench on the schematic at gain_low, on the working tree before commit 07f84b6, gave 1.29 mV with a tap drop of 0.11 V and 0.76 mV with 0.16 V.
+The sizing measures the loop's figures (Sizing, below). Its report, cells/sizing.md, gives the loop gain, the ratio of the gain at 100 MHz to the gain at 1 Hz less one, from 3.74 at gain_low to 23.3 at peak_high, and the high-pass corner at every corner. A larger tap drop raises the loop gain at every corner alike, and the crossover at peak_high limits it, because the loop gain spreads about sixfold from gain_low to peak_high with temperature and the resistor corners. The tap drop of 0.16 V was taken after 40-sample runs of the offset bench on the schematic at gain_low, on the working tree before commit 07f84b6, gave 1.29 mV with a tap drop of 0.11 V and 0.76 mV with 0.16 V.
 
 `python3 tools/loop_hand.py` computes the loop gain at tt by hand, as the filter's division into the amplifier's input resistance times the amplifier's gm times the tap resistance times the correction pair's gm times Rc, with each gm and gpi read from the schematic's operating point, and the high-pass corner as the filter's pole times the square root of (1 + L) squared less two. On the tree of commit 07f84b6 it gave 11.4 by hand against 10.1 from the ac bench, 13% high, since the hand product leaves out the followers and Q3, whose gains fall just short of one, and 0.487 MHz against 0.455 MHz for the corner.
 
@@ -54,20 +54,21 @@ The sizing measures the loop's figures (Sizing, below). Its report, cells/sizing
 
 | step | rule | result |
 |---|---|---|
-| counts and tail | from the frontier table cells/frontier.csv, the points that meet the gain row at gain_low and the bandwidth row at slow_hot and gain_low on klayout-pex's netlist, then the widest whose offset sigma at 125 C is within the 1.7 mV aim | four Q1, four Q2 and four Q3 a side, 4 mA tail, 2 mA a follower |
-| Rc | the least whole ohm that gives the gain row and 0.5 dB at gain_low, by scipy's brentq on the ac bench | 146 ohm |
+| counts and tail | from the frontier table cells/frontier.csv, the points whose Q1 count the layout draws as a common centroid and that meet the gain row at gain_low and the bandwidth row at slow_hot and gain_low on klayout-pex's netlist, then the widest whose offset sigma at 125 C is within the 1.7 mV aim | four Q1 of Nx=1, four Q2 and four Q3 a side, 4 mA tail, 2 mA a follower |
+| Rc | the least whole ohm that gives the gain row and 0.5 dB at gain_low, by scipy's brentq on the ac bench | 144 ohm |
 | dc checks | equation (1), the V_CE window and the MOS stress, biased and with ibias at zero, and the supply current, at every corner and at 3.135 V, 3.3 V and 3.465 V | every check holds |
-| C | the largest whole fF whose peaking at peak_high stays under 0.8 dB, by bisection, then the largest of those whose overshoot there stays under 15% | 17 fF |
-| loop corner | the high-pass corner of the ac bench's second sweep at every corner, at or under 1 MHz | 0.80 MHz at fast_cold at most |
-| loop crossover | the dominant pole by hand times the square root of L squared less one at the corner of largest L, at or under 1 MHz | 0.751 MHz at peak_high |
+| C | the largest whole fF whose peaking at peak_high stays under 0.8 dB, by bisection, then the largest of those whose overshoot there stays under 15% | 16 fF |
+| loop corner | the high-pass corner of the ac bench's second sweep at every corner, at or under 1 MHz | 0.79 MHz at fast_cold at most |
+| loop crossover | the dominant pole by hand times the square root of L squared less one at the corner of largest L, at or under 1 MHz | 0.741 MHz at peak_high |
 | loop stability | the ringing of the loop bench at the corner of largest L, under 10% | 0.035% |
-| correction range | three sigma of the uncorrected offset at gain_low, 3.61 mV, held at the input, where the correction pair must keep half of its gm | 35% of its tail steered, 87% of its gm left |
+| correction range | three sigma of the uncorrected offset at gain_low, 3.61 mV, held at the input, where the correction pair must keep half of its gm | 35% of its tail steered, 88% of its gm left |
+| junction | the largest thermal-node rise of each npn13G2 group at slow_hot and gain_low and at every supply, against the model's 125 C, reported without ending the sizing | 131.9 C at XQSn0, and every group over 125 C |
 
 The current budget is the architecture's, 8.0 mA of core current shared between the tail and the two followers, with the 100 uA of ibias and the bias networks on top, under the 10 mA row. The frontier's points all hold 8.0 mA of core current. Equation (1) of the PCF paper, V_OUT = V_IN for a cascade of identical stages, is checked as the difference between each follower output and the Q1 base of its half, within 10 mV, with the input at the stage's own output common mode. The dc checks read the node voltages of every npn13G2 and sg13_lv_nmos instance of the schematic, so a failure names its device. They run before C is chosen, since C does not move the operating point, and again on both final records. A failed check ends the command with one line that names the check, the corner, the supply and the device, and writes no record.
 
-Without the loop no point of the frontier met the offset row and the bandwidth row together, and the stage gained the offset-cancellation loop. With the loop the frontier's residual offset stays within the 1.7 mV aim at every point, so the sizing takes the widest point, four Q1 a side. "Offset and bandwidth frontier of pcf_stage" gives both tables and the decision.
+Without the loop no point of the frontier met the offset row and the bandwidth row together, and the stage gained the offset-cancellation loop. With the loop the frontier's residual offset stays within the 1.7 mV aim at every point but one, and the sizing takes the widest point whose Q1 count the layout draws as a common centroid, four Q1 of Nx=1 a side. The report gives the gain at gain_low with the lumped wiring, 12.47 dB, where the search for Rc runs without it. "Offset and bandwidth frontier of pcf_stage" gives both tables and the decision.
 
-The wiring table has to come from the layout of the chosen point. The sizing was therefore run three times, with `cedar-peak size` and `cedar-peak wiring` on the netlist of `signoff sim signoff/pcf_stage.toml ac --corner peak_high` in turn, on the tree that became commit 7960867. The first run, on the wiring of the eight-Q1 layout, chose 17 fF, which peaked 0.968 dB at peak_high on Magic's extraction. The wiring of that four-Q1 layout gave 16 fF, and the wiring of the 16 fF layout gave the same record again. The lumped wiring underestimates the peaking of the extraction by about 0.1 dB, which the 0.8 dB target leaves room for under the 1.0 dB row. The stage with its loop took the same steps three times on the working tree before commit 07f84b6. The wiring of the loop's first layout gave 18 fF, which peaked 0.723 dB at peak_high on Magic's extraction. With the capacitor between the correction pair's bases added, the first run chose 17 fF, which peaked 0.979 dB there, and the wiring of the 17 fF layout gave the same record again, at 0.809 dB.
+The wiring table has to come from the layout of the chosen point. The sizing was therefore run three times, with `cedar-peak size` and `cedar-peak wiring` on the netlist of `signoff sim signoff/pcf_stage.toml ac --corner peak_high` in turn, on the tree that became commit 7960867. The first run, on the wiring of the eight-Q1 layout, chose 17 fF, which peaked 0.968 dB at peak_high on Magic's extraction. The wiring of that four-Q1 layout gave 16 fF, and the wiring of the 16 fF layout gave the same record again. The lumped wiring underestimates the peaking of the extraction by about 0.1 dB, which the 0.8 dB target leaves room for under the 1.0 dB row. The stage with its loop took the same steps three times on the working tree before commit 07f84b6. The wiring of the loop's first layout gave 18 fF, which peaked 0.723 dB at peak_high on Magic's extraction. With the capacitor between the correction pair's bases added, the first run chose 17 fF, which peaked 0.979 dB there, and the wiring of the 17 fF layout gave the same record again, at 0.809 dB. With the cascodes of Nx=2, on the working tree before commit 4f5f4c8, the first run on the wiring of a two-Q1 layout chose 17 fF, which peaked 0.816 dB at peak_high on Magic's extraction. The wiring of that layout gave 16 fF, at 0.640 dB, and the wiring of the 16 fF layout gave the same record again.
 
 ## Layout
 
@@ -75,7 +76,7 @@ The wiring table has to come from the layout of the chosen point. The sizing was
 
 The rows run from the bottom as follows. Two rows hold the sg13_lv_nmos sources with their substrate taps, and the row of bias npn13G2 cascodes and diodes sits under the Q1 row. The correction pair shares the Q1 row, in a common centroid of its own at the row's ends with two dummies at each end, so that its collectors meet c1p and c1n in the one gap between the Q1 and Q2 rows. Q2 and Q3 follow. Above them the filter row holds the 5 pF filter capacitor on the axis, the follower sink resistors beside it and the two filter strings outward, and the error amplifier has a common-centroid row of its own with two dummies at each end. The top row holds the bias passives, the amplifier's loads and the loop's followers. Every second segment of an rppd string stands upside down, so that neighbouring heads meet at one end and join by a Metal1 strap, which carries the label of the inner node.
 
-The loop made the cell 42,513 um2 against 22,217 um2 before it, and c1p and c1n now run about 119 um against 65 um, because the correction pair sits at the ends of the Q1 row.
+The loop made the cell 42,513 um2 against 22,217 um2 before it, and the cascodes of Nx=2 made it 42,700 um2. c1p and c1n now run about 119 um against 65 um, because the correction pair sits at the ends of the Q1 row.
 
 Each signal net stays in the one routing gap between the rows that it joins, and none uses a side spine. Q2 sits under the Q3 of its half, and its collector rises at its middle into the gap under the Q3 row. Each Rc stands upside down in the Q3 row beside the vertical axis, with its vcc head next to the supply strap above. Each C sits at the outer end of the Q2 row, and tail runs on Metal3 over the Q1 emitters. The first layout routed every net through channels and side spines, and the wiring on c2p and c2n alone cost 4.5 GHz at slow_hot. The routing attempts below were each run with `signoff run signoff/pcf_stage.toml --only drc,lvs,pex,spec` at C of 11 fF, and the capacitance is the sum of the extracted wiring on the net.
 
@@ -192,26 +193,28 @@ The load stage has its own supply and ibias. The input common mode follows the s
 
 ## Results
 
-The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `signoff run signoff/pcf_stage.toml` on the tree of the commit that moved the dc bench's standby point to the end of its sweep, which follows commit 4aecc7c and differs from 07f84b6 only there. That run ended SIGNOFF OPEN. It passed drc, lvs, pex, rebuilt and lock for both cells, caught all five faults, and met every row of the specification but those of the unwritten neighbour bench, with every one of the 400 mismatch runs of the psrr and offset benches finding its operating point.
+The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `signoff run signoff/pcf_stage.toml` on the working tree that became commit 4f5f4c8. That run ended SIGNOFF OPEN. It passed drc, lvs, pex, rebuilt and lock for both cells, caught all five faults, and met every row of the specification but those of the unwritten neighbour bench, with every one of the 400 mismatch runs of the psrr and offset benches finding its operating point on the first rung of the solver ladder.
 
 | figure | unit | tt | slow_hot | fast_cold | gain_low | peak_high |
 |---|---|---|---|---|---|---|
-| gain | dB | 15.9 | 14.2 | 17.4 | 12.7 | 18.9 |
-| bandwidth | GHz | 29.2 | 22.6 | 36.5 | 23.2 | 35.3 |
-| peaking | dB | 0.213 | 0.146 | 0.2 | 0.00077 | 0.809 |
-| supply current | mA | 8.86 | 8.54 | 9.05 | 8.68 | 8.97 |
-| least V_CE | V | 0.634 at 3.135 V | 0.661 at 3.135 V | 0.508 at 3.135 V | 0.643 at 3.135 V | 0.463 at 3.135 V |
-| largest V_CE | V | 1.2 at 3.465 V | 1.2 at 3.465 V | 1.22 at 3.465 V | 1.27 at 3.465 V | 1.28 at 3.465 V |
-| MOS stress | V | 0.598 at 3.465 V | 0.581 at 3.465 V | 0.599 at 3.465 V | 0.592 at 3.465 V | 0.587 at 3.465 V |
-| MOS stress, ibias at zero | V | 0.929 at 3.465 V | 0.976 at 3.465 V | 0.866 at 3.465 V | 0.988 at 3.465 V | 0.856 at 3.465 V |
-| least PSRR of the samples | dB | 41.9 of 40 | 45.5 of 40 | 38.9 of 40 | 45.3 of 40 | 39 of 40 |
-| offset sigma | mV | 0.411 | 0.901 | 0.217 | 1.14 | 0.165 |
-| overshoot | % | 9.73 | 8.77 | 9.49 | 5.53 | 14.4 |
-| loop's high-pass corner | MHz | 0.458 | 0.242 | 0.823 | 0.263 | 0.778 |
-| ringing of the loop's recovery | % | 0.0651 | 0.103 | 0.0394 | 0.107 | 0.0374 |
+| gain | dB | 15.8 | 14.1 | 17.3 | 12.7 | 18.8 |
+| bandwidth | GHz | 29.6 | 22.9 | 36.8 | 23.3 | 35.7 |
+| peaking | dB | 0.0807 | 0.0103 | 0.0676 | 0 | 0.64 |
+| supply current | mA | 8.97 | 8.71 | 9.13 | 8.83 | 9.06 |
+| least V_CE | V | 0.6 at 3.135 V | 0.666 at 3.135 V | 0.484 at 3.135 V | 0.647 at 3.135 V | 0.44 at 3.135 V |
+| largest V_CE | V | 1.2 at 3.465 V | 1.19 at 3.465 V | 1.22 at 3.465 V | 1.26 at 3.465 V | 1.28 at 3.465 V |
+| MOS stress | V | 0.602 at 3.465 V | 0.581 at 3.465 V | 0.6 at 3.465 V | 0.602 at 3.465 V | 0.588 at 3.465 V |
+| MOS stress, ibias at zero | V | 0.928 at 3.465 V | 0.975 at 3.465 V | 0.865 at 3.465 V | 0.988 at 3.465 V | 0.855 at 3.465 V |
+| least PSRR of the samples | dB | 42.6 of 40 | 46 of 40 | 39.7 of 40 | 44.8 of 40 | 39.8 of 40 |
+| offset sigma | mV | 0.408 | 0.851 | 0.224 | 1.06 | 0.175 |
+| overshoot | % | 9.09 | 7.68 | 9.42 | 4.49 | 14.1 |
+| loop's high-pass corner | MHz | 0.448 | 0.24 | 0.809 | 0.261 | 0.761 |
+| ringing of the loop's recovery | % | 0.0605 | 0.1 | 0.0381 | 0.104 | 0.0319 |
 
-The offset row is met at every corner with the loop, at 1.14 mV sigma at gain_low, against 4.35 mV without it at commit 7960867. The extracted offset lies about 50% above the schematic's 0.76 mV at gain_low, where it lay 23% above it without the loop, and the cause is not known. The loop costs the PSRR row most of its margin, from 54.6 dB to 38.9 dB at the least sample, still over the 25 dB row, and the bandwidth at slow_hot falls from 23.9 GHz to 22.6 GHz. The supply current rises by about 1 mA, to 9.05 mA at fast_cold. The model rows are met at every corner, with the figures in "Small-signal model of the PCF stage". The neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 42,513 um2 of bounding box against 20,000 um2.
+The offset row is met at every corner with the loop, at 1.06 mV sigma at gain_low, against 4.35 mV without it at commit 7960867. The extracted offset lies about 40% above the schematic's 0.76 mV at gain_low, where it lay 23% above it without the loop, and the cause is not known. The loop costs the PSRR row most of its margin, from 54.6 dB to 39.7 dB at the least sample, still over the 25 dB row. The supply current rises by about 1 mA with the loop, to 9.13 mA at fast_cold. The model rows are met at every corner, with the figures in "Small-signal model of the PCF stage". The neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 42,700 um2 of bounding box against 20,000 um2.
+
+The previous stage, with the 1 mA cascodes of Nx=1 and C of 17 fF, gave 22.6 GHz at slow_hot, 1.14 mV of offset sigma at gain_low, 0.809 dB of peaking at peak_high and a least PSRR of 38.9 dB at fast_cold, in `signoff run signoff/pcf_stage.toml` on the tree of the commit that followed commit 4aecc7c and moved the dc bench's standby point to the end of its sweep.
 
 With the sign-off's solver settings, `signoff run signoff/pcf_stage.toml --only spec` on the tree of commit 32441d7 found every operating point of its 400 mismatch runs. `python3 tools/node_orders.py FOLDER --bench offset --orders 0 9 10 11` and `--bench psrr --orders 0 1 2 3`, with FOLDER a copy of that run's build/signoff/pcf_stage, found the operating point in all 800 runs of each, and order 0 gave the figures of the sign-off run to the last digit. Its order 1 writes the same netlist as order 1 at commit 71a3615, so it holds the four psrr runs that failed there, and they now converge.
 
-The start-up deck was run by hand on the schematic of the same tree at every corner, with seed 28, the sample of the largest offset at gain_low in the sign-off's offset runs, and with seed 6. The loop settled within 0.5 mV of its final output offset by 4.6 us at slow_hot and 4.1 us at gain_low with seed 28, and by 5.2 us at slow_hot with seed 6, at most 2.2 us after ibias reached 100 uA, and the output's span after the ramp was at most 14.9 mV, at slow_hot with seed 6.
+The start-up deck was run on the schematic at every corner with the mismatch sample of the largest offset at gain_low in the sign-off's offset runs, sample 32, by `python3 -m cedar_peak bench benches/startup.sp --figures final_mv settle_us excursion_mv --netlist cells/pcf_stage.spice --header build/signoff/pcf_stage/spec/offset/CORNER_sample_32/header.spice --folder build/startup/CORNER` after the sign-off run of commit 4f5f4c8. The loop settled within 0.5 mV of its final output offset by 3.4 us to 4.9 us, at most 1.95 us after ibias reached 100 uA, the latest at slow_hot, and the output's span after the ramp was at most 7.8 mV, at slow_hot. The stage before the cascodes of Nx=2 settled by 5.2 us at most in the same deck with seeds 28 and 6.
