@@ -46,6 +46,7 @@ SUPPLIES = (3.135, 3.3, 3.465)
 
 # The kit's npn13G2 model holds from -40 C to 125 C, and its thermal node carries each junction's rise in kelvin.
 JUNCTION_MAX_C = 125.0
+
 GAIN_CORNER = "gain_low"
 BANDWIDTH_CORNER = "slow_hot"
 PEAKING_CORNER = "peak_high"
@@ -493,6 +494,14 @@ def junction_findings(heat):
     return sorted(found, key=lambda finding: -finding.value)
 
 
+def judge_heat(heat):
+    """The junction breaches, which end the sizing where the hottest ambient lies under the limit and could be held."""
+    found = junction_findings(heat)
+    if found and max(one.ambient_c for one in heat.values()) < JUNCTION_MAX_C:
+        raise SizingError(found[0].describe())
+    return found
+
+
 def worst(found):
     """The first check in the order of the findings, and its largest breach."""
     order = ("equation (1)", "headroom", "breakdown", "mos stress", "standby stress", "supply current")
@@ -562,6 +571,7 @@ def size(source_ohm, folder, frontier=FRONTIER, wiring=None, limits_path=corners
     for cell, record in records.items():
         confirm(record, folder / "confirm" / cell, rows)
         heat[cell] = self_heating(record, folder / "heat" / cell)
+        judge_heat(heat[cell])
         record["self_heating"] = {
             "ambient_c": next(iter(heat[cell].values())).ambient_c,
             "rise_k": {group: round(one.rise_k, 2) for group, one in sorted(heat[cell].items())},
@@ -602,11 +612,13 @@ def report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot, l
     lines += [f"| {name} | {values['loop_gain']:.3g} | {values['hp_mhz']:.3g} |" for name, values in loop.corners.items()]
 
     # self-heating at the hot corners
-    breaches = junction_findings(heat)
+    breaches = judge_heat(heat)
+    ambient = max(one.ambient_c for one in heat.values())
     lines += [
         "",
         f"The junction check takes each npn13G2 group's largest rise at the hot corners and {', '.join(f'{vdd:g}' for vdd in SUPPLIES)} V. "
-        f"It reports and does not end the sizing, because at an ambient of {JUNCTION_MAX_C:g} C every junction that dissipates passes the model's {JUNCTION_MAX_C:g} C.",
+        f"It ends the sizing only where the ambient lies under the model's {JUNCTION_MAX_C:g} C, since at an ambient of {ambient:g} C "
+        "every junction that dissipates passes it.",
         "",
         "| group | Nx | rise (K) | junction (C) | where |",
         "|---|---|---|---|---|",

@@ -148,7 +148,7 @@ The fourth review read the plan's error amplifier in the offset loop, and entrie
    * - 17
      - One Q1 a side at 2 mA runs above the model's temperature range.
      - low
-     - ``cedar-peak size`` reads the thermal node of every npn13G2 at the hot corners and at every supply, and writes each group's largest rise into the record and cells/sizing.md. The 1 mA cascodes of the tail, the follower sinks and the correction tail take Nx=2, which lowered the largest rise from 13.4 K to 6.9 K. The frontier maps Q1's count and Nx with Q1's rise. The hot corners are themselves at 125 C, so no junction that dissipates can stay at or under 125 C, and the check reports without ending the sizing.
+     - ``cedar-peak size`` reads the thermal node of every npn13G2 at the hot corners and at every supply, and writes each group's largest rise into the record and cells/sizing.md. The 1 mA cascodes of the tail, the follower sinks and the correction tail take Nx=2, which lowered the largest rise from 13.4 K to 6.9 K. The frontier maps Q1's count and Nx with Q1's rise. The hot corners are themselves at 125 C, so no junction that dissipates can stay at or under 125 C, and the check ends the sizing only at an ambient under 125 C.
      - ``tests/test_heating.py``, which holds the thermal node to the kit's rth times the dissipated power by hand at Nx=1 and Nx=4, and pending row ``unmet:check:thermal_rise`` with the hottest junction and three attempts ("Offset and bandwidth frontier of pcf_stage", Self-heating).
 
 Review of the built loop
@@ -203,7 +203,7 @@ The plan has scipy.optimize search the model and ngspice confirm the chosen poin
 
 The plan's no-cascode fault in the views patches the netlist and layout generators. The layout generator routes its rows around the Q2 of the schematic, and with Q2 gone from the netlist it stopped on crossing verticals or on the Metal4 spacing of outn and c2p, which is a crash and no catch. The patch therefore leaves Q2 out of the layout alone, keeping the metal of its pins, and the committed schematic keeps Q2. The layout then differs from the schematic, so the sign-off keeps the labels c1 and c2 of the joined net readable for the dc bench.
 
-The sizing's checks of the plan cover equation (1), the V_CE window and the MOS stress, and a failed check ends the sizing. Entry 17 of the design review adds a check of each junction's thermal-node rise at the hot corners. That check reports and does not end the sizing, because at an ambient of 125 C any junction that dissipates passes the model's 125 C, so no record could be written. Its breach stands in pending row ``unmet:check:thermal_rise``.
+The sizing's checks of the plan cover equation (1), the V_CE window and the MOS stress, and a failed check ends the sizing. Entry 17 of the design review adds a check of each junction's thermal-node rise at the hot corners. That check ends the sizing only where the hottest ambient lies under 125 C, because at an ambient of 125 C any junction that dissipates passes the model's 125 C, and no record could be written. Its breach stands in pending row ``unmet:check:thermal_rise``.
 
 The plan's loop drives the correction pair's bases from the followers alone. Through the pair's C_mu and the followers' output resistance, the signal on the Q2 emitters then came back as collector current, about 76 fF more on each Q2 emitter, which damped the peaking of C and which the model of the PCF paper does not hold. The model rows failed at tt and slow_hot on the first sign-off run of the loop, by 27% of 1 dB. A 1 pF cap_cmim between the two bases removes that path in the signal band and adds a loop pole near 160 MHz.
 

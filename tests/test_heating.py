@@ -45,6 +45,21 @@ def test_a_junction_just_past_125_c_is_found(rise, caught):
         assert found[0].value == pytest.approx(125.01)
 
 
+@pytest.mark.parametrize("rise, caught", [(4.99, False), (5.01, True)])
+def test_a_junction_past_125_c_under_a_cooler_ambient_ends_the_sizing(rise, caught):
+    heat = procedure.hottest([(WARM, {"XQ2p0": rise, "XQ1p0": 1.0})])
+    if caught:
+        with pytest.raises(procedure.SizingError, match="^junction check fails at warm, 3.3 V: XQ2p0 has 125.01 C"):
+            procedure.judge_heat(heat)
+    else:
+        assert procedure.judge_heat(heat) == []
+
+
+def test_a_junction_past_125_c_at_an_ambient_of_125_c_is_reported():
+    found = procedure.judge_heat(procedure.hottest([(HOT, {"XQ1p0": 3.5, "XQT0": 6.8})]))
+    assert [finding.device for finding in found] == ["XQT0", "XQ1p0"]
+
+
 def test_no_rise_at_125_c_passes_and_any_rise_fails():
     assert procedure.junction_findings(procedure.hottest([(HOT, {"XQ1p0": 0.0})])) == []
     assert len(procedure.junction_findings(procedure.hottest([(HOT, {"XQ1p0": 0.01})]))) == 1

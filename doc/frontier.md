@@ -112,7 +112,7 @@ The second run, at commit 07f84b6, held every npn13G2 at Nx=1 and gave 20.53 GHz
 
 ## Self-heating
 
-The kit's npn13G2 model holds from -40 C to 125 C, and entry 17 of "Design review findings" asks that every junction stay at or under 125 C at the hot corners. The hot corners, slow_hot and gain_low, are themselves at 125 C, so every junction that dissipates passes 125 C, and no bias meets that row. The thermal node of the model carries the rise over the ambient, which is the model's rth times the dissipated power, with rth = 3.26 kK/W times (4/Nx) to the power 0.9. `cedar-peak size` reads that node for every npn13G2 at the hot corners and at 3.135 V, 3.3 V and 3.465 V, writes each group's largest rise into the record, and lists the groups in cells/sizing.md. The breach does not end the sizing, and stands in signoff/pending as unmet. tests/test_heating.py holds that reading to a hand calculation. One npn13G2 at 1 mA and 125 C, with its collector at 1.6 V, rises 16.54 K at Nx=1 and 4.51 K at Nx=4, and the kit's rth times the power at its terminals gives the same to within 0.1%.
+The kit's npn13G2 model holds from -40 C to 125 C, and entry 17 of "Design review findings" asks that every junction stay at or under 125 C at the hot corners. The hot corners, slow_hot and gain_low, are themselves at 125 C, so every junction that dissipates passes 125 C, and no bias meets that row. The thermal node of the model carries the rise over the ambient, which is the model's rth times the dissipated power, with rth = 3.26 kK/W times (4/Nx) to the power 0.9. `cedar-peak size` reads that node for every npn13G2 at the hot corners and at 3.135 V, 3.3 V and 3.465 V, writes each group's largest rise into the record, and lists the groups in cells/sizing.md. The check ends the sizing only where the hot corners lie under 125 C, where a junction could be held. At 125 C it reports the breach, which stands in signoff/pending as unmet. tests/test_heating.py holds that reading to a hand calculation. One npn13G2 at 1 mA and 125 C, with its collector at 1.6 V, rises 16.54 K at Nx=1 and 4.51 K at Nx=4, and the kit's rth times the power at its terminals gives the same to within 0.1%.
 
 Q1's rise depends on its power per emitter, so four Q1 of Nx=1 at 0.5 mA each rise 3.56 K and two of Nx=2 at 1 mA rise 3.81 K, as the frontier's table gives. The hottest devices are the 1 mA cascodes of the tail, the follower sinks and the correction tail. `python3 tools/junction_attempts.py` sizes those three groups at Nx of 1, 2 and 4 on the committed record, runs the same reading, and prints the hottest device of each attempt. On the tree of commit 4f5f4c8 it gave the following.
 

@@ -62,7 +62,7 @@ The sizing measures the loop's figures (Sizing, below). Its report, cells/sizing
 | loop crossover | the dominant pole by hand times the square root of L squared less one at the corner of largest L, at or under 1 MHz | 0.741 MHz at peak_high |
 | loop stability | the ringing of the loop bench at the corner of largest L, under 10% | 0.035% |
 | correction range | three sigma of the uncorrected offset at gain_low, 3.61 mV, held at the input, where the correction pair must keep half of its gm | 35% of its tail steered, 88% of its gm left |
-| junction | the largest thermal-node rise of each npn13G2 group at slow_hot and gain_low and at every supply, against the model's 125 C, reported without ending the sizing | 131.9 C at XQSn0, and every group over 125 C |
+| junction | the largest thermal-node rise of each npn13G2 group at slow_hot and gain_low and at every supply, against the model's 125 C, which ends the sizing only at an ambient under 125 C | 131.9 C at XQSn0, and every group over 125 C |
 
 The current budget is the architecture's, 8.0 mA of core current shared between the tail and the two followers, with the 100 uA of ibias and the bias networks on top, under the 10 mA row. The frontier's points all hold 8.0 mA of core current. Equation (1) of the PCF paper, V_OUT = V_IN for a cascade of identical stages, is checked as the difference between each follower output and the Q1 base of its half, within 10 mV, with the input at the stage's own output common mode. The dc checks read the node voltages of every npn13G2 and sg13_lv_nmos instance of the schematic, so a failure names its device. They run before C is chosen, since C does not move the operating point, and again on both final records. A failed check ends the command with one line that names the check, the corner, the supply and the device, and writes no record.
 
@@ -145,9 +145,9 @@ The earlier stage of eight Q1 a side, at commit 255caa4, met the bandwidth row o
 
 `cedar-peak currents CELL` holds every contact group, via group, wire and rppd body of build/gds/CELL.gds to the limits of the SG13G2 Process Specification, Sections 2.15 and 2.8. It takes the branch currents from an operating point of the klayout-pex netlist in the dc bench at 3.465 V at every corner, with a probe of 1 ohm in series with every device terminal, and holds each branch at its largest current. An sg13_lv_nmos is probed only on the side away from its bulk, since a probe in its source degenerates the mirror, and its other side carries the opposite current. A net's current is parted over its via groups by Kirchhoff's current law, or as a network of 9 ohm a cut where the net has loops. A drawn wire carries the running sum of its flows along its length. The report, build/currents/CELL/report.md, gives every element with its margin, and the command fails on any violation. `make currents` runs it on both cells in CI.
 
-With the offset loop, at commit 07f84b6, the least margin is 8.1% on pcf_stage and 8.0% on cdp_stage, on the Metal1 of c2p beside an Rc head at fast_cold, since each Rc now carries 2.5 mA, and no element exceeds its limit. At commit 7960867, before the loop, it was 16.5% and 16.6%, at the contact group of tail. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries a shunt of 1e12 ohm at every node, then 1e11 ohm, then no shunt, and the report names the setting that converged at each corner. Each setting runs at a relative tolerance of 1e-4, because the check holds the probed currents of every net to 1e-4 of their sum, and at ngspice's default of 1e-3 the probes of a follower sink of cdp_stage at gain_low disagreed by 0.4 uA in 1.84 mA. The shunt of 1e12 ohm comes first since the extraction of commit 65d6e47, on which `.options klu` alone failed at tt and slow_hot of pcf_stage only after about 54 s of gmin and source stepping each, while the shunt converged at all five corners in 11 s to 22 s. With that order `make currents` on the tree of commit 0d27241 took 56 s of wall time and 222 s of processor time for both cells on eight cores, where pcf_stage alone had taken 156 s and 347 s in the old order, and the least margin was 8.0% on each cell.
+With the offset loop, at commit 07f84b6, the least margin was 8.1% on pcf_stage and 8.0% on cdp_stage, on the Metal1 of c2p beside an Rc head at fast_cold, since each Rc now carries 2.5 mA. With the cascodes of Nx=2, `make currents` on the tree of commit 4f5f4c8 gave 7.2% on both cells at the same wire, and no element exceeds its limit. At commit 7960867, before the loop, it was 16.5% and 16.6%, at the contact group of tail. The limits are given for 105 C and the hot corners reach 125 C. KLU's operating point of these netlists fails from the zero start at some corners, and which corners fail changes with klayout-pex's node order from run to run. The check therefore tries a shunt of 1e12 ohm at every node, then 1e11 ohm, then no shunt, and the report names the setting that converged at each corner. Each setting runs at a relative tolerance of 1e-4, because the check holds the probed currents of every net to 1e-4 of their sum, and at ngspice's default of 1e-3 the probes of a follower sink of cdp_stage at gain_low disagreed by 0.4 uA in 1.84 mA. The shunt of 1e12 ohm comes first since the extraction of commit 65d6e47, on which `.options klu` alone failed at tt and slow_hot of pcf_stage only after about 54 s of gmin and source stepping each, while the shunt converged at all five corners in 11 s to 22 s. With that order `make currents` on the tree of commit 0d27241 took 56 s of wall time and 222 s of processor time for both cells on eight cores, where pcf_stage alone had taken 156 s and 347 s in the old order, and the least margin was 8.0% on each cell.
 
-`python3 tools/currents_schematic.py pcf_stage` runs the same probes on the schematic at tt and sets each branch of the extracted netlist beside it. At commit 7960867 the follower sinks lie farthest from the schematic, at 1.863 mA and 1.879 mA on klayout-pex's netlist against 1.95 mA, 4.4% and 3.6% low, and the tail at 3.85 mA against 3.90 mA. The supply current at tt is then 7.844 mA on Magic's netlist and 7.789 mA on klayout-pex's, against 8.00 mA on the schematic, 1.9% and 2.6% low, where the architecture asks for 2%. The stage of eight Q1 a side, at commit b9ae088, held every branch within 2.5% and its supply current within 0.5%, so the narrower cell's mirror wiring costs current. The miss stands in signoff/pending. At that commit the probes moved no collector current of 0.2 mA or more on the schematic by over 0.06% from the unprobed operating point. The fault `single_cut_rc_feed` of the sign-off run leaves one Rc's vcc head on a single Via1 cut, and the check must name that cut.
+`python3 tools/currents_schematic.py pcf_stage` runs the same probes on the schematic at tt and sets each branch of the extracted netlist beside it. At commit 7960867 the follower sinks lie farthest from the schematic, at 1.863 mA and 1.879 mA on klayout-pex's netlist against 1.95 mA, 4.4% and 3.6% low, and the tail at 3.85 mA against 3.90 mA. The supply current at tt is then 7.844 mA on Magic's netlist and 7.789 mA on klayout-pex's, against 8.00 mA on the schematic, 1.9% and 2.6% low, where the architecture asks for 2%. The stage of eight Q1 a side, at commit b9ae088, held every branch within 2.5% and its supply current within 0.5%, so the narrower cell's mirror wiring costs current. At commit 4f5f4c8, with the loop and the cascodes of Nx=2, the follower sinks lie 8.0% and 7.6% low on klayout-pex's netlist, at 1.813 mA and 1.822 mA against 1.971 mA, and the supply current at tt is 8.97 mA on Magic's netlist and 8.88 mA on klayout-pex's against 9.18 mA from `signoff sim signoff/pcf_stage.toml dc --schematic --corner tt`, 2.3% and 3.3% low. The miss stands in signoff/pending. At that commit the probes moved no collector current of 0.2 mA or more on the schematic by over 0.06% from the unprobed operating point. The fault `single_cut_rc_feed` of the sign-off run leaves one Rc's vcc head on a single Via1 cut, and the check must name that cut.
 
 ## Benches
 
