@@ -96,21 +96,21 @@ Each step writes its output to build/ci/STEP.log, which the runner prints whole 
 
 ### Time table
 
-Both runs were `.ci/run` on a clean clone of commit d9b1c7e with an empty HOME. The eight-core run had the machine to itself, and the two-core run was held to two of its cores by `taskset -c 0,1 .ci/run`. Every step passed, and the sign-off ended SIGNOFF OPEN with every failure in signoff/pending.
+Both runs were `.ci/run` on a clean clone of commit 6363204 with an empty HOME. The eight-core run had the machine to itself, and the two-core run was held to two of its cores by `taskset -c 0,1 .ci/run`. Every step passed, and the sign-off ended SIGNOFF OPEN with every failure in signoff/pending.
 
 | step | eight cores, wall s | eight cores, processor s | two cores, wall s | two cores, processor s |
 |---|---|---|---|---|
-| setup | 19.9 | 19.0 | 21.3 | 20.0 |
-| tests | 86.3 | 215.1 | 232.0 | 208.7 |
-| build | 71.2 | 141.8 | 135.8 | 128.8 |
-| extract | 194.6 | 800.0 | 450.4 | 785.9 |
-| study | 8.8 | 31.6 | 49.7 | 33.0 |
-| currents | 49.5 | 177.8 | 149.0 | 149.8 |
-| signoff | 370.6 | 2470.9 | 1395.9 | 2561.2 |
-| compare | 0.5 | 1.2 | 1.1 | 1.0 |
-| whole run | 656.8 | 3857.3 | 2004.4 | 3888.5 |
+| setup | 28.5 | 26.6 | 26.5 | 25.2 |
+| tests | 125.2 | 320.9 | 346.2 | 319.0 |
+| build | 128.2 | 236.1 | 236.0 | 232.2 |
+| extract | 300.1 | 1111.9 | 544.4 | 941.1 |
+| study | 12.2 | 52.5 | 71.5 | 46.7 |
+| currents | 62.1 | 228.0 | 160.4 | 161.4 |
+| signoff | 543.6 | 3243.1 | 1631.9 | 2952.6 |
+| compare | 0.5 | 1.3 | 0.6 | 0.7 |
+| whole run | 1001.0 | 5220.5 | 2439.4 | 4679.2 |
 
-The whole run took 11 minutes on eight cores and 33 minutes on two, within the 20 and 60 minutes that CI is given and under the 45 minutes aimed at on two cores. On this machine alone, `signoff run signoff/pcf_stage.toml` on the tree of that commit took 66 processor-minutes, where the sign-off step above took 41. The current-density check's shunt order, the offset bench's single operating point and the study without a second sizing made most of the difference. The neighbour bench and the charge pump's sign-off are not built yet, so their share of the table cannot be estimated from a processor time. Each issue that adds them measures this table again before it lands. On two cores the wall time is at least half the processor time.
+The whole run took 17 minutes on eight cores and 41 minutes on two, within the 20 and 60 minutes that CI is given and under the 45 minutes aimed at on two cores. The table at commit d9b1c7e gave 11 and 33 minutes. Since then the psrr and offset benches run through the solver ladder, the sizing reads the thermal nodes at the hot corners, and the tests draw a layout of Q1 with Nx=2 and run one npn13G2 against the kit's rth. The neighbour bench and the charge pump's sign-off are not built yet, so their share of the table cannot be estimated from a processor time. Each issue that adds them measures this table again before it lands. On two cores the wall time is at least half the processor time.
 
 ## Tools
 

@@ -108,7 +108,7 @@ The sizing takes, among the points whose Q1 count the layout draws as a common c
 
 The layout draws each centroid row as the mirror image of its left half with the sides swapped, so that c1p and c1n run alike. The p and n sides then share a centroid only in blocks of four pairs, ABBA in each half. Two Q1 a side fall in the order p n p n, whose two sides lie 9.15 um apart at Nx=2. Before the sizing knew that, it chose two Q1 of Nx=2, the widest point within the aim, with 21.09 GHz and 1.35 mV. `signoff run signoff/pcf_stage.toml` on that stage, on the working tree before commit 4f5f4c8, passed drc and lvs, caught all five faults and met every row but those of the unwritten neighbour bench, with 23.1 GHz at slow_hot and an offset sigma of 1.22 mV at gain_low on Magic's netlist. Its Q1 row failed the project's common-centroid test, and the gain of 0.14 GHz over four Q1 did not pay for that, so the sizing now takes only counts that the layout draws as a common centroid.
 
-The second run, at commit 07f84b6, held every npn13G2 at Nx=1 and gave 20.53 GHz for four Q1, 18.39 GHz for six and 16.37 GHz for eight at slow_hot. The same grid as this run with the cascodes at Nx=1, run by the same command on the working tree before commit 4f5f4c8, gave those three figures again to the last digit, and 21.20 GHz for one Q1 of Nx=4 and 20.90 GHz for two of Nx=2. It would have chosen the same point. The cascodes of Nx=2 lowered the gain closure's Rc by one or two ohm and raised the bandwidth of every point by 0.08 GHz to 0.42 GHz at slow_hot.
+The second run, at commit 07f84b6, held every npn13G2 at Nx=1 and gave 20.53 GHz for four Q1, 18.39 GHz for six and 16.37 GHz for eight at slow_hot. The same grid as this run with the cascodes at Nx=1, run by the same command on the working tree before commit 4f5f4c8, gave those three figures again to the last digit, and 21.20 GHz for one Q1 of Nx=4 and 20.90 GHz for two of Nx=2. By the rule above it would have chosen the same point. The cascodes of Nx=2 lowered the gain closure's Rc by one or two ohm and raised the bandwidth of every point by 0.07 GHz to 0.42 GHz at slow_hot.
 
 ## Self-heating
 
