@@ -612,7 +612,7 @@ def report(source_ohm, sources, point, chosen, wide, rows, figures, overshoot, l
     lines += [f"| {name} | {values['loop_gain']:.3g} | {values['hp_mhz']:.3g} |" for name, values in loop.corners.items()]
 
     # self-heating at the hot corners
-    breaches = judge_heat(heat)
+    breaches = junction_findings(heat)
     ambient = max(one.ambient_c for one in heat.values())
     lines += [
         "",
