@@ -19,6 +19,9 @@ CORNERS = ("tt", "slow_hot")
 BENCHES = ("ac", "dc")
 FIGURES = {"ac": ("gain_db", "bw_ghz", "peaking_db"), "dc": ("idd_ma",)}
 COLUMNS = ("gain_db", "bw_ghz", "peaking_db", "idd_ma")
+# KLU alone left the dc run at peak_high of one kpex netlist without an operating point. A later setting is tried only
+# where the one before it failed, so a run that converges keeps its figures.
+SOLVERS = (".options klu", ".options klu rshunt=1e12", ".options klu gmin=1e-11 gminfactor=2 rshunt=1e12")
 ITF = Path("libs.tech/parasitics/itf/sg13g2_typ.itf")
 
 # A guard against a hung extraction only. A run of either cell takes one to two minutes.
@@ -507,11 +510,23 @@ def estimate(paths):
     return title + "\n".join(body[start:]) + "\n"
 
 
-def deck(paths, bench, corner, netlist, extractor):
+def deck(paths, bench, corner, netlist, extractor, solver=SOLVERS[0]):
     lines = procedure.bench_body(f"{bench}.sp", None, paths.cell, paths.root / "benches").splitlines()
     title = f"* {bench} of {paths.cell} on the {extractor} netlist at {corner.name}"
     # A kpex netlist holds some 20,000 elements a stage. KLU solves it in seconds, where Sparse 1.3 takes minutes.
-    return "\n".join([title, ".options klu", corners.header(corner).rstrip("\n"), f".include {Path(netlist).resolve()}", *lines]) + "\n"
+    return "\n".join([title, solver, corners.header(corner).rstrip("\n"), f".include {Path(netlist).resolve()}", *lines]) + "\n"
+
+
+def settle(decks, folder):
+    """Run the decks of one bench in turn until one ends clean, and return the solver setting of that one."""
+    reasons = []
+    for solver, text in zip(SOLVERS, decks):
+        try:
+            spice.run(text, folder)
+            return solver
+        except spice.SimulationError as error:
+            reasons.append(str(error).splitlines()[0])
+    raise spice.SimulationError(f"no solver setting ran {folder} clean; the first said {reasons[0]}")
 
 
 def row(folder):
@@ -527,10 +542,13 @@ def row(folder):
     return values
 
 
-def table(cell, extractor, rows):
+def table(cell, extractor, rows, solvers=()):
     lines = [f"# {cell}, {extractor} netlist", "", "| corner | extractor | " + " | ".join(COLUMNS) + " |", "|---" * (len(COLUMNS) + 2) + "|"]
     for corner, values in rows:
         lines.append(f"| {corner} | {extractor} | " + " | ".join(f"{values[name]:.4g}" for name in COLUMNS) + " |")
+    later = [f"the {bench} run at {corner} with '{solver}'" for corner, bench, solver in solvers if solver != SOLVERS[0]]
+    if later:
+        lines += ["", f"Every run used '{SOLVERS[0]}' but {', '.join(later)}, where the settings before it found no operating point."]
     return "\n".join(lines) + "\n"
 
 
@@ -571,13 +589,15 @@ def main(cells, corner_names, extractor, kpex, root, limits):
     for (paths, chosen), (text, _) in zip(jobs, extracted):
         candidate = paths.folder / "netlist.spice"
         write_text(candidate, text)
-        runs += [(deck(paths, bench, corner, candidate, chosen), paths.folder / corner.name / bench) for corner in picked for bench in BENCHES]
-    spice.spread(spice.run, runs)
+        runs += [([deck(paths, bench, corner, candidate, chosen, solver) for solver in SOLVERS], paths.folder / corner.name / bench)
+                 for corner in picked for bench in BENCHES]
+    used = dict(zip((folder for _, folder in runs), spice.spread(settle, runs)))
     benches_s = time.monotonic() - start
 
     for (paths, chosen), (text, extraction_s) in zip(jobs, extracted):
         rows = [(corner.name, row(paths.folder / corner.name)) for corner in picked]
-        report = table(paths.cell, chosen, rows)
+        solvers = [(corner.name, bench, used[paths.folder / corner.name / bench]) for corner in picked for bench in BENCHES]
+        report = table(paths.cell, chosen, rows, solvers)
         write_text(paths.netlist, text)
         write_text(paths.folder / "table.md", report)
         print(report, end="")

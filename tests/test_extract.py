@@ -143,6 +143,49 @@ def test_the_cells_extracted_at_once_keep_their_own_netlists_and_tables(tmp_path
         assert f"| slow_hot | estimate | {gain:.4g} |" in table
 
 
+
+def stand_in(tmp_path, monkeypatch, failing):
+    """A project whose stand-in ngspice fails every run of the folders in failing under the solver settings listed there."""
+    root = project(tmp_path)
+    (root / "build" / "gds" / "pcf_stage.gds").write_bytes(b"not read by the stand-in extractor")
+    shutil.copytree(ROOT / "benches", root / "benches")
+    tried = []
+
+    def run(deck, folder, names=()):
+        solver = deck.splitlines()[1]
+        tried.append((folder.parent.name, folder.name, solver))
+        folder.mkdir(parents=True, exist_ok=True)
+        if solver in failing.get((folder.parent.name, folder.name), ()):
+            (folder / "run.out").write_text("Error: Transient op failed, timestep too small\n")
+            raise SimulationError(f"{folder}: Error: Transient op failed, timestep too small")
+        number = extract.SOLVERS.index(solver)
+        lines = {"ac": f"gain_db = 15\nbw_ghz = 20\npeaking_db = 0.5\n", "dc": f"idd_ma = {8 + number}\n"}
+        (folder / "run.out").write_text(lines[folder.name])
+        return {}
+
+    monkeypatch.setattr(extract, "netlist_text", lambda paths, extractor, kpex: (f"* stand-in netlist of {paths.cell}\n", 1.0))
+    monkeypatch.setattr(extract.spice, "run", run)
+    return root, tried
+
+
+def test_a_run_without_an_operating_point_takes_the_next_solver_setting(tmp_path, monkeypatch):
+    root, tried = stand_in(tmp_path, monkeypatch, {("slow_hot", "dc"): extract.SOLVERS[:1]})
+    extract.main(["pcf_stage"], ["tt", "slow_hot"], "estimate", None, root, ROOT / "signoff/pcf_stage.limits.toml")
+    table = (root / "build" / "pex" / "pcf_stage" / "table.md").read_text()
+    # the figures of slow_hot come from the second setting, and tt keeps the first
+    assert "| slow_hot | estimate | 15 | 20 | 0.5 | 9 |" in table and "| tt | estimate | 15 | 20 | 0.5 | 8 |" in table
+    assert f"but the dc run at slow_hot with '{extract.SOLVERS[1]}'" in table
+    assert [solver for corner, bench, solver in tried if (corner, bench) == ("slow_hot", "dc")] == list(extract.SOLVERS[:2])
+    assert sum(1 for corner, bench, solver in tried if (corner, bench) != ("slow_hot", "dc")) == 3
+
+
+def test_a_run_that_no_setting_settles_fails_and_writes_no_table(tmp_path, monkeypatch):
+    root, _ = stand_in(tmp_path, monkeypatch, {("tt", "ac"): extract.SOLVERS})
+    with pytest.raises(SimulationError, match="no solver setting ran .*tt/ac clean; the first said .*timestep too small"):
+        extract.main(["pcf_stage"], ["tt", "slow_hot"], "estimate", None, root, ROOT / "signoff/pcf_stage.limits.toml")
+    assert not (root / "build" / "pex" / "pcf_stage" / "table.md").exists()
+
+
 def test_a_missing_gds_fails_and_writes_nothing(tmp_path, capsys):
     root = project(tmp_path, gds=False)
     assert cli.main(["extract", "pcf_stage", "--extractor", "estimate", "--root", str(root), "--limits", str(ROOT / "signoff/pcf_stage.limits.toml")]) == 2
