@@ -3,7 +3,7 @@ CELLS := pcf_stage cdp_stage
 SOURCE_OHM := 50
 EXTRACT_CORNERS := tt slow_hot fast_cold gain_low peak_high
 
-.PHONY: setup all records netlists layouts extract currents compare test study signoff wiring frontier clean
+.PHONY: setup all records netlists layouts rules extract currents compare test study signoff wiring frontier clean
 
 all: records netlists layouts
 
@@ -27,6 +27,9 @@ netlists: records
 
 layouts: setup
 	$(PYTHON) -m cedar_peak layout $(CELLS)
+
+rules: setup
+	$(PYTHON) -m cedar_peak rules $(CELLS)
 
 extract: layouts
 	$(PYTHON) -m cedar_peak extract $(CELLS) --corner $(EXTRACT_CORNERS)

@@ -165,6 +165,12 @@ def command_currents(arguments):
         raise currents.CheckError("; ".join(failed))
 
 
+def command_rules(arguments):
+    from . import rules
+
+    rules.main(arguments.cells, arguments.gds, arguments.folder)
+
+
 def command_bench(arguments):
     from . import ladder
 
@@ -255,6 +261,12 @@ def parser():
     density.add_argument("--limits", default=str(corners.LIMITS), help="the specification that names the corners")
     density.add_argument("--folder", default="build/currents", help="run folders and the report (default build/currents)")
     density.set_defaults(run=command_currents)
+
+    drawn = commands.add_parser("rules", help="the project's own LU.b and wide-line spacing rules on build/gds/CELL.gds")
+    drawn.add_argument("cells", nargs="+", metavar="cell", help="the cells to check")
+    drawn.add_argument("--gds", help="the layout of a single cell (default build/gds/CELL.gds)")
+    drawn.add_argument("--folder", default="build/rules", help="the reports (default build/rules)")
+    drawn.set_defaults(run=command_rules)
 
     ladder = commands.add_parser("bench", help="run a bench deck on one corner's netlist, trying the solver ladder's settings in turn")
     ladder.add_argument("deck", help="the bench deck, such as benches/offset.sp")

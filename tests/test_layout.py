@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import shutil
 from collections import Counter
@@ -7,6 +8,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from cedar_peak import rules
 from cedar_peak.layout import LayoutError, build_cell, generator
 from cedar_peak.netlist import LABELLED, PORTS
 
@@ -59,10 +61,13 @@ def test_guard_ring_is_closed(built):
     (left, bottom), (right, top) = built["top"].bounding_box()
     outside = gdstk.rectangle((left - 1, bottom - 1), (right + 1, top + 1))
     pieces = gdstk.boolean(outside, ring, "not")
-    # A closed ring leaves two pieces, the frame outside it and the field inside, and the field holds every device.
-    assert len(pieces) == 2
-    field = min(pieces, key=lambda piece: piece.area())
-    (inner_left, inner_bottom), (inner_right, inner_top) = field.bounding_box()
+    # A closed ring leaves the frame outside it and the fields between its fingers, and the fields hold every device.
+    frame = max(pieces, key=lambda piece: piece.area())
+    fields = [piece for piece in pieces if piece is not frame]
+    assert len(fields) == 1 + len(built["made"]["fingers"])
+    corners = [corner for field in fields for corner in field.bounding_box()]
+    inner_left, inner_bottom = min(x for x, _ in corners), min(y for _, y in corners)
+    inner_right, inner_top = max(x for x, _ in corners), max(y for _, y in corners)
     for reference in built["top"].references:
         (x0, y0), (x1, y1) = reference.bounding_box()
         assert inner_left < x0 and x1 < inner_right and inner_bottom < y0 and y1 < inner_top
@@ -89,6 +94,45 @@ def test_guard_ring_is_contacted_on_every_side(built):
     for along, low, high in ((lambda c: c[0][0], left, right), (lambda c: c[0][1], bottom, top_y)):
         positions = sorted({round(along(contact.bounding_box()), 3) for contact in contacts})
         assert max(b - a for a, b in zip(positions, positions[1:])) < 1.0
+
+
+def test_the_built_layout_keeps_the_own_rules(built):
+    result = rules.check(built["cell"], built["folder"] / "build" / "gds" / f"{built['cell']}.gds")
+    assert not result.violations
+    assert 0 < result.farthest_um <= generator.TIE_REACH / 1000
+
+
+@pytest.mark.parametrize("box, tie, far", [((0, 0, 10, 10), (20, 0, 30, 10), 20), ((0, 0, 10, 10), (-30, 20, -20, 30), math.hypot(30, 20)),
+                                           ((0, 0, 10, 10), (2, 2, 4, 4), math.hypot(6, 6))])
+def test_farthest_takes_the_far_corner(box, tie, far):
+    assert generator.farthest(box, tie) == pytest.approx(far)
+
+
+def test_free_gaps_lie_between_obstacles_in_any_order():
+    assert generator.free_gaps([(50, 60), (10, 20), (15, 30)], 0, 100, 2) == [(0, 8), (32, 48), (62, 100)]
+
+
+def placed_box(name, model, left, bottom, right, top):
+    instance = generator.Instance(name, model, {}, {}, cell=name)
+    return generator.Placed(instance, left, bottom, False, 0), {"model": model, "box": [0, 0, right - left, top - bottom]}
+
+
+def test_a_row_beyond_the_ring_gets_a_finger_in_the_gap_nearest_above():
+    made = [placed_box("low", "npn13G2", 0, 30000, 5000, 35000), placed_box("high", "npn13G2", 0, 60000, 5000, 65000)]
+    placed, facts = [one for one, _ in made], {one.instance.cell: fact for one, fact in made}
+    outer = [-10000, 0, 20000, 95000]
+    centres = generator.fingers(outer, placed, facts, generator.Drawing())
+    # the gap between the rows takes the one finger, as high as the lower row allows
+    assert centres == [30000 + generator.TIE_REACH + generator.RING // 2]
+    assert all(min(generator.farthest(one_box, side) for side in [(outer[0], c - 400, outer[2], c + 400) for c in centres]) <= generator.TIE_REACH
+               for one_box in [(0, 30000, 5000, 35000), (0, 60000, 5000, 65000)])
+
+
+def test_a_row_with_no_gap_in_reach_raises():
+    made = [placed_box("wall", "rppd", 0, 1000, 5000, 90000), placed_box("q", "npn13G2", 6000, 40000, 9000, 45000)]
+    placed, facts = [one for one, _ in made], {one.instance.cell: fact for one, fact in made}
+    with pytest.raises(LayoutError, match="no gap between rows lies within 19.5 um of q"):
+        generator.fingers([-10000, 0, 20000, 95000], placed, facts, generator.Drawing())
 
 
 def test_npn_count_is_the_netlist_and_the_dummies(built):

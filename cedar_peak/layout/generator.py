@@ -38,8 +38,8 @@ TRACK = 680
 TRACK_WIDE = 1500
 SPINE = 500
 SPINE_WIDE = 2000
-SPACE = 500
-SPACE_SIGNAL = 2500
+SPACE = 300
+SPACE_SIGNAL = 1000
 ROW_SPACE = 1000
 M2_SPACE = 210
 M2_SPACE_WIDE = 240
@@ -48,7 +48,12 @@ WIDE_METAL = 390
 VIA = 190
 VIA_PITCH = 480
 RING = 800
-RING_CLEARANCE = 2000
+RING_CLEARANCE = 1000
+FINGER_CLEARANCE = 600
+# The fingers are placed from the device boxes, which hold the N+ Activ, so a box within this reach of a tie keeps its
+# Activ within the 20 um of LU.b with half a micron to spare.
+TIE_REACH = 19500
+N_ACTIV = ("npn13G2", "sg13_lv_nmos")
 CONTACT = 160
 CONTACT_PITCH = 400
 TAP_WIDTH = "0.78u"
@@ -1150,8 +1155,55 @@ def route(rows, placed, facts, drawing, currents=None):
     return tracks, spines, box, anchors, flows, found
 
 
-def guard_ring(drawing, box, spines, tracks, anchors):
-    """A contacted ptap ring around the block, tied to each vee spine at its bottom side."""
+def farthest(box, tie):
+    """The distance from the farthest corner of a box to the nearest point of a tie's box."""
+    x_far = max(tie[0] - box[0], box[2] - tie[2], 0)
+    y_far = max(tie[1] - box[1], box[3] - tie[3], 0)
+    return math.hypot(x_far, y_far)
+
+
+def free_gaps(obstacles, low, high, clearance):
+    """The ranges of y between low and high that no obstacle comes within clearance of."""
+    gaps, edge = [], low
+    for bottom, top in sorted(obstacles):
+        if bottom - clearance > edge:
+            gaps.append((edge, bottom - clearance))
+        edge = max(edge, top + clearance)
+    if high > edge:
+        gaps.append((edge, high))
+    return gaps
+
+
+def fingers(outer, placed, facts, drawing):
+    """Centres of the ring's fingers: contacted ptap strips across the block, in the gaps between rows, wherever the box
+    of a device with N+ Activ lies beyond the reach of the ring's bottom and top sides and of every tap."""
+    sides = [(outer[0], outer[1], outer[2], outer[1] + RING), (outer[0], outer[3] - RING, outer[2], outer[3])]
+    taps = [world_box(one, facts[one.instance.cell]["box"]) for one in placed if facts[one.instance.cell]["model"] == "ptap1"]
+    boxes = sorted((world_box(one, facts[one.instance.cell]["box"]), one.instance.name) for one in placed
+                   if facts[one.instance.cell]["model"] in N_ACTIV)
+    left = [(box, name) for box, name in boxes if min(farthest(box, tie) for tie in sides + taps) > TIE_REACH]
+
+    # the centres the gaps allow
+    obstacles = [(box[1], box[3]) for box in [world_box(one, facts[one.instance.cell]["box"]) for one in placed] + drawing.shapes["Metal1"]]
+    margin = FINGER_CLEARANCE + 100 + RING // 2
+    allowed = [(snap(bottom + margin + GRID), snap(top - margin - GRID)) for bottom, top in free_gaps(obstacles, outer[1] + RING, outer[3] - RING, 0)
+               if top - bottom >= 2 * margin + 2 * GRID]
+
+    # fewest fingers, each as high as the lowest box left allows
+    centres = []
+    for box, name in sorted(left, key=lambda item: item[0][1]):
+        if any(farthest(box, (outer[0], centre - RING // 2, outer[2], centre + RING // 2)) <= TIE_REACH for centre in centres):
+            continue
+        low, high = box[3] - TIE_REACH - RING // 2, box[1] + TIE_REACH + RING // 2
+        fits = [min(top, high) for bottom, top in allowed if min(top, high) >= max(bottom, low)]
+        if not fits:
+            raise LayoutError(f"no gap between rows lies within {TIE_REACH / 1000:g} um of {name} for a finger of the guard ring")
+        centres.append(max(fits))
+    return centres
+
+
+def guard_ring(drawing, box, spines, tracks, anchors, placed, facts):
+    """A contacted ptap ring around the block with fingers across it, tied to each vee spine at its bottom side."""
     outer = [box[0] - RING_CLEARANCE - RING, box[1] - RING_CLEARANCE - RING, box[2] + RING_CLEARANCE + RING, box[3] + RING_CLEARANCE + RING]
     sides = [
         (outer[0], outer[1], outer[2], outer[1] + RING),
@@ -1159,6 +1211,9 @@ def guard_ring(drawing, box, spines, tracks, anchors):
         (outer[0], outer[1], outer[0] + RING, outer[3]),
         (outer[2] - RING, outer[1], outer[2], outer[3]),
     ]
+    across = fingers(outer, placed, facts, drawing)
+    for centre in across:
+        sides.append((outer[0], centre - RING // 2, outer[2], centre + RING // 2))
     for side in sides:
         drawing.box("Activ", *side)
         drawing.box("Metal1", *side)
@@ -1174,6 +1229,11 @@ def guard_ring(drawing, box, spines, tracks, anchors):
         while y <= outer[3] - RING // 2 - CONTACT_PITCH:
             drawing.box("Cont", x - half, y - half, x + half, y + half)
             y += CONTACT_PITCH
+    for y in across:
+        x = outer[0] + RING + CONTACT_PITCH
+        while x <= outer[2] - RING - CONTACT_PITCH:
+            drawing.box("Cont", x - half, y - half, x + half, y + half)
+            x += CONTACT_PITCH
 
     for spine in reaching("vee", spines):
         x, size = spines[spine]
@@ -1184,7 +1244,7 @@ def guard_ring(drawing, box, spines, tracks, anchors):
             drawing.box(metal, *tie)
         for via in ("Via1", "Via2", "Via3"):
             drawing.vias(via, *tie)
-    return outer
+    return outer, across
 
 
 def straps(links, placed, facts, drawing):
@@ -1247,10 +1307,10 @@ def layout(record_path, netlist_path, devices_json):
     else:
         raise LayoutError(f"the verticals still cross after {NUDGES} pairs were moved outward")
     strapped = straps(planner.straps, placed, facts, drawing)
-    ring = guard_ring(drawing, box, spines, tracks, anchors)
+    ring, across = guard_ring(drawing, box, spines, tracks, anchors, placed, facts)
     nets = {net for one in instances for net in one.nets.values()}
     label(drawing, labels, tracks, nets, flows, strapped)
-    return {"record": record, "instances": instances, "rows": rows, "placed": placed, "drawing": drawing, "labels": labels, "ring": ring,
+    return {"record": record, "instances": instances, "rows": rows, "placed": placed, "drawing": drawing, "labels": labels, "ring": ring, "fingers": across,
             "tracks": tracks, "spines": spines, "flows": flows, "facts": facts, "pins": routed}
 
 

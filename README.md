@@ -44,11 +44,12 @@ Both cells have the ports below.
 | `cedar-peak devices --ic-ma 0.25 --vce 0.6 --corner tt` | gm, r_pi, C_pi, C_mu, C_CS, r_o and r_b of one npn13G2 instance, from ngspice |
 | `cedar-peak predict` | the model of the PCF paper against ngspice on the schematic at the nine pairings of cornerHBT and cornerRES, in build/predict/study.md |
 | `cedar-peak extract pcf_stage cdp_stage --corner tt slow_hot` | build/pex/CELL.spice from klayout-pex (or the own estimate where klayout-pex is missing), and the ac and dc benches on it in build/pex/CELL/table.md |
+| `cedar-peak rules pcf_stage cdp_stage` | LU.b and the wide-line spacing rules measured on each layout by the project's own KLayout script, in build/rules/CELL.txt |
 | `cedar-peak currents pcf_stage cdp_stage` | every cut, contact, wire and rppd body of each layout held to the kit's current-density limits, in build/currents/CELL/report.md |
 | `cedar-peak compare pcf_stage` | the rows on the sign-off netlist against the design-loop netlist, corner by corner, in build/pex/pcf_stage/compare.md |
 | `cedar-peak bench DECK --figures NAME --netlist N --header H --folder F` | the named figures of a bench deck on one corner's netlist, from the first clean run of the solver ladder, as the sign-off's psrr and offset benches run it |
 
-The records, schematics, sizing report, frontier table and wiring table are committed, and the sizing reads the last two. After a change of layout, `make wiring` after a sign-off run writes the wiring table again, and `cedar-peak size` then sizes on it. `make extract`, `make currents` and `make compare` run the last three commands on both cells, and CI runs them after the build. The current-density check and the comparison fail CI on a violation, and on a disagreement of the two extractions that has no row in signoff/pending. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. `make study` runs `cedar-peak predict` on the records under build/cells, and fails when a pairing misses the model's 20% limits without a row in signoff/pending. doc/model.md describes the model and its accuracy. Bad input, such as a source resistance of zero or less, an unknown option or corner, a garbled record or netlist, a failed ngspice run or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.
+The records, schematics, sizing report, frontier table and wiring table are committed, and the sizing reads the last two. After a change of layout, `make wiring` after a sign-off run writes the wiring table again, and `cedar-peak size` then sizes on it. `make rules`, `make extract`, `make currents` and `make compare` run those commands on both cells, and CI runs them after the build. The rule script, the current-density check and the comparison fail CI on a violation, and on a disagreement of the two extractions that has no row in signoff/pending. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. `make study` runs `cedar-peak predict` on the records under build/cells, and fails when a pairing misses the model's 20% limits without a row in signoff/pending. doc/model.md describes the model and its accuracy. Bad input, such as a source resistance of zero or less, an unknown option or corner, a garbled record or netlist, a failed ngspice run or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.
 
 ## Sign-off
 
@@ -66,7 +67,7 @@ signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy
 
 Two rows of the project's own hold the offset-cancellation loop: loop_corner keeps the closed-loop high-pass corner at or under 1 MHz, and loop_stability keeps the ringing of the loop's recovery under 10%. benches/startup.sp is run by hand. It ramps ibias from zero over 2 us and prints the output offset the loop settles to (final_mv), the time it takes to come within 0.5 mV of it (settle_us) and the output's excursion after the ramp (excursion_mv).
 
-The sign-off run also plants five faults, each a patch under tests/faults/ applied to a copy of the project. Each was first run by hand on a copy, and each entry names a check that the copy really fails.
+The sign-off run also plants six faults, each a patch under tests/faults/ applied to a copy of the project. Each was first run by hand on a copy, and each entry names a check that the copy really fails.
 
 | fault | what the patch does | must fail |
 |---|---|---|
@@ -74,6 +75,7 @@ The sign-off run also plants five faults, each a patch under tests/faults/ appli
 | doubled_c, doubled_c_step | the netlist generator, and through it the layout, doubles the area of C after the sizing | the peaking row, and in the second entry the stability row |
 | no_cascode_views | the layout generator leaves Q2 out, keeping the metal of its pins, and joins its emitter to its collector | the breakdown row (the copy also fails the headroom row, since the joined net sits at 0 V across the missing Q2) |
 | no_cascode_sizing | the sizing leaves Q2 out of the circuit it checks | `cedar-peak size`, which must stop naming the breakdown check |
+| no_guard_ring | the layout generator leaves the guard ring and its fingers out | `cedar-peak rules pcf_stage`, which must fail with `pcf_stage breaks LU.b`. The kit's DRC and LVS pass this copy, a miss listed in signoff/pending |
 
 Every row, bench, fault and cell of the specification that is not met or not built yet has a row in signoff/pending, with its reason. No release is cut while that list holds a row.
 
@@ -86,6 +88,7 @@ Every row, bench, fault and cell of the specification that is not met or not bui
 | setup | | `make setup` | pyproject.toml, tools/install |
 | tests | setup | `make -o setup test` | the sources and tests/ |
 | build | setup | `make -o setup all` | cells/ |
+| rules | build | `make -o setup rules` | build/gds |
 | extract | build | `make -o setup -o layouts extract` | build/gds, cells/*.spice |
 | study | build | `make -o setup -o records study` | build/cells |
 | currents | extract | `make -o setup currents` | build/pex, build/gds |
