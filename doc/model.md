@@ -102,7 +102,7 @@ The model predicts too high a bandwidth everywhere, by 3% to 5% without C, 16% t
 
 The derivation therefore matches its own circuit exactly. The feedback analysis, which drops the current that C carries forward from c1 to the output, costs 2%. The Miller split of C_mu1 costs another 6%, and the rest, about 9%, lies in the transistors themselves, beyond the hybrid-pi values of 1 GHz and the elements that the half circuit leaves out.
 
-With the offset loop, the model adds the C_mu and C_CS of the correction pair to C_P1. `make study` on the tree of commit 07f84b6 met every pairing at C and without C, with at most 14.6% of bandwidth error and 6.3% of peaking error, and missed six pairings at twice C, which stand in signoff/pending with their figures. Before the loop had the capacitor between the correction pair's bases, the pair's base coupling damped the peaking of C and the model missed every pairing at C by 83% to 136% of peaking ("pcf_stage and cdp_stage", Offset loop). With C of 16 fF and the 1 mA cascodes of Nx=2, `make study` on the tree of commit 4f5f4c8 meets every pairing at C and without C, with at most 15.1% of bandwidth error and 19.8% of peaking error, the latter at hbt_typ-res_bcs and hbt_bcs-res_bcs against the 20% limit. It misses all nine pairings at twice C, three of them, hbt_typ-res_bcs, hbt_wcs-res_typ and hbt_wcs-res_wcs, newly and on peaking alone, and signoff/pending holds each with its figures.
+With the offset loop, the model adds the C_mu and C_CS of the correction pair to C_P1. `make study` on the tree of commit 07f84b6 met every pairing at C and without C, with at most 14.6% of bandwidth error and 6.3% of peaking error, and missed six pairings at twice C, which stand in signoff/pending with their figures. Before the loop had the capacitor between the correction pair's bases, the pair's base coupling damped the peaking of C and the model missed every pairing at C by 83% to 136% of peaking ("pcf_stage and cdp_stage", Offset loop). With C of 16 fF and the 1 mA cascodes of Nx=2, `make study` on the tree of commit 4f5f4c8 meets every pairing at C and without C, with at most 15.1% of bandwidth error and 19.8% of peaking error, the latter at hbt_typ-res_bcs and hbt_bcs-res_bcs against the 20% limit. It misses all nine pairings at twice C, three of them, hbt_typ-res_bcs, hbt_wcs-res_typ and hbt_wcs-res_wcs, newly and on peaking alone, and signoff/pending holds each with its figures. With C of 17 fF, which the sizing chose on the wiring of the smaller layout ("pcf_stage and cdp_stage", Area), `make study` on the working tree that became commit 86e951d meets every pairing without C, and at C misses four pairings by peaking alone, hbt_typ-res_bcs, hbt_bcs-res_bcs, hbt_wcs-res_typ and hbt_wcs-res_wcs, with 20.2% to 22.1% of peaking error and at most 15.4% of bandwidth error. It misses all nine pairings at twice C. signoff/pending holds the thirteen misses with their figures.
 
 ## Model bench
 

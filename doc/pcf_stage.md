@@ -12,7 +12,7 @@ Nets are named by the half whose Q1 base they follow. The half driven by inp has
 | cascode Q2 | npn13G2, four a side, bases on vcas | c1p, c1n, c2p, c2n |
 | load Rc | rppd, 144 ohm | vcc, c2p, c2n |
 | follower Q3 | npn13G2, four a side | c2p, c2n, outn, outp |
-| feedback C | cap_cmim, 16 fF, pcf_stage only | outn to c1p, outp to c1n |
+| feedback C | cap_cmim, 17 fF, pcf_stage only | outn to c1p, outp to c1n |
 | follower sink | rppd of 425 ohm, two npn13G2 cascodes of Nx=2, two sg13_lv_nmos | outn, sinkp, sinkdp and the same on the n side |
 | tail source | four npn13G2 cascodes of Nx=2, four sg13_lv_nmos | tail, taild |
 | mirror reference | one sg13_lv_nmos, diode connected | ibias |
@@ -57,7 +57,7 @@ The sizing measures the loop's figures (Sizing, below). Its report, cells/sizing
 | counts and tail | from the frontier table cells/frontier.csv, the points whose Q1 count the layout draws as a common centroid and that meet the gain row at gain_low and the bandwidth row at slow_hot and gain_low on klayout-pex's netlist, then the widest whose offset sigma at 125 C is within the 1.7 mV aim | four Q1 of Nx=1, four Q2 and four Q3 a side, 4 mA tail, 2 mA a follower |
 | Rc | the least whole ohm that gives the gain row and 0.5 dB at gain_low, by scipy's brentq on the ac bench | 144 ohm |
 | dc checks | equation (1), the V_CE window and the MOS stress, biased and with ibias at zero, and the supply current, at every corner and at 3.135 V, 3.3 V and 3.465 V | every check holds |
-| C | the largest whole fF whose peaking at peak_high stays under 0.8 dB, by bisection, then the largest of those whose overshoot there stays under 15% | 16 fF |
+| C | the largest whole fF whose peaking at peak_high stays under 0.8 dB, by bisection, then the largest of those whose overshoot there stays under 15% | 17 fF |
 | loop corner | the high-pass corner of the ac bench's second sweep at every corner, at or under 1 MHz | 0.79 MHz at fast_cold at most |
 | loop crossover | the dominant pole by hand times the square root of L squared less one at the corner of largest L, at or under 1 MHz | 0.741 MHz at peak_high |
 | loop stability | the ringing of the loop bench at the corner of largest L, under 10% | 0.035% |
@@ -68,15 +68,15 @@ The current budget is the architecture's, 8.0 mA of core current shared between 
 
 Without the loop no point of the frontier met the offset row and the bandwidth row together, and the stage gained the offset-cancellation loop. With the loop the frontier's residual offset stays within the 1.7 mV aim at every point but one, and the sizing takes the widest point whose Q1 count the layout draws as a common centroid, four Q1 of Nx=1 a side. The report gives the gain at gain_low with the lumped wiring, 12.47 dB, where the search for Rc runs without it. "Offset and bandwidth frontier of pcf_stage" gives both tables and the decision.
 
-The wiring table has to come from the layout of the chosen point. The sizing was therefore run three times, with `cedar-peak size` and `cedar-peak wiring` on the netlist of `signoff sim signoff/pcf_stage.toml ac --corner peak_high` in turn, on the tree that became commit 7960867. The first run, on the wiring of the eight-Q1 layout, chose 17 fF, which peaked 0.968 dB at peak_high on Magic's extraction. The wiring of that four-Q1 layout gave 16 fF, and the wiring of the 16 fF layout gave the same record again. The lumped wiring underestimates the peaking of the extraction by about 0.1 dB, which the 0.8 dB target leaves room for under the 1.0 dB row. The stage with its loop took the same steps three times on the working tree before commit 07f84b6. The wiring of the loop's first layout gave 18 fF, which peaked 0.723 dB at peak_high on Magic's extraction. With the capacitor between the correction pair's bases added, the first run chose 17 fF, which peaked 0.979 dB there, and the wiring of the 17 fF layout gave the same record again, at 0.809 dB. With the cascodes of Nx=2, on the working tree before commit 4f5f4c8, the first run on the wiring of a two-Q1 layout chose 17 fF, which peaked 0.816 dB at peak_high on Magic's extraction. The wiring of that layout gave 16 fF, at 0.640 dB, and the wiring of the 16 fF layout gave the same record again.
+The wiring table has to come from the layout of the chosen point. The sizing was therefore run three times, with `cedar-peak size` and `cedar-peak wiring` on the netlist of `signoff sim signoff/pcf_stage.toml ac --corner peak_high` in turn, on the tree that became commit 7960867. The first run, on the wiring of the eight-Q1 layout, chose 17 fF, which peaked 0.968 dB at peak_high on Magic's extraction. The wiring of that four-Q1 layout gave 16 fF, and the wiring of the 16 fF layout gave the same record again. The lumped wiring underestimates the peaking of the extraction by about 0.1 dB, which the 0.8 dB target leaves room for under the 1.0 dB row. The stage with its loop took the same steps three times on the working tree before commit 07f84b6. The wiring of the loop's first layout gave 18 fF, which peaked 0.723 dB at peak_high on Magic's extraction. With the capacitor between the correction pair's bases added, the first run chose 17 fF, which peaked 0.979 dB there, and the wiring of the 17 fF layout gave the same record again, at 0.809 dB. With the cascodes of Nx=2, on the working tree before commit 4f5f4c8, the first run on the wiring of a two-Q1 layout chose 17 fF, which peaked 0.816 dB at peak_high on Magic's extraction. The wiring of that layout gave 16 fF, at 0.640 dB, and the wiring of the 16 fF layout gave the same record again. The tighter spacing of the last area attempt (see Area) moved the wiring again. On the working tree that became commit 86e951d, the sizing on the wiring of attempt 3, drawn at 16 fF, chose 17 fF, which peaked 0.718 dB at peak_high on Magic's extraction, and the wiring of the 17 fF layout gave the same record again.
 
 ## Layout
 
-`cedar-peak layout` writes build/gds/NAME.gds. KLayout instantiates the SG13_dev PCells for the record's sizes, and a gdstk generator places them in rows that are mirror images about the vertical axis, with Q1 and Q3 in common centroids and a dummy at each end of each row. A contacted ptap guard ring on vee surrounds the cell. Every net is labelled on metal in the top cell, and the ports also carry pin shapes.
+`cedar-peak layout` writes build/gds/NAME.gds. KLayout instantiates the SG13_dev PCells for the record's sizes, and a gdstk generator places them in rows that are mirror images about the vertical axis, with Q1 and Q3 in common centroids and a dummy at each end of each row. A contacted ptap guard ring on vee surrounds the cell, with fingers across it between the rows (see Layout rules). Every net is labelled on metal in the top cell, and the ports also carry pin shapes.
 
 The rows run from the bottom as follows. Two rows hold the sg13_lv_nmos sources with their substrate taps, and the row of bias npn13G2 cascodes and diodes sits under the Q1 row. The correction pair shares the Q1 row, in a common centroid of its own at the row's ends with two dummies at each end, so that its collectors meet c1p and c1n in the one gap between the Q1 and Q2 rows. Q2 and Q3 follow. Above them the filter row holds the 5 pF filter capacitor on the axis, the follower sink resistors beside it and the two filter strings outward, and the error amplifier has a common-centroid row of its own with two dummies at each end. The top row holds the bias passives, the amplifier's loads and the loop's followers. Every second segment of an rppd string stands upside down, so that neighbouring heads meet at one end and join by a Metal1 strap, which carries the label of the inner node.
 
-The loop made the cell 42,513 um2 against 22,217 um2 before it, and the cascodes of Nx=2 made it 42,700 um2. c1p and c1n now run about 119 um against 65 um, because the correction pair sits at the ends of the Q1 row.
+The loop made the cell 42,513 um2 against 22,217 um2 before it, and the cascodes of Nx=2 made it 42,700 um2. c1p and c1n run about 119 um against 65 um before the loop, because the correction pair sits at the ends of the Q1 row. The area attempts below brought the cell to 37,176 um2.
 
 Each signal net stays in the one routing gap between the rows that it joins, and none uses a side spine. Q2 sits under the Q3 of its half, and its collector rises at its middle into the gap under the Q3 row. Each Rc stands upside down in the Q3 row beside the vertical axis, with its vcc head next to the supply strap above. Each C sits at the outer end of the Q2 row, and tail runs on Metal3 over the Q1 emitters. The first layout routed every net through channels and side spines, and the wiring on c2p and c2n alone cost 4.5 GHz at slow_hot. The routing attempts below were each run with `signoff run signoff/pcf_stage.toml --only drc,lvs,pex,spec` at C of 11 fF, and the capacitance is the sum of the extracted wiring on the net.
 
@@ -88,6 +88,58 @@ Each signal net stays in the one routing gap between the rows that it joins, and
 | 3 | af1468d | quarter-row centroid blocks for Q1, out spines from the C terminal, 2.5 um signal clearance | 18.5 GHz | 10.6 fF | 24.9 fF |
 | 4 | 68e7ec3 | emitters leave clear of the collector vertical | 18.6 GHz | 10.6 fF | 24.9 fF |
 
+
+### Area
+
+The stretch row asks for a bounding box of at most 20,000 um2. Attempts 1 to 3 changed the spacing constants of the layout generator on copies of the working tree and were run with `signoff run signoff/pcf_stage.toml --only drc,lvs,pex,spec`. Attempts 0 and 4 are the whole `signoff run signoff/pcf_stage.toml` on the working tree itself. Every attempt passed `cedar-peak rules` on both cells and met every binding row of the specification. The bandwidth is the worst of the five corners on Magic's extraction, at slow_hot in every attempt, and the area is that of pcf_stage.
+
+| attempt | commit | change | area | worst bandwidth | peaking at peak_high |
+|---|---|---|---|---|---|
+| 0 | not committed alone | the guard ring's fingers on the layout of commit 377f07b | 42,700 um2 | 22.59 GHz | 0.569 dB |
+| 1 | not committed alone | 0.3 um between the tracks of a gap where 0.5 um, and 1 um between the devices and the guard ring where 2 um | 40,213 um2 | 22.72 GHz | 0.592 dB |
+| 2 | not committed alone | attempt 1 with 1.5 um beside a signal track where 2.5 um | 38,177 um2 | 22.46 GHz | 0.554 dB |
+| 3 | not committed alone | attempt 1 with 1 um beside a signal track | 37,159 um2 | 22.10 GHz | 0.558 dB |
+| 4 | 86e951d | attempt 3 with its own wiring, which takes C to 17 fF (see Sizing) | 37,176 um2 | 22.21 GHz | 0.718 dB |
+
+A fifth try put 0.4 um between the devices of a row where 0.6 um, for 35,993 um2. The kit's deck then found 66 places of Sal.b where the salicide blocks of neighbouring rppd stood closer than its 0.42 um, and the project's script found M5.f twice between the 1 pF capacitors of the top row, whose Metal5 plates, each wider than 10 um, faced each other 0.4 um apart over 27 um. It was not simulated.
+
+Spacing alone cannot meet the row. The nine rows of attempt 3 are 138.7 um tall together and the ring is 169.5 um wide, so the rows alone, with no routing gap and no ring, cover 23,506 um2. The 5 pF filter capacitor makes the filter row 62.3 um tall where its rppd strings need 39.4 um, and the 1 pF capacitors make the top row 31.3 um tall where its rppd need 20.7 um. The MIM rules of the kit's deck, MIM.c, MIM.d and MIM.gR, say nothing of the layers under a capacitor. Drawn over the active rows, those capacitors would take 33.5 um off the height, about 5,700 um2 at that width, and leave about 31,500 um2 for the cell. This figure is arithmetic on the drawn boxes and was not drawn. The row needs a narrower floorplan besides, and it stays printed as missed in signoff/pending.
+
+## Layout rules
+
+`cedar-peak rules CELL` measures two families of the kit's rules on build/gds/CELL.gds with the project's own KLayout Python script, prints every violation with its place in um, writes build/rules/CELL.txt and fails on any violation. `make rules` runs it on both cells, and CI runs it after the build. The kit's DRC deck runs in the sign-off as well, but it cannot notice a missing guard ring, and its wide-line checks miss the cases listed below.
+
+| rule | layer | held |
+|---|---|---|
+| LU.b | N+ Activ outside NWell | every part within 20 um of a contacted pSD tie on vee |
+| M1.e | Metal1 | 0.22 um beside a line wider than 0.3 um over a parallel run above 1 um |
+| M1.f, M2.f to M5.f | Metal1 to Metal5 | 0.6 um beside a line wider than 10 um over a run above 10 um |
+| M2.e to M5.e | Metal2 to Metal5 | 0.24 um beside a line wider than 0.39 um over a run above 1 um |
+| TM2.bR | TopMetal2 | 5 um beside a line wider than 5 um over a run above 50 um |
+
+N+ Activ is Activ outside pSD, the nSD block, NWell and the PWell block, as the kit's deck derives it. A tie is pSD Activ with a contact, whose contacts reach a label vee through Metal1 to TopMetal2 and their vias. The npn13G2 PCell's own p+ ring has no contact and does not count. A tie's reach is its Minkowski sum with a polygon of 256 sides around the 20 um circle, which overreaches the circle by at most 1.5 nm, and the report gives each breach's farthest corner and its exact distance to the nearest tie. A line is wide where it survives a shrink and a regrow by half the width, and the spacing is measured from every line to the wide ones without shielding.
+
+### Guard ring and fingers
+
+The first run of the script, on the layout of commit 377f07b, found 58 breaches of LU.b in each cell. The ring holds the edge of the cell, but N+ Activ in the middle of the Q1, Q2, Q3, error amplifier and top rows lay up to 75.7 um from it. The kit's deck passed the same layout, because it counts the p+ ring of every npn13G2 as a tie. The generator now draws fingers, contacted ptap strips of the ring's width that run across the cell in the gaps between rows and join the ring at both ends. It places them from the device boxes, fewest first, wherever a box of an npn13G2 or an sg13_lv_nmos lies more than 19.5 um from the ring's bottom and top sides and from every tap, and it stops with an error where no gap lies within reach. Each cell now has three fingers, between the Q1 and Q2 rows, between the Q3 row and the filter row, and between the error amplifier and the top row. The farthest corner of N+ Activ then lies 15.767 um from a tie in each cell, at (-31.100, 32.810) um in the bias row, in `make rules` on the working tree that became commit 86e951d.
+
+### The guard-ring fault
+
+The fault no_guard_ring leaves the ring and its fingers out of the layout generator. On a copy of the working tree that became commit 86e951d, the script finds 62 breaches in each cell, the farthest corner 167.451 um from the only ties left, the taps of the nmos rows, and ends with `pcf_stage breaks LU.b; cdp_stage breaks LU.b`. The kit's DRC and LVS, run by hand with `signoff run signoff/pcf_stage.toml --only drc,lvs` on the same copy, both passed both cells. The kit's LU.b counts the npn13G2 rings as ties, and the taps of the nmos rows still join the substrate to vee, so LVS sees no change. This miss of the kit stands in signoff/pending, and the sign-off's fault entry runs the project's script, which must say `breaks LU.b`. The clean layout prints LU.b in its summary line too, so the entry looks for the failure's own words.
+
+### Second opinion
+
+tests/fixtures/rules/planted.py draws a small layout with planted cases, and tests/test_rules.py runs both the script and the kit's deck (front and back end, recommended rules on) on it.
+
+| planted case | project's script | kit's deck |
+|---|---|---|
+| Metal1 0.2 um wide, 0.21 um beside a line 0.5 um wide over 4 um | M1.e at (3.000, 0.605) um | M1.e at the same place |
+| two Metal1 lines 0.5 um wide, 0.21 um apart over 4 um | M1.e at (3.000, 10.605) um | nothing |
+| N+ Activ 30 um from the one tie | LU.b at its far corner | LU.b on the same box |
+| N+ Activ 8 um inside an uncontacted p+ ring and 40 um from the tie | LU.b, 40.000 um | nothing |
+| N+ Activ whose far corner lies 13 um and 10 um from the tie's corner | no breach, 16.401 um | no breach |
+
+The two misses of the kit stand in signoff/pending. The kit checks each metal against its own wide part with shielding, so a wide line shields itself and two wide lines that face each other are never measured. The last row is the hand figure, the square root of 13 squared plus 10 squared, 16.401 um. The area attempts below met the same miss in a real layout, where two 1 pF capacitors 0.4 um apart gave Metal5 plates wider than 10 um facing over 27 um, which the script flagged as M5.f and the kit's deck passed.
 
 ## Wiring
 
@@ -125,7 +177,7 @@ Attempt 5 found the largest single cost. With one cut a level, Magic put 36.8 oh
 
 ## Extraction
 
-Sign-off extracts both cells with Magic, resistance included (`parasitics = "rc"`). The design loop extracts them again with klayout-pex 0.11.1 in its 2.5D engine, RC mode, through `cedar-peak extract`, and runs the ac and dc benches on that netlist at all five corners. `cedar-peak compare pcf_stage` sets the two side by side and fails where they disagree on a row.
+Sign-off extracts both cells with Magic, resistance included (`parasitics = "rc"`). The design loop extracts them again with klayout-pex 0.11.1 in its 2.5D engine, RC mode, through `cedar-peak extract`, and runs the ac and dc benches on that netlist at all five corners. `cedar-peak compare pcf_stage` sets the two side by side and fails where they disagree on a row. Each bench of the design loop runs with `.options klu`, and where that finds no operating point, again with a shunt of 1e12 ohm at every node, then with the sign-off's settings. build/pex/CELL/table.md names every run that needed a later setting. In `make extract` on the working tree that became commit 86e951d, the dc run at peak_high of pcf_stage needed the shunt, and it gave 8.955 mA of supply current against 9.055 mA on Magic's netlist.
 
 | corner | bandwidth, Magic | bandwidth, klayout-pex | gain, Magic | gain, klayout-pex | supply current, Magic | supply current, klayout-pex |
 |---|---|---|---|---|---|---|
@@ -193,27 +245,27 @@ The load stage has its own supply and ibias. The input common mode follows the s
 
 ## Results
 
-The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `signoff run signoff/pcf_stage.toml` on the working tree that became commit 4f5f4c8. That run ended SIGNOFF OPEN. It passed drc, lvs, pex, rebuilt and lock for both cells, caught all five faults, and met every row of the specification but those of the unwritten neighbour bench, with every one of the 400 mismatch runs of the psrr and offset benches finding its operating point on the first rung of the solver ladder.
+The table gives the worst figure at each corner on Magic's extraction with resistance. Where a row holds at three supplies, the worst supply is named, and where it holds over mismatch samples, the least PSRR of the 40 samples and the sigma of the offset are given. It was written by `python3 tools/corner_table.py build/signoff/pcf_stage/spec/values.csv` after `signoff run signoff/pcf_stage.toml` on the working tree that became commit 86e951d, with the layout of the last area attempt and C of 17 fF. That run ended SIGNOFF OPEN. It passed drc, lvs, pex, rebuilt and lock for both cells, caught all six faults, and met every row of the specification but those of the unwritten neighbour bench.
 
 | figure | unit | tt | slow_hot | fast_cold | gain_low | peak_high |
 |---|---|---|---|---|---|---|
-| gain | dB | 15.8 | 14.1 | 17.3 | 12.7 | 18.8 |
-| bandwidth | GHz | 29.6 | 22.9 | 36.8 | 23.3 | 35.7 |
-| peaking | dB | 0.0807 | 0.0103 | 0.0676 | 0 | 0.64 |
-| supply current | mA | 8.97 | 8.71 | 9.13 | 8.83 | 9.06 |
-| least V_CE | V | 0.6 at 3.135 V | 0.666 at 3.135 V | 0.484 at 3.135 V | 0.647 at 3.135 V | 0.44 at 3.135 V |
+| gain | dB | 15.8 | 14.2 | 17.3 | 12.7 | 18.8 |
+| bandwidth | GHz | 28.6 | 22.2 | 35.6 | 22.7 | 34.5 |
+| peaking | dB | 0.126 | 0.0492 | 0.114 | 0 | 0.718 |
+| supply current | mA | 8.97 | 8.71 | 9.13 | 8.83 | 9.05 |
+| least V_CE | V | 0.601 at 3.135 V | 0.666 at 3.135 V | 0.485 at 3.135 V | 0.647 at 3.135 V | 0.44 at 3.135 V |
 | largest V_CE | V | 1.2 at 3.465 V | 1.19 at 3.465 V | 1.22 at 3.465 V | 1.26 at 3.465 V | 1.28 at 3.465 V |
-| MOS stress | V | 0.602 at 3.465 V | 0.581 at 3.465 V | 0.6 at 3.465 V | 0.602 at 3.465 V | 0.588 at 3.465 V |
-| MOS stress, ibias at zero | V | 0.928 at 3.465 V | 0.975 at 3.465 V | 0.865 at 3.465 V | 0.988 at 3.465 V | 0.855 at 3.465 V |
-| least PSRR of the samples | dB | 42.6 of 40 | 46 of 40 | 39.7 of 40 | 44.8 of 40 | 39.8 of 40 |
-| offset sigma | mV | 0.408 | 0.851 | 0.224 | 1.06 | 0.175 |
-| overshoot | % | 9.09 | 7.68 | 9.42 | 4.49 | 14.1 |
-| loop's high-pass corner | MHz | 0.448 | 0.24 | 0.809 | 0.261 | 0.761 |
-| ringing of the loop's recovery | % | 0.0605 | 0.1 | 0.0381 | 0.104 | 0.0319 |
+| MOS stress | V | 0.601 at 3.465 V | 0.581 at 3.465 V | 0.599 at 3.465 V | 0.601 at 3.465 V | 0.587 at 3.465 V |
+| MOS stress, ibias at zero | V | 0.927 at 3.465 V | 0.975 at 3.465 V | 0.864 at 3.465 V | 0.988 at 3.465 V | 0.854 at 3.465 V |
+| least PSRR of the samples | dB | 42.9 of 40 | 45.7 of 40 | 40 of 40 | 44.5 of 40 | 40.1 of 40 |
+| offset sigma | mV | 0.416 | 0.876 | 0.228 | 1.09 | 0.179 |
+| overshoot | % | 9.43 | 8.07 | 9.69 | 4.79 | 14.5 |
+| loop's high-pass corner | MHz | 0.448 | 0.24 | 0.808 | 0.261 | 0.761 |
+| ringing of the loop's recovery | % | 0.0681 | 0.105 | 0.0406 | 0.11 | 0.0339 |
 
-The offset row is met at every corner with the loop, at 1.06 mV sigma at gain_low, against 4.35 mV without it at commit 7960867. The extracted offset lies about 40% above the schematic's 0.76 mV at gain_low, where it lay 23% above it without the loop, and the cause is not known. The loop costs the PSRR row most of its margin, from 54.6 dB to 39.7 dB at the least sample, still over the 25 dB row. The supply current rises by about 1 mA with the loop, to 9.13 mA at fast_cold. The model rows are met at every corner, with the figures in "Small-signal model of the PCF stage". The neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 42,700 um2 of bounding box against 20,000 um2.
+The offset row is met at every corner with the loop, at 1.09 mV sigma at gain_low, against 4.35 mV without it at commit 7960867. The extracted offset lies about 40% above the schematic's 0.76 mV at gain_low, where it lay 23% above it without the loop, and the cause is not known. The loop costs the PSRR row most of its margin, from 54.6 dB to 40.0 dB at the least sample, still over the 25 dB row. The supply current rises by about 1 mA with the loop, to 9.13 mA at fast_cold. The model rows are met at every corner, with the figures in "Small-signal model of the PCF stage". The neighbour and bwx benches are not written yet, so those rows are not measured and stand in signoff/pending. The area stretch row is missed, with 37,176 um2 of bounding box against 20,000 um2 (see Area).
 
-The previous stage, with the 1 mA cascodes of Nx=1 and C of 17 fF, gave 22.6 GHz at slow_hot, 1.14 mV of offset sigma at gain_low, 0.809 dB of peaking at peak_high and a least PSRR of 38.9 dB at fast_cold, in `signoff run signoff/pcf_stage.toml` on the tree of the commit that followed commit 4aecc7c and moved the dc bench's standby point to the end of its sweep.
+Before the area attempts, with C of 16 fF, the same run on the working tree that became commit 4f5f4c8 gave 22.9 GHz at slow_hot, 1.06 mV of offset sigma at gain_low, 0.64 dB of peaking at peak_high and a least PSRR of 39.7 dB at fast_cold. The stage before that, with the 1 mA cascodes of Nx=1 and C of 17 fF, gave 22.6 GHz at slow_hot, 1.14 mV of offset sigma at gain_low, 0.809 dB of peaking at peak_high and a least PSRR of 38.9 dB at fast_cold, in `signoff run signoff/pcf_stage.toml` on the tree of the commit that followed commit 4aecc7c and moved the dc bench's standby point to the end of its sweep.
 
 With the sign-off's solver settings, `signoff run signoff/pcf_stage.toml --only spec` on the tree of commit 32441d7 found every operating point of its 400 mismatch runs. `python3 tools/node_orders.py FOLDER --bench offset --orders 0 9 10 11` and `--bench psrr --orders 0 1 2 3`, with FOLDER a copy of that run's build/signoff/pcf_stage, found the operating point in all 800 runs of each, and order 0 gave the figures of the sign-off run to the last digit. Its order 1 writes the same netlist as order 1 at commit 71a3615, so it holds the four psrr runs that failed there, and they now converge.
 
