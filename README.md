@@ -99,21 +99,22 @@ Each step writes its output to build/ci/STEP.log, which the runner prints whole 
 
 ### Time table
 
-Both runs were `.ci/run` on a clean clone of commit 6363204 with an empty HOME. The eight-core run had the machine to itself, and the two-core run was held to two of its cores by `taskset -c 0,1 .ci/run`. Every step passed, and the sign-off ended SIGNOFF OPEN with every failure in signoff/pending.
+Both runs were `.ci/run` on a clean clone of commit 34ddf6c with an empty HOME. The eight-core run had the machine to itself, and the two-core run was held to two of its cores by `taskset -c 0,1 .ci/run`. Every step passed, and the sign-off ended SIGNOFF OPEN with every failure in signoff/pending.
 
 | step | eight cores, wall s | eight cores, processor s | two cores, wall s | two cores, processor s |
 |---|---|---|---|---|
-| setup | 28.5 | 26.6 | 26.5 | 25.2 |
-| tests | 125.2 | 320.9 | 346.2 | 319.0 |
-| build | 128.2 | 236.1 | 236.0 | 232.2 |
-| extract | 300.1 | 1111.9 | 544.4 | 941.1 |
-| study | 12.2 | 52.5 | 71.5 | 46.7 |
-| currents | 62.1 | 228.0 | 160.4 | 161.4 |
-| signoff | 543.6 | 3243.1 | 1631.9 | 2952.6 |
-| compare | 0.5 | 1.3 | 0.6 | 0.7 |
-| whole run | 1001.0 | 5220.5 | 2439.4 | 4679.2 |
+| setup | 32.4 | 30.8 | 25.4 | 24.0 |
+| tests | 128.7 | 351.6 | 324.5 | 315.3 |
+| build | 141.9 | 248.9 | 243.2 | 224.0 |
+| rules | 3.8 | 4.1 | 5.3 | 3.1 |
+| extract | 374.6 | 1436.0 | 642.2 | 1172.0 |
+| study | 14.5 | 57.6 | 76.5 | 49.5 |
+| currents | 63.1 | 225.4 | 167.3 | 166.6 |
+| signoff | 629.0 | 3848.2 | 1852.0 | 3376.7 |
+| compare | 0.7 | 1.4 | 0.9 | 1.0 |
+| whole run | 1178.6 | 6204.2 | 2763.7 | 5332.1 |
 
-The whole run took 17 minutes on eight cores and 41 minutes on two, within the 20 and 60 minutes that CI is given and under the 45 minutes aimed at on two cores. The table at commit d9b1c7e gave 11 and 33 minutes. Since then the psrr and offset benches run through the solver ladder, the sizing reads the thermal nodes at the hot corners, and the tests draw a layout of Q1 with Nx=2 and run one npn13G2 against the kit's rth. The neighbour bench and the charge pump's sign-off are not built yet, so their share of the table cannot be estimated from a processor time. Each issue that adds them measures this table again before it lands. On two cores the wall time is at least half the processor time.
+The whole run took 19.6 minutes on eight cores and 46 minutes on two, within the 20 and 60 minutes that CI is given, and a minute over the 45 minutes aimed at on two cores. The table at commit 6363204 gave 17 and 41 minutes. Since then the rule script runs on both cells, the sign-off plants a sixth fault, and the design loop's benches may run a second solver setting. The eight-core run spent more processor time than the two-core run on the same steps, 6204 s against 5332 s, so part of the change lies in the machine from run to run. The neighbour bench and the charge pump's sign-off are not built yet, so their share of the table cannot be estimated from a processor time. Each issue that adds them measures this table again before it lands. On two cores the wall time is at least half the processor time.
 
 ## Tools
 
