@@ -548,7 +548,7 @@ def table(cell, extractor, rows, solvers=()):
         lines.append(f"| {corner} | {extractor} | " + " | ".join(f"{values[name]:.4g}" for name in COLUMNS) + " |")
     later = [f"the {bench} run at {corner} with '{solver}'" for corner, bench, solver in solvers if solver != SOLVERS[0]]
     if later:
-        lines += ["", f"Every run used '{SOLVERS[0]}' but {', '.join(later)}, where the settings before it found no operating point."]
+        lines += ["", f"Every run used '{SOLVERS[0]}' but {', '.join(later)}, where the settings before it failed."]
     return "\n".join(lines) + "\n"
 
 
