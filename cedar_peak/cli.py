@@ -90,24 +90,33 @@ def command_predict(arguments):
     if arguments.netlist or arguments.header:
         if not (arguments.netlist and arguments.header):
             raise InputError("--netlist and --header go together")
-        found = predict.bench(arguments.netlist, arguments.header, arguments.folder)
-        if not (math.isfinite(found.bw_error_pct) and math.isfinite(found.peaking_error_pct)):
+        placed, paper = predict.bench(arguments.netlist, arguments.header, arguments.folder)
+        if not (math.isfinite(placed.bw_error_pct) and math.isfinite(placed.peaking_error_pct)):
             raise predict.StudyError(
-                f"no bandwidth to compare, {found.predicted.bw_ghz:.4g} GHz from the model and {found.simulated.bw_ghz:.4g} GHz from ngspice"
+                f"no bandwidth to compare, {placed.predicted.bw_ghz:.4g} GHz from the nodal model and {placed.simulated.bw_ghz:.4g} GHz from ngspice"
             )
         figures = {
-            "bw_error_pct": found.bw_error_pct,
-            "peaking_error_pct": found.peaking_error_pct,
-            "bw_model_ghz": found.predicted.bw_ghz,
-            "bw_ngspice_ghz": found.simulated.bw_ghz,
-            "peaking_model_db": found.predicted.peaking_db,
-            "peaking_ngspice_db": found.simulated.peaking_db,
-            "gain_model_db": found.predicted.gain_db,
-            "gain_ngspice_db": found.simulated.gain_db,
+            "bw_error_pct": placed.bw_error_pct,
+            "peaking_error_pct": placed.peaking_error_pct,
+            "bw_nodal_ghz": placed.predicted.bw_ghz,
+            "peaking_nodal_db": placed.predicted.peaking_db,
+            "gain_nodal_db": placed.predicted.gain_db,
+            "bw_paper_error_pct": paper.bw_error_pct,
+            "peaking_paper_error_pct": paper.peaking_error_pct,
+            "bw_paper_ghz": paper.predicted.bw_ghz,
+            "peaking_paper_db": paper.predicted.peaking_db,
+            "gain_paper_db": paper.predicted.gain_db,
+            "bw_ngspice_ghz": placed.simulated.bw_ghz,
+            "peaking_ngspice_db": placed.simulated.peaking_db,
+            "gain_ngspice_db": placed.simulated.gain_db,
         }
         for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        print(f"closed-loop poles: {predict.describe_poles(found.poles)}")
+            if math.isfinite(value):
+                print(f"{name} = {value:.6g}")
+            else:
+                print(f"{name} is not printed, since a response has no -3 dB frequency")
+        print(f"poles of the nodal model: {predict.describe_poles(placed.poles)}")
+        print(f"poles of equations (2) to (7): {predict.describe_poles(paper.poles)}")
         return
 
     listed = predict.pending_keys(arguments.pending)
@@ -224,7 +233,7 @@ def parser():
     characterise.add_argument("--folder", default="build/devices", help="run folders (default build/devices)")
     characterise.set_defaults(run=command_devices)
 
-    compare = commands.add_parser("predict", help="the model of the PCF paper against ngspice")
+    compare = commands.add_parser("predict", help="the nodal model and the PCF paper's equations against ngspice")
     compare.add_argument("--records", default="cells", help="folder of the sizing records for the study (default cells)")
     compare.add_argument("--pending", default=str(predict.PENDING), help="the pending list that must name every miss")
     compare.add_argument("--netlist", help="one netlist to compare at one corner, as the model bench does")

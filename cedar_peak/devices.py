@@ -1,6 +1,7 @@
 import math
 from dataclasses import asdict, dataclass
 
+from . import nodal
 from .record import InputError
 from .spice import SimulationError, run, spread
 
@@ -59,8 +60,8 @@ class Device:
 NAMES = ("ic", "y11", "y21", "z11", "y12", "y22", "ysub")
 
 
-def deck(bias, header):
-    """One npn13G2 at the bias, with its y-parameters printed.
+def biased(bias, header):
+    """The control section up to the operating point of one npn13G2 at the bias, as the instance xq.
 
     The instance is brought to the collector current by Newton steps of V_BE on the log of the
     collector current, with the slope taken from the last two steps. The slope is held at or under
@@ -111,7 +112,12 @@ repeat {BIAS_STEPS}
   set vbe = "$&next"
 end
 op
-let ic = @q.xq.qnpn13g2[ic]
+"""
+
+
+def deck(bias, header):
+    """One npn13G2 at the bias, with its y-parameters printed."""
+    return biased(bias, header) + f"""let ic = @q.xq.qnpn13g2[ic]
 print ic
 alter vb acmag = 1
 ac lin 1 {LOW_HZ:g} {LOW_HZ:g}
@@ -131,6 +137,39 @@ print y12 y22 ysub
 .endc
 .end
 """
+
+
+def probes(path, label):
+    """ngspice control lines that print what the nodal model reads of the npn13G2 instance at path, as label_NAME."""
+    lines = []
+    for name in nodal.OPERATING:
+        lines.append(f"let {label}_{name} = @q.{path}.qnpn13g2[{name}]")
+    for name in (*nodal.CARD, *nodal.EXPONENTS.values()):
+        lines.append(f"let {label}_{name} = @{path}:npn13g2_nx_vbic[{name}]")
+    lines.append(f"let {label}_temp = @q.{path}.qnpn13g2[temp]")
+    lines.append(f"let {label}_rise = v({path}.t)")
+    lines.append(f"let {label}_rsub = @r.{path}.rsub[resistance]")
+    lines.append(f"let {label}_csub = @c.{path}.csub[capacitance]")
+    names = probe_names(label)
+    return lines + [f"print {' '.join(names[start : start + 8])}" for start in range(0, len(names), 8)]
+
+
+def probe_names(label):
+    return [f"{label}_{name}" for name in (*nodal.OPERATING, *nodal.CARD, *nodal.EXPONENTS.values(), "temp", "rise", "rsub", "csub")]
+
+
+def intrinsic(values, label):
+    """The nodal model's npn13G2 from the values that probes() printed, at the instance's temperature and its own rise."""
+    wanted = probe_names(label)
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise InputError(f"the operating point printed no {', '.join(missing)}")
+    read = {name[len(label) + 1 :]: values[name] for name in wanted}
+    if any(isinstance(value, complex) for value in read.values()):
+        raise InputError(f"the operating point of {label} printed a complex value")
+    card = {name: read[name] for name in (*nodal.CARD, *nodal.EXPONENTS.values())}
+    operating = {name: read[name] for name in nodal.OPERATING}
+    return nodal.transistor(operating, card, read["temp"] + nodal.KELVIN + read["rise"], read["rsub"], read["csub"])
 
 
 def hybrid_pi(values, bias, where):

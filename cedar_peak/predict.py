@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, devices, model, netlist, record
+from . import corners, devices, model, netlist, nodal, record
 from .record import InputError
 from .spice import SimulationError, number, run, spread
 
@@ -15,12 +15,18 @@ CELL = "pcf_stage"
 PLAIN = "cdp_stage"
 
 HALVES = ({"in": "inp", "c1": "c1p", "c2": "c2p", "out": "outn"}, {"in": "inn", "c1": "c1n", "c2": "c2n", "out": "outp"})
-ROLES = {net: (half, role) for half, nets in enumerate(HALVES) for role, net in nets.items()}
 GROUPS = {"q1": ("c1", "in", "tail"), "q2": ("c2", "vcas", "c1"), "q3": ("vcc", "c2", "out"), "qk": ("c1", "fo", "ce")}
+# The nodal model also places the follower sink's cascode, behind its series rppd on the output.
+NODAL_GROUPS = GROUPS | {"qs": ("sink", "vb", "sinkd")}
 # The offset loop's correction pair only loads c1 with its collector, and a stage without the loop has none.
-OPTIONAL = ("qk",)
+OPTIONAL = ("qk", "qs")
 LOOP_NETS = ({"fo": "fop"}, {"fo": "fon"})
+SINK_NETS = ({"sink": "sinkp", "sinkd": "sinkdp"}, {"sink": "sinkn", "sinkd": "sinkdn"})
+# The nodal model places the wiring of the follower sink's node too, which swings with the output.
+NODAL_HALVES = tuple(nets | {"sink": sink["sink"]} for nets, sink in zip(HALVES, SINK_NETS))
 VARIANTS = ("C", "2C", "0")
+MODELS = ("nodal", "paper")
+MODEL_NAMES = {"nodal": "nodal model", "paper": "equations (2) to (7)"}
 
 
 class StudyError(RuntimeError):
@@ -41,10 +47,12 @@ class Cell:
     ports: list
     instances: list
     wiring: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
 
 
 @dataclass
 class Comparison:
+    model: str
     where: str
     variant: str
     simulated: model.Response
@@ -61,7 +69,7 @@ class Comparison:
 
     @property
     def key(self):
-        return f"miss:predict:{self.where}:{self.variant}"
+        return f"miss:predict:{self.model}:{self.where}:{self.variant}"
 
     def misses(self):
         """True past either limit, and also where a response has no -3 dB frequency to compare."""
@@ -74,8 +82,48 @@ def base(net):
     return net.split("__")[0]
 
 
+def piece(net, halves=NODAL_HALVES, half=0):
+    """(role, piece) of a net of the half, with the piece empty for the net's main node, or None for any other net."""
+    found = {name: role for role, name in halves[half].items()}.get(base(net))
+    if found is None:
+        return None
+    return found, net[len(base(net)) + 2 :] if "__" in net else ""
+
+
+def nodal_wiring(cell):
+    """The wiring of the first half's nets on their pieces, for the nodal model.
+
+    A capacitor to a net of the other half sees the sum of the two half-circuit voltages. With its mirror image,
+    which this half does not hold, it puts twice its value to ground at its own end and half its value negatively
+    between that end and the main node of the other end's net, so each one counts so here.
+    """
+    resistors = []
+    for first, second, ohm in cell.resistors:
+        ends = [piece(net) for net in (first, second)]
+        if ends[0] is not None and ends[1] is not None:
+            if ends[0][0] != ends[1][0]:
+                raise InputError(f"{cell.name}: a wire resistor joins {first} to {second}, two nets of the half circuit")
+            resistors.append((ends[0], ends[1], ohm))
+    capacitors = []
+    for first, second, farad in cell.wiring:
+        own = [piece(net) for net in (first, second)]
+        other = [piece(net, half=1) for net in (first, second)]
+        if own[0] is not None and own[1] is not None:
+            capacitors.append((own[0], own[1], farad))
+            continue
+        for index in (0, 1):
+            if own[index] is None:
+                continue
+            mirror = other[1 - index]
+            if mirror is None:
+                capacitors.append((own[index], None, farad))
+            else:
+                capacitors += [(own[index], None, 2 * farad), (own[index], (mirror[0], ""), -farad / 2)]
+    return nodal.Wiring(tuple(resistors), tuple(capacitors))
+
+
 def read_cell(text, name):
-    """The instances and wiring capacitors of one subcircuit of a schematic or an extracted netlist."""
+    """The instances, wiring capacitors and wire resistors of one subcircuit of a schematic or an extracted netlist."""
     lines = netlist.statements(text)
     start = next((index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]), None)
     if start is None:
@@ -95,9 +143,8 @@ def read_cell(text, name):
             cell.instances.append(Instance(words[0].lower(), [net.lower() for net in plain[:-1]], plain[-1].lower(), parameters))
         elif kind == "c" and len(words) >= 4:
             cell.wiring.append((words[1].lower(), words[2].lower(), number(words[3])))
-        elif kind == "r":
-            # Wire resistance is not part of the model; its capacitance is.
-            continue
+        elif kind == "r" and len(words) >= 4:
+            cell.resistors.append((words[1].lower(), words[2].lower(), number(words[3])))
         else:
             raise InputError(f"{name}: cannot read the line '{line}'")
     return cell
@@ -107,8 +154,8 @@ def group(cell, name):
     """The npn13G2 instances of one group of both halves, as (half, instance)."""
     found = []
     for half, nets in enumerate(HALVES):
-        named = nets | LOOP_NETS[half]
-        wanted = [named.get(role, role) for role in GROUPS[name]]
+        named = nets | LOOP_NETS[half] | SINK_NETS[half]
+        wanted = [named.get(role, role) for role in NODAL_GROUPS[name]]
         for instance in cell.instances:
             if instance.model == "npn13g2" and [base(net) for net in instance.nets[:3]] == wanted:
                 found.append((half, instance))
@@ -133,22 +180,35 @@ def feedback(cell):
     return found
 
 
+def resistors_at(cell, net, used=()):
+    return [instance for instance in cell.instances if instance.model == "rppd" and instance.name not in used and base(net) in map(base, instance.nets[:2])]
+
+
+def far_end(instance, net):
+    return instance.nets[1] if base(instance.nets[0]) == base(net) else instance.nets[0]
+
+
+def rppd_path(cell, start, end):
+    """The rppd segments from net start to net end, in order, where every net between joins exactly two of them."""
+    found = []
+    for first in resistors_at(cell, start):
+        chain, net = [first], far_end(first, start)
+        while base(net) != base(end):
+            step = resistors_at(cell, net, {instance.name for instance in chain})
+            if len(step) != 1:
+                break
+            chain.append(step[0])
+            net = far_end(step[0], net)
+        else:
+            found.append(chain)
+    if len(found) != 1:
+        raise InputError(f"{cell.name}: no single rppd path from {start} to {end}")
+    return found[0]
+
+
 def load_chain(cell, half):
     """The rppd segments of Rc from the c2 net of the half to vcc, in order."""
-    chain, net, used = [], HALVES[half]["c2"], set()
-    while base(net) != "vcc":
-        step = [
-            instance
-            for instance in cell.instances
-            if instance.model == "rppd" and instance.name not in used and base(net) in map(base, instance.nets[:2])
-        ]
-        if len(step) != 1:
-            raise InputError(f"{cell.name}: no single rppd path from {HALVES[half]['c2']} to vcc")
-        instance = step[0]
-        used.add(instance.name)
-        chain.append(instance)
-        net = instance.nets[1] if base(instance.nets[0]) == base(net) else instance.nets[0]
-    return chain
+    return rppd_path(cell, HALVES[half]["c2"], "vcc")
 
 
 @dataclass
@@ -161,16 +221,17 @@ class HalfCaps:
 
 
 def half_caps(cell):
-    """Wiring capacitance of the differential half circuit, the two halves averaged.
+    """Wiring capacitance of the differential half circuit, the two halves averaged, as the paper's model takes it.
 
     A capacitor from a node of one half to a node of the other sees the sum of the two
     half-circuit voltages. Taken with its mirror image, it puts twice its value to ground at each
     end and its value negatively between them.
     """
+    roles = {net: (half, role) for half, nets in enumerate(HALVES) for role, net in nets.items()}
     ground = {role: 0.0 for role in HALVES[0]}
     between = {}
     for first, second, farad in cell.wiring:
-        ends = [ROLES.get(base(net)) for net in (first, second)]
+        ends = [roles.get(base(net)) for net in (first, second)]
         if ends[0] is None and ends[1] is None:
             continue
         if ends[0] is None or ends[1] is None:
@@ -211,6 +272,13 @@ def source_ohm(circuit):
     return number(match.group(1))
 
 
+def load_farad(circuit):
+    match = re.search(r"^cloadp\s+\S+\s+\S+\s+(\S+)", circuit, re.M | re.I)
+    if not match:
+        raise InputError("the ac bench has no cloadp, so the load stage's own load is unknown")
+    return number(match.group(1))
+
+
 def node(circuit, cell, net):
     """The name of a net of the instance xdut as ngspice reads it from the bench's top level."""
     words = next(line.split() for line in circuit.splitlines() if line.lower().startswith("xdut "))
@@ -218,7 +286,7 @@ def node(circuit, cell, net):
     return ports[net] if net in ports else f"xdut.{net}"
 
 
-def bias_deck(header, cells_path, circuit, cell, transistors, capacitors):
+def bias_deck(header, cells_path, circuit, cell, transistors, capacitors, rc_near):
     lines = [f"* operating point of {cell.name}", header, f".include {cells_path}", circuit, ".control", "op"]
     for index, (_, _, instance) in enumerate(transistors):
         collector, _, emitter = instance.nets[:3]
@@ -226,13 +294,15 @@ def bias_deck(header, cells_path, circuit, cell, transistors, capacitors):
         lines.append(f"let ib{index} = @q.xdut.{instance.name}.qnpn13g2[ib]")
         lines.append(f"let vce{index} = v({node(circuit, cell, collector)}) - v({node(circuit, cell, emitter)})")
         lines.append(f"print ic{index} ib{index} vce{index}")
+        lines += devices.probes(f"xdut.{instance.name}", f"n{index}")
     for index, (_, instance) in enumerate(capacitors):
         lines.append(f"let cap{index} = @c.xdut.{instance.name}.c1[capacitance]")
         lines.append(f"print cap{index}")
     for half, nets in enumerate(HALVES):
         lines.append(f"let vrc{half} = v({node(circuit, cell, 'vcc')}) - v({node(circuit, cell, nets['c2'])})")
         lines.append(f"print vrc{half}")
-    lines += [".endc", ".end", ""]
+    lines.append(f"let vrcnear = v({node(circuit, cell, 'vcc')}) - v({node(circuit, cell, rc_near)})")
+    lines += ["print vrcnear", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -277,38 +347,38 @@ def simulate(header, cells_path, circuit, folder):
         raise SimulationError(f"{folder}: {error}") from None
 
 
-def chain_deck(header, chain, c2_net):
-    """The load resistor alone, driven at its c2 end with the vcc end and the substrate grounded."""
-    lines = [f"* Rc seen from {c2_net}", header, f"vdrive {c2_net} 0 dc 0 ac 1"]
-    for instance in chain:
-        nets = ["0" if base(net) == "vcc" else net for net in instance.nets[:2]]
-        words = " ".join(f"{key}={value}" for key, value in instance.parameters.items())
-        lines.append(f"{instance.name} {nets[0]} {nets[1]} 0 rppd {words}")
-    lines += [".control", f"ac lin 1 {devices.LOW_HZ:g} {devices.LOW_HZ:g}", "let y = -i(vdrive)", "print y", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 @dataclass
 class OperatingPoint:
-    """What the operating point of the stage in its bench gives the model."""
+    """What the operating point of the stage in its bench gives the two models.
+
+    devices holds the bias of each group for the paper's characterisation, and transistors the nodal model's mean
+    instance of each group with its count in one half.
+    """
 
     devices: dict
     counts: dict
     rc_ohm: float
     feedback_farad: float
+    transistors: dict
+    rc_near_ohm: float
 
 
 def operating_point(header, cells_path, circuit, cell, folder):
-    transistors = [(name, half, instance) for name in GROUPS for half, instance in group(cell, name)]
+    transistors = [(name, half, instance) for name in NODAL_GROUPS for half, instance in group(cell, name)]
     capacitors = feedback(cell)
     names = [f"{quantity}{index}" for index in range(len(transistors)) for quantity in ("ic", "ib", "vce")]
-    names += [f"cap{index}" for index in range(len(capacitors))] + ["vrc0", "vrc1"]
-    values = run(bias_deck(header, cells_path, circuit, cell, transistors, capacitors), folder, tuple(names))
+    names += [name for index in range(len(transistors)) for name in devices.probe_names(f"n{index}")]
+    names += [f"cap{index}" for index in range(len(capacitors))] + ["vrc0", "vrc1", "vrcnear"]
+    rc_near = resistor_pieces(cell)["rc"][1]
+    values = run(bias_deck(header, cells_path, circuit, cell, transistors, capacitors, rc_near), folder, tuple(names))
 
-    found, counts = {}, {}
-    for name in GROUPS:
+    found, counts, placed = {}, {}, {}
+    for name in NODAL_GROUPS:
         indices = [index for index, entry in enumerate(transistors) if entry[0] == name]
         if not indices:
+            continue
+        placed[name] = (nodal.mean(devices.intrinsic(values, f"n{index}") for index in indices), len(indices) // 2, terminals(cell, name))
+        if name not in GROUPS:
             continue
         collector = sum(values[f"ic{index}"] for index in indices) / len(indices)
         vce = sum(values[f"vce{index}"] for index in indices) / len(indices)
@@ -325,13 +395,110 @@ def operating_point(header, cells_path, circuit, cell, folder):
             load_current[half] += values[f"ib{index}"]
     rc_ohm = sum(values[f"vrc{half}"] / load_current[half] for half in (0, 1)) / 2
     feedback_farad = sum(values[f"cap{index}"] for index in range(len(capacitors))) / 2
-    return OperatingPoint(found, counts, rc_ohm, feedback_farad)
+    return OperatingPoint(found, counts, rc_ohm, feedback_farad, placed, values["vrcnear"] / load_current[0])
 
 
-def rc_capacitance(header, cell, folder):
-    chain = load_chain(cell, 0)
-    values = run(chain_deck(header, chain, HALVES[0]["c2"]), folder, ("y",))
-    return complex(values["y"]).imag / (2 * math.pi * devices.LOW_HZ)
+def terminals(cell, name):
+    """The pieces of the collector, base and emitter of a group's instances in the first half, None at an ac ground."""
+    found = set()
+    for half, instance in group(cell, name):
+        if half == 0:
+            found.add(tuple(where and piece(net) for where, net in zip(nodal.TERMINALS[name], instance.nets[:3])))
+    if len(found) != 1:
+        raise InputError(f"{cell.name}: the instances of {name.upper()} in one half sit on different pieces of their nets")
+    return found.pop()
+
+
+def feedback_pieces(cell):
+    """The pieces of the output and of c1 where the first half's C sits."""
+    found = {tuple(sorted((piece(net) for net in instance.nets[:2]), key=lambda where: where[0] != "out")) for half, instance in feedback(cell) if half == 0}
+    if len(found) > 1:
+        raise InputError(f"{cell.name}: the capacitors C of one half sit on different pieces of their nets")
+    return found.pop() if found else (("out", ""), ("c1", ""))
+
+
+@dataclass(frozen=True)
+class Resistors:
+    """The rppd strings of the first half that the models place, each as a branch of the nodal model.
+
+    rc_seen_farad is the load resistor's capacitance seen at c2 with vcc grounded, which the paper's C_C takes.
+    """
+
+    rc: nodal.Branch
+    rc_seen_farad: float
+    sink: object
+    strings: tuple
+
+
+def ends(chain, start):
+    """The piece of start that the first segment touches, and the piece at the far end of the last."""
+    near = next(net for net in chain[0].nets[:2] if base(net) == base(start))
+    net = near
+    for instance in chain:
+        net = far_end(instance, net)
+    return near, net
+
+
+def resistor_pieces(cell):
+    """The strings to characterise: Rc from c2 to vcc, the follower sink's from the output to its cascode, and the
+    first segment of every other string on the output, each as (segments, near piece, far piece)."""
+    nets = HALVES[0]
+    rc = load_chain(cell, 0)
+    pieces = {"rc": (rc, *ends(rc, nets["c2"]))}
+    sink = []
+    if any(half == 0 for half, _ in group(cell, "qs")):
+        sink = rppd_path(cell, nets["out"], SINK_NETS[0]["sink"])
+        pieces["sink"] = (sink, *ends(sink, nets["out"]))
+    taken = {instance.name for instance in sink}
+    others = [instance for instance in resistors_at(cell, nets["out"]) if instance.name not in taken]
+    for index, instance in enumerate(others):
+        pieces[f"string{index}"] = ([instance], *ends([instance], nets["out"]))
+    return pieces
+
+
+def resistor_deck(header, pieces):
+    """Each string alone, driven at its near end and then at its far end, with the substrate grounded.
+
+    The pieces of an extracted net are joined into one node, so that a string's own resistance and capacitance come
+    out without its wires, which the nodal model takes from the wiring.
+    """
+    lines = ["* the rppd strings that the models place", header]
+    for key, (chain, near, far) in pieces.items():
+        lines += [f"vnear_{key} {key}_{base(near)} 0 dc 0 ac 0", f"vfar_{key} {key}_{base(far)} 0 dc 0 ac 0"]
+        for instance in chain:
+            words = " ".join(f"{name}={value}" for name, value in instance.parameters.items())
+            lines.append(f"x{key}_{instance.name} {key}_{base(instance.nets[0])} {key}_{base(instance.nets[1])} 0 rppd {words}")
+    sweep = f"ac lin 1 {devices.LOW_HZ:g} {devices.LOW_HZ:g}"
+    lines += [".control"]
+    for drive, sides in (("near", ("near", "far")), ("far", ("far", "near"))):
+        lines += [f"alter vnear_{key} acmag = {int(drive == 'near')}" for key in pieces]
+        lines += [f"alter vfar_{key} acmag = {int(drive == 'far')}" for key in pieces]
+        lines.append(sweep)
+        for key in pieces:
+            lines += [f"let {key}_{drive}_{side} = -i(v{side}_{key})" for side in sides]
+            lines.append(f"print {' '.join(f'{key}_{drive}_{side}' for side in sides)}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pi_of(values, key, where):
+    omega = 2 * math.pi * devices.LOW_HZ
+    own_near, across, own_far, back = (complex(values[f"{key}_{name}"]) for name in ("near_near", "near_far", "far_far", "far_near"))
+    if not across.real < 0:
+        raise SimulationError(f"{where}: the rppd string {key} conducts nothing between its ends")
+    return nodal.Pi(-1 / across.real, (own_near.imag + across.imag) / omega, (own_far.imag + back.imag) / omega)
+
+
+def resistors(header, cell, folder):
+    pieces = resistor_pieces(cell)
+    names = tuple(f"{key}_{drive}_{end}" for key in pieces for drive in ("near", "far") for end in ("near", "far"))
+    values = run(resistor_deck(header, pieces), folder, names)
+    found = {}
+    for key, (_, near, far) in pieces.items():
+        found[key] = nodal.Branch(pi_of(values, key, folder), piece(near), piece(far) if key == "sink" else None)
+    seen = complex(values["rc_near_near"]).imag / (2 * math.pi * devices.LOW_HZ)
+    strings = tuple(found[key] for key in pieces if key.startswith("string"))
+    return Resistors(found["rc"], seen, found.get("sink"), strings)
 
 
 def parameters(source, characterised, counts, rc_ohm, rc_farad, feedback_farad, caps):
@@ -376,24 +543,48 @@ def call(function, *arguments):
 
 
 def detail_jobs(header, bias, cell, folder):
-    """The runs that characterise the devices at the bias and the load resistor, as jobs for call()."""
+    """The runs that characterise the devices at the bias for the paper and the rppd strings, as jobs for call()."""
     jobs = [(devices.characterise, bias.devices[name], header, Path(folder) / name) for name in GROUPS if name in bias.devices]
-    return jobs + [(rc_capacitance, header, cell, Path(folder) / "rc")]
+    return jobs + [(resistors, header, cell, Path(folder) / "rppd")]
 
 
 def assemble(circuit, cell, bias, details, feedback_farad):
+    """The paper's parameters from the details that detail_jobs() gave."""
     names = [name for name in GROUPS if name in bias.devices]
     characterised = dict(zip(names, details[: len(names)]))
-    rc_farad = details[len(names)]
-    return parameters(source_ohm(circuit), characterised, bias.counts, bias.rc_ohm, rc_farad, feedback_farad, half_caps(cell))
+    seen = details[len(names)].rc_seen_farad
+    return parameters(source_ohm(circuit), characterised, bias.counts, bias.rc_ohm, seen, feedback_farad, half_caps(cell))
 
 
-def compare(where, variant, simulated, predicted):
-    return Comparison(where, variant, simulated, model.predict(predicted), model.poles(predicted))
+def nodal_stage(circuit, cell, bias, details, feedback_farad):
+    """The nodal model's half circuit from the operating point, the rppd strings and the wiring of the first half."""
+    found = details[-1]
+    return nodal.Stage(
+        source_ohm=source_ohm(circuit),
+        load_farad=load_farad(circuit),
+        groups=bias.transistors,
+        rc_ohm=bias.rc_near_ohm,
+        rc=found.rc,
+        feedback_farad=feedback_farad,
+        feedback_at=feedback_pieces(cell),
+        sink=found.sink,
+        strings=found.strings,
+        wiring=nodal_wiring(cell),
+    )
+
+
+def compare(where, variant, simulated, circuit, cell, bias, details, feedback_farad):
+    """The nodal model and the paper's equations against one simulated response, in the order of MODELS."""
+    placed = nodal.predict(nodal_stage(circuit, cell, bias, details, feedback_farad))
+    paper = assemble(circuit, cell, bias, details, feedback_farad)
+    return [
+        Comparison("nodal", where, variant, simulated, placed.response, nodal.shown(placed)),
+        Comparison("paper", where, variant, simulated, model.predict(paper), model.poles(paper)),
+    ]
 
 
 def bench(netlist_path, header_path, folder):
-    """The model bench: the model against ngspice on one netlist at one corner."""
+    """The model bench: both models against ngspice on one netlist at one corner."""
     netlist_path, folder = Path(netlist_path).resolve(), Path(folder)
     try:
         header = Path(header_path).read_text()
@@ -409,7 +600,7 @@ def bench(netlist_path, header_path, folder):
         ],
     )
     details = spread(call, detail_jobs(header, bias, cell, folder))
-    return compare("bench", "C", simulated, assemble(circuit, cell, bias, details, bias.feedback_farad))
+    return compare("bench", "C", simulated, circuit, cell, bias, details, bias.feedback_farad)
 
 
 def doubled(text):
@@ -427,7 +618,7 @@ def doubled(text):
 
 
 def study(records, folder):
-    """The model against ngspice on the schematic at the nine pairings, at C, twice C and without C."""
+    """Both models against ngspice on the schematic at the nine pairings, at C, twice C and without C."""
     folder = Path(folder)
     staged = record.load(Path(records) / f"{CELL}.json")
     plain = record.load(Path(records) / f"{PLAIN}.json")
@@ -468,13 +659,15 @@ def study(records, folder):
         details = [next(done) for _ in range(len(biases[name].devices) + 1)]
         for variant in VARIANTS:
             feedback_farad = {"C": 1.0, "2C": 2.0, "0": 0.0}[variant] * biases[name].feedback_farad
-            predicted = assemble(circuits[variant], cells[variant], biases[name], details, feedback_farad)
-            comparisons.append(compare(name, variant, simulated[name, variant], predicted))
+            comparisons += compare(name, variant, simulated[name, variant], circuits[variant], cells[variant], biases[name], details, feedback_farad)
     return comparisons
 
 
-def schematic_parameters(corner_name, folder):
-    """The model's parameters of the committed schematic of pcf_stage at one corner, with what made them."""
+def schematic_models(corner_name, folder):
+    """Both models' inputs for the committed schematic of pcf_stage at one corner, with what made them.
+
+    Returns the paper's parameters, the nodal model's half circuit, the header, the schematic's path and the bench.
+    """
     folder = Path(folder)
     header = corners.header(corners.find(corner_name))
     schematic = Path("cells") / f"{CELL}.spice"
@@ -482,7 +675,9 @@ def schematic_parameters(corner_name, folder):
     circuit = testbench()
     bias = operating_point(header, schematic.resolve(), circuit, cell, folder / "op")
     details = spread(call, detail_jobs(header, bias, cell, folder))
-    return assemble(circuit, cell, bias, details, bias.feedback_farad), header, schematic.resolve(), circuit
+    paper = assemble(circuit, cell, bias, details, bias.feedback_farad)
+    placed = nodal_stage(circuit, cell, bias, details, bias.feedback_farad)
+    return paper, placed, header, schematic.resolve(), circuit
 
 
 def pending_keys(path=PENDING):
@@ -507,38 +702,60 @@ def worst(comparisons):
     return max(comparisons, key=lambda entry: entry.bw_error_pct), max(comparisons, key=lambda entry: entry.peaking_error_pct)
 
 
+def result(entry):
+    return "miss" if entry.misses() else "within 20%"
+
+
 def table(comparisons):
-    lines = [
-        "| pairing | C | bw ngspice GHz | bw model GHz | bw error % | peaking ngspice dB | peaking model dB | peaking error % | result |",
-        "|---|---|---|---|---|---|---|---|---|",
-    ]
+    """One row per pairing and C, with the nodal model's figures and the paper's beside them."""
+    rows = {}
     for entry in comparisons:
+        if entry.model not in MODELS:
+            raise InputError(f"unknown model '{entry.model}'")
+        rows.setdefault((entry.where, entry.variant), {})[entry.model] = entry
+    lines = [
+        "| pairing | C | bw ngspice GHz | bw nodal GHz | error % | bw paper GHz | error % | peaking ngspice dB | peaking nodal dB | error % "
+        "| peaking paper dB | error % | nodal | paper |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for (where, variant), entries in rows.items():
+        if set(entries) != set(MODELS):
+            raise InputError(f"{where}, {variant} lacks the figures of one model")
+        nodal_entry, paper_entry = entries["nodal"], entries["paper"]
+        simulated = nodal_entry.simulated
         lines.append(
-            f"| {entry.where} | {entry.variant} | {entry.simulated.bw_ghz:.2f} | {entry.predicted.bw_ghz:.2f} | {entry.bw_error_pct:.1f} "
-            f"| {entry.simulated.peaking_db:.2f} | {entry.predicted.peaking_db:.2f} | {entry.peaking_error_pct:.1f} "
-            f"| {'miss' if entry.misses() else 'within 20%'} |"
+            f"| {where} | {variant} | {simulated.bw_ghz:.2f} | {nodal_entry.predicted.bw_ghz:.2f} | {nodal_entry.bw_error_pct:.1f} "
+            f"| {paper_entry.predicted.bw_ghz:.2f} | {paper_entry.bw_error_pct:.1f} | {simulated.peaking_db:.2f} "
+            f"| {nodal_entry.predicted.peaking_db:.2f} | {nodal_entry.peaking_error_pct:.1f} | {paper_entry.predicted.peaking_db:.2f} "
+            f"| {paper_entry.peaking_error_pct:.1f} | {result(nodal_entry)} | {result(paper_entry)} |"
         )
     return "\n".join(lines) + "\n"
 
 
 def report(comparisons):
-    """The study's table, its largest errors and the model's poles, as build/predict/study.md holds them."""
-    bandwidth, peaking = worst(comparisons)
+    """The study's table, each model's largest errors and poles, as build/predict/study.md holds them."""
     text = table(comparisons)
-    text += f"\nLargest bandwidth error {bandwidth.bw_error_pct:.1f}% at {bandwidth.where}, {bandwidth.variant}.\n"
-    text += f"Largest peaking error {peaking.peaking_error_pct:.1f}% at {peaking.where}, {peaking.variant}.\n"
-    text += "\nClosed-loop poles of the model:\n\n"
-    return text + "".join(f"- {entry.where}, {entry.variant}: {describe_poles(entry.poles)}\n" for entry in comparisons)
+    for name in MODELS:
+        own = [entry for entry in comparisons if entry.model == name]
+        bandwidth, peaking = worst(own)
+        text += f"\nLargest bandwidth error of the {MODEL_NAMES[name]} {bandwidth.bw_error_pct:.1f}% at {bandwidth.where}, {bandwidth.variant}.\n"
+        text += f"Largest peaking error of the {MODEL_NAMES[name]} {peaking.peaking_error_pct:.1f}% at {peaking.where}, {peaking.variant}.\n"
+    for name in MODELS:
+        text += f"\nPoles of the {MODEL_NAMES[name]}:\n\n"
+        text += "".join(f"- {entry.where}, {entry.variant}: {describe_poles(entry.poles)}\n" for entry in comparisons if entry.model == name)
+    return text
 
 
 def describe_poles(poles):
-    """Each pole, or each pair once, as frequency in GHz and quality factor."""
+    """Each pole, or each pair once, as frequency in GHz and quality factor; one in the right half plane as unstable."""
     words = []
     for pole in poles:
         if pole.imag < 0:
             continue
         hertz = abs(pole) / (2 * math.pi) / 1e9
-        if pole.imag > 0:
+        if pole.real >= 0:
+            words.append(f"{hertz:.1f} GHz unstable")
+        elif pole.imag > 0:
             words.append(f"{hertz:.1f} GHz Q={abs(pole) / (-2 * pole.real):.2f}")
         else:
             words.append(f"{hertz:.1f} GHz")

@@ -209,6 +209,8 @@ The plan's loop drives the correction pair's bases from the followers alone. Thr
 
 The plan biases each cascode base from vcc through a divider. In a first schematic run with a plain rppd divider of 60 uA, the base current of the 8 mA of cascodes pulled the bases down to 1.05 V at slow_hot, the source drains fell to 0.25 V, and a sink cascode reached 1.49 V at 3.465 V. The divider's lower leg is therefore an rppd in series with a diode-connected npn13G2, carrying 200 uA, so that the drains sit near the drop across that rppd at every temperature. The bias networks then draw about 0.28 mA instead of the plan's 0.15 mA, within the 10 mA supply row.
 
+The plan's nodal model holds the paper's half circuit with each device at its internal nodes and the wiring capacitance as the paper's model takes it. With those elements alone it missed the schematic's peaking by 41% to 86%, because the half circuit has no place for the load stage's own response, the follower sink or the loop's sense string. The nodal model therefore places the load stage as a second half circuit, the follower sink's rppd and cascode, and the first segment of the sense string ("Small-signal model of the PCF stage", Error split). On the extracted netlist, the wiring lumped onto each net as the paper takes it left the bandwidth 5% to 7.5% high and the peaking up to 21.6% of 1 dB high at slow_hot, so the nodal model places the first half's wiring on the pieces of its nets, joined by their wire resistors.
+
 Review of the clock neighbour and CI plan
 -----------------------------------------
 
@@ -233,3 +235,33 @@ The fifth review read the plan's paragraphs on the package layout, the charge pu
      - medium
      - The sign-off and the current-density check start after the extraction, and the comparison after the sign-off. A step beside another calls make with ``-o`` on every prerequisite that another step owns.
      - ``tests/test_ci_steps.py`` (a step that fails among passing ones, a killed step, a step whose log goes missing, and steps after a failed one, each of which fails the run), and the green clean-clone runs of the time table.
+
+Review of the model and operating-point repairs
+-----------------------------------------------
+
+The sixth review read the plan's paragraphs on the model and on operating points and ran short ngspice cases on the kit's npn13G2 card. Its findings are numbered from 30. Entries 30, 31 and 33 belong to the model and are built. Entry 32 belongs to CI's budget on two cores, which the operating-point repair takes up, and is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Judging only the nodal model would delete the rows of the four pairings at C and the nine at twice C where equations (2) to (7) miss, and the paper's failing cases would survive only as printed figures.
+     - high
+     - The study judges both models, the nodal model under ``miss:predict:nodal:PAIRING:C`` and the paper's equations under ``miss:predict:paper:PAIRING:C``. The paper's thirteen misses stand in signoff/pending with their figures, and the nodal model misses none.
+     - ``make study`` in CI, which fails on an unlisted miss and on a listed row that no longer misses, and the study's tests in ``tests/test_predict.py``.
+   * - 31
+     - The characterisation gives terminal values with the card's RE already inside gm, r_pi and C_pi, so an emitter resistance added to them counts it twice, and the card's excess phase is zero.
+     - high
+     - The nodal model reads gm, go, gpi, gmu, gx, cbe, cbex, cbc, cbcx, cbep and cbcp from each VBIC instance's operating point, and re, rbx, rcx, rci, rbp, rs, cbeo and cbco from its card at the junction's temperature, and places each at its internal node. It models no excess phase.
+     - ``tests/test_nodal.py``, which holds one instance built this way to ngspice's y-parameters from 1 GHz to 100 GHz within 5% at tt and slow_hot, with fast_cold as a listed miss of the thermal network.
+   * - 33
+     - A model built from ngspice's own y-parameters at the bench's bias would compare ngspice with itself, and tabulated y-parameters give no poles.
+     - medium
+     - Only lumped elements make a prediction. The nodal model is assembled as conductance and capacitance matrices, and its poles are the finite generalised eigenvalues of (-G, C). The y-parameters of ``tools/device_y.py`` serve as a diagnostic only.
+     - ``tests/test_nodal.py``, with a single pole, a pole pair of known quality factor, a right-half-plane pair, and the nodal model against its own elements as a linear ngspice circuit.

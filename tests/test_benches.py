@@ -9,19 +9,19 @@ import pytest
 from scipy import signal
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURES = ROOT / "tests" / "fixtures"
+CASES = ROOT / "tests" / "cases"
 
 
-def simulate(tmp_path, bench, fixture, **parameters):
+def simulate(tmp_path, bench, case, **parameters):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    stage = (FIXTURES / fixture).read_text()
+    stage = (CASES / case).read_text()
     for name, value in parameters.items():
         stage, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", stage)
-        assert count == 1, f"fixture {fixture} has no parameter {name}"
+        assert count == 1, f"case {case} has no parameter {name}"
     body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
     deck = tmp_path / "deck.sp"
-    deck.write_text(f"* {bench} on {fixture}\n.param vdd=3.3\n{stage}\n{body}")
+    deck.write_text(f"* {bench} on {case}\n.param vdd=3.3\n{stage}\n{body}")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +7,7 @@ import pytest
 
 from cedar_peak import cli, corners, model, predict
 from cedar_peak.record import InputError
+from cedar_peak.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,8 +29,9 @@ Cw1 c1n vee 10f
 """
 
 
-def comparison(simulated_ghz, predicted_ghz, simulated_db=0.0, predicted_db=0.0, where="tt", variant="C"):
+def comparison(simulated_ghz, predicted_ghz, simulated_db=0.0, predicted_db=0.0, where="tt", variant="C", name="nodal"):
     return predict.Comparison(
+        name,
         where,
         variant,
         model.Response(10.0, simulated_ghz, simulated_db),
@@ -84,15 +87,59 @@ def test_worst_of_nothing_fails():
 
 def test_judge_names_unlisted_misses_and_stale_rows():
     entries = [comparison(10.0, 13.0, where="hbt_wcs-res_bcs", variant="2C"), comparison(10.0, 10.5, where="hbt_typ-res_typ")]
-    listed = {"miss:predict:hbt_typ-res_typ:C", "unbuilt:cell:vco"}
+    listed = {"miss:predict:nodal:hbt_typ-res_typ:C", "unbuilt:cell:vco"}
     unlisted, stale = predict.judge(entries, listed)
-    assert unlisted == ["miss:predict:hbt_wcs-res_bcs:2C"]
-    assert stale == ["miss:predict:hbt_typ-res_typ:C"]
+    assert unlisted == ["miss:predict:nodal:hbt_wcs-res_bcs:2C"]
+    assert stale == ["miss:predict:nodal:hbt_typ-res_typ:C"]
 
 
 def test_judge_passes_when_every_miss_is_listed():
     entries = [comparison(10.0, 13.0, where="hbt_wcs-res_bcs", variant="2C")]
-    assert predict.judge(entries, {"miss:predict:hbt_wcs-res_bcs:2C"}) == ([], [])
+    assert predict.judge(entries, {"miss:predict:nodal:hbt_wcs-res_bcs:2C"}) == ([], [])
+
+
+def test_each_model_has_keys_of_its_own():
+    entries = [comparison(10.0, 13.0, where="hbt_typ-res_bcs", name="paper"), comparison(10.0, 10.5, where="hbt_typ-res_bcs")]
+    assert predict.judge(entries, {"miss:predict:nodal:hbt_typ-res_bcs:C"}) == (
+        ["miss:predict:paper:hbt_typ-res_bcs:C"],
+        ["miss:predict:nodal:hbt_typ-res_bcs:C"],
+    )
+
+
+def both(where, variant, nodal_ghz, paper_ghz):
+    return [comparison(10.0, nodal_ghz, where=where, variant=variant), comparison(10.0, paper_ghz, where=where, variant=variant, name="paper")]
+
+
+def test_table_prints_the_paper_beside_the_nodal_model():
+    text = predict.table(both("hbt_typ-res_typ", "C", 10.5, 13.0))
+    assert "| hbt_typ-res_typ | C | 10.00 | 10.50 | 5.0 | 13.00 | 30.0 |" in text
+    assert text.rstrip().endswith("| within 20% | miss |")
+
+
+def test_table_without_one_model_fails():
+    with pytest.raises(InputError, match="lacks the figures of one model"):
+        predict.table(both("hbt_typ-res_typ", "C", 10.5, 13.0)[:1])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_report_gives_each_model_its_own_largest_errors(order):
+    entries = both("small", "C", 10.5, 12.5) + both("large", "C", 11.5, 10.2)
+    text = predict.report([entries[index] for index in ((0, 1, 2, 3) if order == (0, 1) else (2, 3, 0, 1))])
+    assert "Largest bandwidth error of the nodal model 15.0% at large, C." in text
+    assert "Largest bandwidth error of the equations (2) to (7) 25.0% at small, C." in text
+
+
+@pytest.mark.parametrize(
+    "poles, words",
+    [
+        ([complex(-1e11, 0)], "15.9 GHz"),
+        ([complex(-1e11, 2e11), complex(-1e11, -2e11)], "35.6 GHz Q=1.12"),
+        ([complex(1e10, 2e11), complex(1e10, -2e11)], "31.9 GHz unstable"),
+        ([complex(5e10, 0)], "8.0 GHz unstable"),
+    ],
+)
+def test_poles_are_described_once_a_pair_and_never_with_a_negative_quality_factor(poles, words):
+    assert predict.describe_poles(poles) == words
 
 
 def test_groups_of_an_extracted_netlist():
@@ -177,6 +224,16 @@ def test_bench_circuit_gives_the_source_resistance():
     assert predict.source_ohm(predict.testbench(ROOT / "benches" / "ac.sp")) == 50.0
 
 
+def test_bench_circuit_gives_the_load_stage_its_load():
+    assert predict.load_farad(predict.testbench(ROOT / "benches" / "ac.sp")) == pytest.approx(20e-15)
+
+
+def test_bench_circuit_without_its_load_fails():
+    circuit = predict.testbench(ROOT / "benches" / "ac.sp").replace("cloadp loadp vee 20f\n", "")
+    with pytest.raises(InputError, match="no cloadp"):
+        predict.load_farad(circuit)
+
+
 def test_missing_bench_fails(tmp_path):
     with pytest.raises(InputError, match="cannot be read"):
         predict.testbench(tmp_path / "ac.sp")
@@ -241,25 +298,127 @@ def test_bad_input_to_predict_fails_in_one_line(tmp_path, arguments, message):
 @pytest.mark.parametrize(
     "listed, code, message",
     [
-        ("miss:predict:hbt_wcs-res_bcs:2C  listed\n", 0, ""),
+        ("miss:predict:paper:hbt_wcs-res_bcs:2C  listed\n", 0, ""),
         ("", 1, "1 misses of the study are not in"),
-        ("miss:predict:hbt_wcs-res_bcs:2C  listed\nmiss:predict:hbt_typ-res_typ:C  stale\n", 1, "no longer miss"),
+        ("miss:predict:paper:hbt_wcs-res_bcs:2C  listed\nmiss:predict:nodal:hbt_typ-res_typ:C  stale\n", 1, "no longer miss"),
     ],
 )
 def test_study_gate(tmp_path, monkeypatch, capsys, listed, code, message):
-    entries = [comparison(10.0, 13.0, where="hbt_wcs-res_bcs", variant="2C"), comparison(10.0, 10.5, where="hbt_typ-res_typ")]
+    entries = both("hbt_wcs-res_bcs", "2C", 10.5, 13.0) + both("hbt_typ-res_typ", "C", 10.5, 10.5)
     monkeypatch.setattr(predict, "study", lambda records, folder: entries)
     pending = tmp_path / "pending"
     pending.write_text(listed)
     assert cli.main(["predict", "--folder", str(tmp_path / "runs"), "--pending", str(pending)]) == code
     assert message in capsys.readouterr().err
-    assert "| hbt_wcs-res_bcs | 2C | 10.00 | 13.00 | 30.0 |" in (tmp_path / "runs" / "study.md").read_text()
+    assert "| hbt_wcs-res_bcs | 2C | 10.00 | 10.50 | 5.0 | 13.00 | 30.0 |" in (tmp_path / "runs" / "study.md").read_text()
 
 
 def test_bench_without_a_bandwidth_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(predict, "bench", lambda netlist, header, folder: comparison(float("nan"), 10.0))
+    monkeypatch.setattr(predict, "bench", lambda netlist, header, folder: (comparison(float("nan"), 10.0), comparison(10.0, 10.0, name="paper")))
     arguments = ["predict", "--netlist", "cells/pcf_stage.spice", "--header", "header.spice", "--folder", str(tmp_path)]
     assert cli.main(arguments) == 1
     error = capsys.readouterr()
     assert "no bandwidth to compare" in error.err
     assert "bw_error_pct" not in error.out
+
+
+def test_bench_prints_the_nodal_rows_and_the_paper_beside_them(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(predict, "bench", lambda netlist, header, folder: (comparison(10.0, 10.5, 1.0, 1.1), comparison(10.0, float("nan"), 1.0, 1.3, name="paper")))
+    arguments = ["predict", "--netlist", "cells/pcf_stage.spice", "--header", "header.spice", "--folder", str(tmp_path)]
+    assert cli.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert "bw_error_pct = 5\n" in printed
+    assert "peaking_paper_error_pct = 30\n" in printed
+    assert "bw_paper_error_pct =" not in printed
+    assert "bw_paper_error_pct is not printed" in printed
+
+
+def test_follower_sink_and_sense_string_are_found_on_the_output():
+    text = EXTRACTED.replace(
+        ".ends\n",
+        "X11 outn__1 sinkp vee rppd l=5u w=3u b=0\nX12 outp sinkn vee rppd l=5u w=3u b=0\n"
+        "X13 sinkp vb sinkdp vee npn13g2 nx=2\nX14 sinkn vb sinkdn vee npn13g2 nx=2\n"
+        "X15 outn rfn_1 vee rppd l=38u w=0.5u b=0\nX16 rfn_1 rfn_2 vee rppd l=38u w=0.5u b=0\n.ends\n",
+    )
+    pieces = predict.resistor_pieces(predict.read_cell(text, "pcf_stage"))
+    assert [(key, [instance.name for instance in chain], far) for key, (chain, near, far) in pieces.items()] == [
+        ("rc", ["x9"], "vcc"),
+        ("sink", ["x11"], "sinkp"),
+        ("string0", ["x15"], "rfn_1"),
+    ]
+
+
+def test_follower_cascode_without_its_rppd_fails():
+    text = EXTRACTED.replace(".ends\n", "X13 sinkp vb sinkdp vee npn13g2 nx=2\nX14 sinkn vb sinkdn vee npn13g2 nx=2\n.ends\n")
+    with pytest.raises(InputError, match="no single rppd path from outn to sinkp"):
+        predict.resistor_pieces(predict.read_cell(text, "pcf_stage"))
+
+
+PI_PRINTED = {"rc_near_near": complex(1 / 100, 2e-5), "rc_near_far": complex(-1 / 100, -1e-7), "rc_far_far": complex(1 / 100, 3e-5), "rc_far_near": complex(-1 / 100, -1e-7)}
+
+
+def test_pi_of_a_resistor_against_hand_calculation():
+    found = predict.pi_of(PI_PRINTED, "rc", "fixture")
+    omega = 2 * math.pi * 1e9
+    assert found.ohm == pytest.approx(100.0)
+    assert found.near_farad == pytest.approx((2e-5 - 1e-7) / omega)
+    assert found.far_farad == pytest.approx((3e-5 - 1e-7) / omega)
+
+
+def test_pi_of_an_open_string_fails():
+    with pytest.raises(SimulationError, match="conducts nothing"):
+        predict.pi_of(PI_PRINTED | {"rc_near_far": complex(0, -1e-7)}, "rc", "fixture")
+
+
+def test_pieces_of_the_first_half():
+    assert predict.piece("c2p__label17xt4") == ("c2", "label17xt4")
+    assert predict.piece("outn") == ("out", "")
+    assert predict.piece("sinkp__label39xt2") == ("sink", "label39xt2")
+    assert predict.piece("c2n") is None
+    assert predict.piece("vcc__label5xt8") is None
+
+
+def wired(*lines):
+    return predict.nodal_wiring(predict.read_cell(EXTRACTED.replace(".ends\n", "\n".join(lines) + "\n.ends\n"), "pcf_stage"))
+
+
+def test_nodal_wiring_keeps_the_first_half_on_its_pieces():
+    found = wired("Rw1 c1p c1p__a 9.1", "Rw2 c1n c1n__a 9.5", "Cw2 c1p__a outn 1f", "Cw3 c1n__a outp 1f")
+    assert found.resistors == ((("c1", ""), ("c1", "a"), 9.1),)
+    assert [(first, second) for first, second, _ in found.capacitors] == [(("c1", ""), None), (("c1", "a"), ("out", ""))]
+    assert [farad for _, _, farad in found.capacitors] == pytest.approx([10e-15, 1e-15])
+
+
+def test_nodal_wiring_across_the_halves_goes_twice_to_ground_and_half_negatively_to_the_main_node():
+    found = wired("Cw2 c1p__a outp__b 1f")
+    assert [(first, second) for first, second, _ in found.capacitors[-2:]] == [(("c1", "a"), None), (("c1", "a"), ("out", ""))]
+    assert [farad for _, _, farad in found.capacitors[-2:]] == pytest.approx([2e-15, -0.5e-15])
+
+
+def test_nodal_wiring_of_twins_counts_at_the_first_half_only():
+    found = wired("Cw2 c1n c1p 4f")
+    assert [(first, second) for first, second, _ in found.capacitors[-2:]] == [(("c1", ""), None), (("c1", ""), ("c1", ""))]
+    assert [farad for _, _, farad in found.capacitors[-2:]] == pytest.approx([8e-15, -2e-15])
+
+
+def test_wire_resistor_between_two_nets_of_the_half_fails():
+    with pytest.raises(InputError, match="two nets of the half circuit"):
+        wired("Rw1 c1p outn 3.0")
+
+
+def test_garbled_wire_resistor_fails():
+    with pytest.raises(InputError, match="not a SPICE number"):
+        predict.read_cell(EXTRACTED.replace(".ends\n", "Rw1 c1p c1p__a ten\n.ends\n"), "pcf_stage")
+
+
+def test_group_on_different_pieces_fails():
+    text = EXTRACTED.replace("X1 c1p inp tail", "X1 c1p__a inp tail").replace(".ends\n", "X11 c1p inp tail vee npn13g2 nx=1\nX12 c1n inn tail vee npn13g2 nx=1\n.ends\n")
+    with pytest.raises(InputError, match="different pieces"):
+        predict.terminals(predict.read_cell(text, "pcf_stage"), "q1")
+
+
+def test_terminals_and_feedback_of_an_extracted_netlist():
+    text = EXTRACTED.replace("X7 outn c1p cap_cmim", "X7 outn__2 c1p__8 cap_cmim")
+    cell = predict.read_cell(text, "pcf_stage")
+    assert predict.terminals(cell, "q2") == (("c2", ""), None, ("c1", ""))
+    assert predict.feedback_pieces(cell) == (("out", "2"), ("c1", "8"))

@@ -12,7 +12,7 @@ import pytest
 from cedar_peak import cli, rules
 
 ROOT = Path(__file__).resolve().parent.parent
-PLANTED = ROOT / "tests" / "fixtures" / "rules" / "planted.py"
+PLANTED = ROOT / "tests" / "cases" / "rules" / "planted.py"
 ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
 METAL1, VIA1, METAL2, TOPMETAL2 = (8, 0), (19, 0), (10, 0), (134, 0)
 
@@ -255,8 +255,10 @@ def kit_deck(gds, folder):
     return found
 
 
-@pytest.mark.skipif(not shutil.which("klayout") or not os.environ.get("PDK_ROOT"), reason="the kit's deck needs klayout and PDK_ROOT")
 def test_the_kit_deck_flags_the_planted_breaches_at_the_same_places(tmp_path):
+    # A comparison that cannot run fails, so a machine without the kit's deck fails here rather than skipping.
+    if not shutil.which("klayout") or not os.environ.get("PDK_ROOT"):
+        pytest.fail("the kit's deck needs klayout on PATH and PDK_ROOT set")
     gds = tmp_path / "planted.gds"
     subprocess.run([sys.executable, str(PLANTED), str(gds)], check=True)
     own = rules.check("planted", gds)

@@ -1,7 +1,10 @@
+import dataclasses
 import sys
 from pathlib import Path
 
-from cedar_peak import model, predict, spice
+from cedar_peak import corners, model, nodal, predict, spice
+
+CORNER = "hbt_typ-res_typ"
 
 
 def deck(parameters, miller=True, feedforward=True):
@@ -58,20 +61,84 @@ def simulate(parameters, folder, miller=True, feedforward=True):
     return model.figures(*predict.read_gain(Path(folder) / "gain.txt"))
 
 
+def nodal_deck(stage):
+    """The nodal model's own elements as a linear ngspice circuit, driven by 1 V at the source."""
+    lines = ["* the nodal model's elements", "vsource source 0 dc 0 ac 1", *nodal.build(stage).spice()]
+    lines += [
+        ".control",
+        f"ac dec {model.POINTS_PER_DECADE} {model.START_HZ:g} {model.STOP_HZ:g}",
+        "let gain = db(v(out))",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata gain.txt gain",
+        "echo done = 1",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def simulate_nodal(stage, folder):
+    spice.run(nodal_deck(stage), folder, ("done",))
+    return model.figures(*predict.read_gain(Path(folder) / "gain.txt"))
+
+
+def nodal_steps(placed, paper):
+    """The nodal model built up element by element, from each npn13G2 at its internal nodes with the load stage
+    lumped as the paper takes it, to the whole model."""
+    lumped = nodal.Pi(paper.r_pi1 + paper.r_b1, paper.C_pi1 + 2 * paper.C_mu1, 0.0)
+    alone = {name: entry for name, entry in placed.groups.items() if name != "qs"}
+    bare = dataclasses.replace(placed, groups=alone, sink=None, strings=(), lumped_load=lumped)
+    return [
+        ("every npn13G2 at its internal nodes, the load stage lumped", bare),
+        ("with the load stage as a second half circuit", dataclasses.replace(bare, lumped_load=None)),
+        ("with the follower sink's rppd and cascode", dataclasses.replace(bare, lumped_load=None, groups=placed.groups, sink=placed.sink)),
+        ("with the loop's sense string, the nodal model", placed),
+    ]
+
+
+def steps(corner_name, folder):
+    """Each step from equations (2) to (7) to the transistors, as (label, figures), at one corner."""
+    folder = Path(folder)
+    paper, placed, header, schematic, circuit = predict.schematic_models(corner_name, folder)
+    found = [
+        ("equations (2) to (7) in numpy", model.predict(paper)),
+        ("the same elements in ngspice, C one way", simulate(paper, folder / "one_way", feedforward=False)),
+        ("the same elements in ngspice", simulate(paper, folder / "miller")),
+        ("C_mu1 between Q1 base and collector", simulate(paper, folder / "placed", miller=False)),
+    ]
+    found += [(label, nodal.predict(stage).response) for label, stage in nodal_steps(placed, paper)]
+    return found + [("the transistors in ngspice", predict.simulate(header, schematic, circuit, folder / "transistors"))]
+
+
+def errors(found, simulated):
+    entry = predict.Comparison("step", "", "", simulated, found, [])
+    return entry.bw_error_pct, entry.peaking_error_pct
+
+
 def main(folder):
     folder = Path(folder)
-    parameters, header, schematic, circuit = predict.schematic_parameters("tt", folder)
-    rows = [
-        ("equations (2) to (7) in numpy", model.predict(parameters)),
-        ("the same elements in ngspice, C one way", simulate(parameters, folder / "one_way", feedforward=False)),
-        ("the same elements in ngspice", simulate(parameters, folder / "miller")),
-        ("C_mu1 between Q1 base and collector", simulate(parameters, folder / "placed", miller=False)),
-        ("the transistors in ngspice", predict.simulate(header, schematic, circuit, folder / "transistors")),
-    ]
-    print("| pcf_stage schematic at tt | gain dB | bandwidth GHz | peaking dB |")
-    print("|---|---|---|---|")
-    for label, found in rows:
-        print(f"| {label} | {found.gain_db:.2f} | {found.bw_ghz:.2f} | {found.peaking_db:.2f} |")
+    names = list(corners.pairings())
+    table = dict(zip(names, spice.spread(steps, [(name, folder / name) for name in names])))
+    labels = [label for label, _ in table[CORNER]]
+    last = {name: rows[-1][1] for name, rows in table.items()}
+
+    # the pairing where equations (2) to (7) miss most
+    worst = max(names, key=lambda name: max(errors(table[name][0][1], last[name])))
+    for name in dict.fromkeys((CORNER, worst)):
+        print(f"| pcf_stage schematic at {name} | gain dB | bandwidth GHz | peaking dB | bandwidth error % | peaking error % |")
+        print("|---|---|---|---|---|---|")
+        for label, found in table[name]:
+            bandwidth, peaking = errors(found, last[name])
+            print(f"| {label} | {found.gain_db:.2f} | {found.bw_ghz:.2f} | {found.peaking_db:.2f} | {bandwidth:.1f} | {peaking:.1f} |")
+        print()
+
+    print("| step | " + " | ".join(names) + " |")
+    print("|---|" + "---|" * len(names))
+    for index, label in enumerate(labels[:-1]):
+        cells = [errors(table[name][index][1], last[name]) for name in names]
+        print(f"| {label} | " + " | ".join(f"{bandwidth:.1f} / {peaking:.1f}" for bandwidth, peaking in cells) + " |")
 
 
 if __name__ == "__main__":

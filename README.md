@@ -42,14 +42,14 @@ Both cells have the ports below.
 | `cedar-peak netlist` | cells/pcf_stage.spice and cells/cdp_stage.spice from the records |
 | `cedar-peak layout` | build/gds/pcf_stage.gds and build/gds/cdp_stage.gds |
 | `cedar-peak devices --ic-ma 0.25 --vce 0.6 --corner tt` | gm, r_pi, C_pi, C_mu, C_CS, r_o and r_b of one npn13G2 instance, from ngspice |
-| `cedar-peak predict` | the model of the PCF paper against ngspice on the schematic at the nine pairings of cornerHBT and cornerRES, in build/predict/study.md |
+| `cedar-peak predict` | the project's nodal model and equations (2) to (7) of the PCF paper against ngspice on the schematic at the nine pairings of cornerHBT and cornerRES, in build/predict/study.md |
 | `cedar-peak extract pcf_stage cdp_stage --corner tt slow_hot` | build/pex/CELL.spice from klayout-pex (or the own estimate where klayout-pex is missing), and the ac and dc benches on it in build/pex/CELL/table.md |
 | `cedar-peak rules pcf_stage cdp_stage` | LU.b and the wide-line spacing rules measured on each layout by the project's own KLayout script, in build/rules/CELL.txt |
 | `cedar-peak currents pcf_stage cdp_stage` | every cut, contact, wire and rppd body of each layout held to the kit's current-density limits, in build/currents/CELL/report.md |
 | `cedar-peak compare pcf_stage` | the rows on the sign-off netlist against the design-loop netlist, corner by corner, in build/pex/pcf_stage/compare.md |
 | `cedar-peak bench DECK --figures NAME --netlist N --header H --folder F` | the named figures of a bench deck on one corner's netlist, from the first clean run of the solver ladder, as the sign-off's psrr and offset benches run it |
 
-The records, schematics, sizing report, frontier table and wiring table are committed, and the sizing reads the last two. After a change of layout, `make wiring` after a sign-off run writes the wiring table again, and `cedar-peak size` then sizes on it. `make rules`, `make extract`, `make currents` and `make compare` run those commands on both cells, and CI runs them after the build. The rule script, the current-density check and the comparison fail CI on a violation, and on a disagreement of the two extractions that has no row in signoff/pending. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. `make study` runs `cedar-peak predict` on the records under build/cells, and fails when a pairing misses the model's 20% limits without a row in signoff/pending. doc/model.md describes the model and its accuracy. Bad input, such as a source resistance of zero or less, an unknown option or corner, a garbled record or netlist, a failed ngspice run or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.
+The records, schematics, sizing report, frontier table and wiring table are committed, and the sizing reads the last two. After a change of layout, `make wiring` after a sign-off run writes the wiring table again, and `cedar-peak size` then sizes on it. `make rules`, `make extract`, `make currents` and `make compare` run those commands on both cells, and CI runs them after the build. The rule script, the current-density check and the comparison fail CI on a violation, and on a disagreement of the two extractions that has no row in signoff/pending. `make all` writes them again under build/cells, and the sign-off's rebuilt check holds the committed ones equal to those. `make study` runs `cedar-peak predict` on the records under build/cells, and fails when a pairing misses the 20% limits with either model without a row of that model in signoff/pending. doc/model.md describes both models and their accuracy. Bad input, such as a source resistance of zero or less, an unknown option or corner, a garbled record or netlist, a failed ngspice run or an unset PDK_ROOT, ends with a one-line error and a non-zero exit and leaves every earlier output as it was.
 
 ## Sign-off
 
@@ -63,7 +63,7 @@ signoff/pcf_stage.toml includes signoff/pcf_stage.limits.toml, an unchanged copy
 | offset | vos_mv, the differential output offset over the differential gain at 100 MHz |
 | step | overshoot_pct, for a 20 mV differential step with 2 ps edges |
 | loop | ringing_pct and loop_gain, from the output's recovery over 100 us after a 2 mV differential step at 0.1 us |
-| model | bw_error_pct, peaking_error_pct, from `cedar-peak predict` on the extracted netlist |
+| model | bw_error_pct, peaking_error_pct of the nodal model, from `cedar-peak predict` on the extracted netlist, with the figures of equations (2) to (7) beside them |
 
 Two rows of the project's own hold the offset-cancellation loop: loop_corner keeps the closed-loop high-pass corner at or under 1 MHz, and loop_stability keeps the ringing of the loop's recovery under 10%. benches/startup.sp is run by hand. It ramps ibias from zero over 2 us and prints the output offset the loop settles to (final_mv), the time it takes to come within 0.5 mV of it (settle_us) and the output's excursion after the ramp (excursion_mv).
 
@@ -126,12 +126,13 @@ The scripts in tools/ give second opinions and are run by hand.
 | `python3 tools/feed_resistance.py` | the resistance from the vcc port to one Rc head by hand, against both extractions |
 | `python3 tools/wire_sensitivity.py` | the bandwidth on klayout-pex's netlist with the wire resistance of one net taken out at a time |
 | `python3 tools/currents_schematic.py pcf_stage` | the branch currents of the extracted netlist against the schematic at tt |
-| `python3 tools/half_circuit.py FOLDER` | the model's half circuit as linear ngspice elements, for splitting the model's error |
-| `python3 tools/model_speed.py FOLDER` | the time of one model evaluation against one ngspice .ac run |
+| `python3 tools/half_circuit.py FOLDER` | the error of each step from equations (2) to (7) to the transistors, at tt, at the pairing where the equations miss most, and at all nine pairings |
+| `python3 tools/device_y.py FOLDER` | one npn13G2 built as the nodal model builds it against ngspice's y-parameters from 1 GHz to 100 GHz |
+| `python3 tools/model_speed.py FOLDER` | the time of one evaluation of each model against one ngspice .ac run |
 | `python3 tools/node_orders.py FOLDER --bench BENCH` | the mismatch runs of one bench in a folder of signoff again on shuffled device orders of their netlist, and the runs that found no operating point |
 | `python3 tools/junction_attempts.py` | the hottest junction at the hot corners with the 1 mA cascodes at Nx of 1, 2 and 4, on the committed record |
 | `python3 tools/loop_hand.py` | the offset loop's gain and high-pass corner at tt by hand, from the operating point's gm and gpi, against the ac bench |
 
 ## Documents
 
-doc/pcf_stage.md describes the stage, doc/model.md its small-signal model, doc/frontier.md the offset and bandwidth frontier and the decision on the offset-cancellation loop, and doc/design_review.rst holds the project's table of the design review's findings and what covers each.
+doc/pcf_stage.md describes the stage, doc/model.md its two small-signal models, doc/frontier.md the offset and bandwidth frontier and the decision on the offset-cancellation loop, and doc/design_review.rst holds the project's table of the design review's findings and what covers each.

@@ -129,7 +129,7 @@ The fault no_guard_ring leaves the ring and its fingers out of the layout genera
 
 ### Second opinion
 
-tests/fixtures/rules/planted.py draws a small layout with planted cases, and tests/test_rules.py runs both the script and the kit's deck (front and back end, recommended rules on) on it.
+tests/cases/rules/planted.py draws a small layout with planted cases, and tests/test_rules.py runs both the script and the kit's deck (front and back end, recommended rules on) on it.
 
 | planted case | project's script | kit's deck |
 |---|---|---|
@@ -216,7 +216,7 @@ With the offset loop, at commit 07f84b6, the least margin was 8.1% on pcf_stage 
 | step | overshoot_pct | transient of a 20 mV differential step with 2 ps edges, 0.25 ps steps to 300 ps, the largest excursion past the mean of the last 50 ps over the step |
 | loop | ringing_pct, loop_gain | transient of 100 us with a 2 mV differential step at 0.1 us, the output's undershoot under its mean of the last 10 us over the recovery from its jump, and the jump over the final output less one |
 | startup | final_mv, settle_us, excursion_mv | by hand: transient of 100 us from the operating point with no current into ibias, ibias rising to 100 uA from 1 us to 3 us, the final output offset, the last time the output is 0.5 mV from it, and its span after the ramp |
-| model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the model of "Small-signal model of the PCF stage" against the ac bench's circuit |
+| model | bw_error_pct, peaking_error_pct | `cedar-peak predict` on the extracted netlist, the nodal model of "Small-signal model of the PCF stage" against the ac bench's circuit, with the figures of equations (2) to (7) beside it |
 
 The dc bench reaches its standby point by that sweep, because an operating point from scratch with every source of the loop off found no solution for the stage under the no-cascode fault at tt and 3.135 V. The sign-off runs every deck with KLU, a gmin of 1e-11, a dynamic gmin stepping that lowers gmin by a factor of 2 a step and a shunt of 1e12 ohm at every node. On the extracted netlist with the loop, ngspice's default solver spent about a minute on the gmin stepping of one operating point, against a few seconds with KLU. KLU alone, or with shunts of 1e11 ohm or 1e12 ohm at every node, or with a gmin of 1e-10, left one to five of the 400 mismatch runs of the psrr and offset benches, at the cold corners, without an operating point. The gmin of 1e-11 found those eleven operating points, each in a run of its own deck.
 
