@@ -313,18 +313,25 @@ def ac_deck(header, cells_path, circuit):
             header,
             f".include {cells_path}",
             circuit,
-            ".control",
-            f"ac dec {model.POINTS_PER_DECADE} {model.START_HZ:g} {model.STOP_HZ:g}",
-            "let gain = db(v(outp) - v(outn))",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "wrdata gain.txt gain",
-            "echo done = 1",
-            ".endc",
-            ".end",
-            "",
+            *gain_sweep("v(outp) - v(outn)"),
         ]
     )
+
+
+def gain_sweep(voltage):
+    """The control section that sweeps the ac bench's grid and writes the gain of voltage to gain.txt."""
+    return [
+        ".control",
+        f"ac dec {model.POINTS_PER_DECADE} {model.START_HZ:g} {model.STOP_HZ:g}",
+        f"let gain = db({voltage})",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata gain.txt gain",
+        "echo done = 1",
+        ".endc",
+        ".end",
+        "",
+    ]
 
 
 def read_gain(path):

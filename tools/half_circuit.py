@@ -44,16 +44,7 @@ g3 0 out c2 out {p.g_m3:.9g}
 rl out 0 {p.R_L:.9g}
 cl out 0 {p.C_L:.9g}
 {loop}
-.control
-ac dec {model.POINTS_PER_DECADE} {model.START_HZ:g} {model.STOP_HZ:g}
-let gain = db(v(out))
-set wr_singlescale
-set wr_vecnames
-wrdata gain.txt gain
-echo done = 1
-.endc
-.end
-"""
+""" + "\n".join(predict.gain_sweep("v(out)"))
 
 
 def simulate(parameters, folder, miller=True, feedforward=True):
@@ -63,19 +54,7 @@ def simulate(parameters, folder, miller=True, feedforward=True):
 
 def nodal_deck(stage):
     """The nodal model's own elements as a linear ngspice circuit, driven by 1 V at the source."""
-    lines = ["* the nodal model's elements", "vsource source 0 dc 0 ac 1", *nodal.build(stage).spice()]
-    lines += [
-        ".control",
-        f"ac dec {model.POINTS_PER_DECADE} {model.START_HZ:g} {model.STOP_HZ:g}",
-        "let gain = db(v(out))",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata gain.txt gain",
-        "echo done = 1",
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines = ["* the nodal model's elements", "vsource source 0 dc 0 ac 1", *nodal.build(stage).spice(), *predict.gain_sweep("v(out)")]
     return "\n".join(lines)
 
 
