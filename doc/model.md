@@ -82,7 +82,7 @@ The half circuit of the stage under test holds Q1 from the input to c1, Q2 from 
 
 An extracted net is a main node, where the npn13G2 terminals sit, and pieces joined to it by wire resistors. The nodal model keeps each piece of the first half as a node, so that C, the rppd heads and the wiring capacitance sit behind their wires. A capacitor to a net outside the half circuit goes to ground. A capacitor to a net of the other half puts twice its value to ground at its own piece and half its value negatively between that piece and the main node of the other net, which with its mirror image in the other half gives the averaged rule above. The second half's own wiring is not read.
 
-numpy assembles the conductance matrix G and the capacitance matrix C over every node. The response is solved at each frequency of the grid with the source node held by its source. The poles are the finite generalised eigenvalues of (-G, C), and the zeros those of the system bordered by the drive and the output. The report prints each pole under 200 GHz that no zero within 1% of it cancels, such as the substrate networks' doublets, and prints every pole in the right half plane as unstable, never with a quality factor.
+numpy assembles the conductance matrix G and the capacitance matrix C over every node. The response is solved at each frequency of the grid with the source node held by its source. The poles are the finite generalised eigenvalues of (-G, C), and the zeros those of the system bordered by the drive and the output. A pole with a zero within 1% of it is a doublet, and the report leaves it out. The report prints every other pole under 200 GHz, and every pole in the right half plane as unstable, never with a quality factor.
 
 ## Accuracy
 
@@ -185,7 +185,17 @@ The largest error of y22 lies at 1 GHz, where the thermal network that the nodal
 
 The `model` bench of signoff/pcf_stage.toml runs `python3 -m cedar_peak predict --netlist "$SIGNOFF_NETLIST" --header "$SIGNOFF_HEADER" --folder "$SIGNOFF_DIR"` on the extracted netlist at each sign-off corner. It prints the nodal model's bw_error_pct and peaking_error_pct for the model_bandwidth and model_peaking rows, and beside them both models' figures, the paper's errors as bw_paper_error_pct and peaking_paper_error_pct, and ngspice's response. A figure that a response without a -3 dB frequency cannot give is not printed, and the line says so.
 
-MODEL_BENCH_TABLE
+The table below came from the model bench of the sign-off in `.ci/run` on a clean clone of commit 3bea07e. Both rows take at most 20%, and the nodal model meets them at every corner.
+
+| corner | bw ngspice GHz | bw nodal GHz | error % | bw paper GHz | error % | peaking ngspice dB | peaking nodal dB | error % | peaking paper dB | error % | poles of the nodal model |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 28.64 | 29.08 | 1.5 | 31.13 | 8.7 | 0.13 | 0.00 | 12.6 | 0.18 | 5.0 | 27.1 GHz Q=0.95, 33.1 GHz Q=0.85, 63.3 GHz, 139.1 GHz |
+| slow_hot | 22.21 | 22.48 | 1.2 | 24.12 | 8.6 | 0.05 | 0.00 | 4.9 | 0.18 | 12.6 | 21.3 GHz Q=0.93, 26.4 GHz Q=0.85, 51.8 GHz, 105.8 GHz, 153.5 GHz Q=0.51, 185.6 GHz |
+| fast_cold | 35.60 | 36.28 | 1.9 | 38.81 | 9.0 | 0.11 | 0.00 | 11.4 | 0.10 | 1.4 | 6.3 GHz Q=0.50, 34.0 GHz Q=0.95, 40.8 GHz Q=0.84, 74.7 GHz, 176.6 GHz |
+| gain_low | 22.67 | 22.94 | 1.2 | 24.65 | 8.7 | 0.00 | 0.00 | 0.0 | 0.00 | 0.1 | 24.2 GHz Q=0.84, 30.1 GHz Q=0.78, 51.2 GHz, 107.7 GHz, 153.6 GHz Q=0.51, 182.6 GHz |
+| peak_high | 34.51 | 35.10 | 1.7 | 38.11 | 10.4 | 0.72 | 0.58 | 13.4 | 0.58 | 13.6 | 5.2 GHz Q=0.50, 29.9 GHz Q=1.08, 35.8 GHz Q=0.93, 75.0 GHz, 175.9 GHz |
+
+The nodal model gives the bandwidth 1.2% to 1.9% high on the extracted netlist, against 8.6% to 10.4% for equations (2) to (7). It gives the peaking low, by up to 0.13 dB at peak_high, so a response that ngspice peaks by a tenth of a dB comes out flat. At fast_cold and peak_high the list begins with a double real pole, at 6.3 GHz and 5.2 GHz, printed as a pair of quality factor 0.50. A zero sits within 1% of one of the two poles and the other zero 3% to 4% away, so the rule of 1% keeps the second pole.
 
 Three attempts on the extracted netlist led to the nodal model's wiring, each run with `signoff sim signoff/pcf_stage.toml model` on the working tree before commit dfb4864. With the wiring lumped onto in, c1, c2 and out as the paper takes it, the nodal model gave the bandwidth 5.3% to 7.5% high and missed the peaking row at slow_hot, with 0.265 dB against 0.049 dB, 21.6% of 1 dB. The follower sink's node carries wiring that the half circuit had put nowhere, and with that node's wiring placed the errors were 3.1% to 6.9% and at most 18.5%, at peak_high. The extraction puts wire resistors between the npn13G2 terminals and the pieces where C, the rppd heads and much of the wiring capacitance sit, 12.3 ohm on c1p between the Q1 collectors and C's bottom plate among them. The third attempt places the first half's wiring on the pieces of its nets with their wire resistors, which gave the figures of the table.
 
@@ -206,7 +216,7 @@ The tests compare each kind of figure that signoff does not simulate again with 
 | gain, bandwidth and peaking of the nodal model | its own elements as a linear ngspice circuit, within 0.5% and 0.02 dB | tests/test_nodal.py |
 | poles of the nodal model | a single pole of R C, a pole pair of quality factor 5, and a right-half-plane pair | tests/test_nodal.py |
 | temperature of the card's resistances | the card's value times the temperature ratio to its exponent | tests/test_nodal.py |
-| a rppd string's pi | the resistance and end capacitances from printed y-parameters | tests/test_predict.py |
+| an rppd string's pi | the resistance and end capacitances from printed y-parameters | tests/test_predict.py |
 | the figures of a response | a single pole and a second-order pair of quality factor 1 | tests/test_model.py |
 
 ## Speed
