@@ -239,7 +239,7 @@ The fifth review read the plan's paragraphs on the package layout, the charge pu
 Review of the model and operating-point repairs
 -----------------------------------------------
 
-The sixth review read the plan's paragraphs on the model and on operating points and ran short ngspice cases on the kit's npn13G2 card. Its findings are numbered from 30. Entries 30, 31 and 33 belong to the model and are built. Entry 32 belongs to CI's budget on two cores, which the operating-point repair takes up, and is not built.
+The sixth review read the plan's paragraphs on the model and on operating points and ran short ngspice cases on the kit's npn13G2 card. Its findings are numbered from 30. Entries 30, 31 and 33 belong to the model and are built. Entry 32 belongs to CI's budget on two cores, which the operating-point repair takes up. It is not built, and pending row ``open:review:two_core_hour`` holds it.
 
 .. list-table::
    :header-rows: 1
