@@ -99,22 +99,22 @@ Each step writes its output to build/ci/STEP.log, which the runner prints whole 
 
 ### Time table
 
-Both runs were `.ci/run` on a clean clone of commit 34ddf6c with an empty HOME. The eight-core run had the machine to itself, and the two-core run was held to two of its cores by `taskset -c 0,1 .ci/run`. Every step passed, and the sign-off ended SIGNOFF OPEN with every failure in signoff/pending.
+Both runs were `.ci/run` on a clean clone of commit 0ac88c0 with an empty HOME. The eight-core run had the machine to itself, and the two-core run was held to two of its cores by `taskset -c 0,1 .ci/run`. Every step passed, and the sign-off ended SIGNOFF OPEN with every failure in signoff/pending.
 
 | step | eight cores, wall s | eight cores, processor s | two cores, wall s | two cores, processor s |
 |---|---|---|---|---|
-| setup | 32.4 | 30.8 | 25.4 | 24.0 |
-| tests | 128.7 | 351.6 | 324.5 | 315.3 |
-| build | 141.9 | 248.9 | 243.2 | 224.0 |
-| rules | 3.8 | 4.1 | 5.3 | 3.1 |
-| extract | 374.6 | 1436.0 | 642.2 | 1172.0 |
-| study | 14.5 | 57.6 | 76.5 | 49.5 |
-| currents | 63.1 | 225.4 | 167.3 | 166.6 |
-| signoff | 629.0 | 3848.2 | 1852.0 | 3376.7 |
-| compare | 0.7 | 1.4 | 0.9 | 1.0 |
-| whole run | 1178.6 | 6204.2 | 2763.7 | 5332.1 |
+| setup | 33.5 | 32.0 | 24.2 | 22.7 |
+| tests | 130.9 | 350.3 | 315.2 | 305.3 |
+| build | 140.3 | 247.0 | 242.3 | 226.1 |
+| rules | 3.0 | 3.4 | 6.1 | 3.0 |
+| extract | 284.6 | 1064.7 | 579.8 | 1038.7 |
+| study | 13.2 | 53.4 | 79.5 | 52.6 |
+| currents | 51.4 | 180.5 | 191.3 | 190.7 |
+| signoff | 501.9 | 3016.3 | 1876.5 | 3414.8 |
+| compare | 0.8 | 2.1 | 1.0 | 1.2 |
+| whole run | 961.1 | 4949.9 | 2723.8 | 5255.2 |
 
-The whole run took 19.6 minutes on eight cores and 46 minutes on two, within the 20 and 60 minutes that CI is given, and a minute over the 45 minutes aimed at on two cores. The table at commit 6363204 gave 17 and 41 minutes. Since then the rule script runs on both cells, the sign-off plants a sixth fault, and the design loop's benches may run a second solver setting. The eight-core run spent more processor time than the two-core run on the same steps, 6204 s against 5332 s, so part of the change lies in the machine from run to run. The neighbour bench and the charge pump's sign-off are not built yet, so their share of the table cannot be estimated from a processor time. Each issue that adds them measures this table again before it lands. On two cores the wall time is at least half the processor time.
+The whole run took 16 minutes on eight cores and 45.4 minutes on two, within the 20 and 60 minutes that CI is given, and 0.4 minutes over the 45 minutes aimed at on two cores. The table at commit 34ddf6c gave 19.6 and 46 minutes. On two cores the wall time is at least half the processor time. The design review's bound of 40 minutes on two cores is not met yet, and pending row `open:review:two_core_hour` holds it. The neighbour bench and the charge pump's sign-off are not built yet, so their share of the table cannot be estimated from a processor time. Each issue that adds them measures this table again before it lands.
 
 ## Tools
 
