@@ -218,7 +218,6 @@ class Network:
 def place(network, name, collector, base, emitter, device, count=1):
     """count instances of one npn13G2 in parallel between the three nodes, with their substrate on ground."""
     inner = {part: f"{name}.{part}" for part in ("cx", "ci", "bx", "bi", "ei", "bp", "si", "s")}
-    d = device
 
     def resistor(first, second, ohm):
         network.conductance(first, second, count / ohm)
@@ -226,27 +225,27 @@ def place(network, name, collector, base, emitter, device, count=1):
     def capacitor(first, second, farad):
         network.capacitor(first, second, count * farad)
 
-    resistor(collector, inner["cx"], d.rcx)
-    resistor(inner["cx"], inner["ci"], d.rci)
-    resistor(base, inner["bx"], d.rbx)
-    network.conductance(inner["bx"], inner["bi"], count * d.gx)
-    resistor(emitter, inner["ei"], d.re)
-    resistor(inner["bp"], inner["cx"], d.rbp)
-    resistor(inner["s"], inner["si"], d.rs)
-    resistor(inner["s"], GROUND, d.rsub)
-    capacitor(inner["s"], GROUND, d.csub)
-    network.conductance(inner["bi"], inner["ei"], count * d.gpi)
-    capacitor(inner["bi"], inner["ei"], d.cbe)
-    capacitor(inner["bx"], inner["ei"], d.cbex)
-    network.conductance(inner["bi"], inner["ci"], count * d.gmu)
-    capacitor(inner["bi"], inner["ci"], d.cbc)
-    capacitor(inner["bi"], inner["cx"], d.cbcx)
-    capacitor(inner["bx"], inner["bp"], d.cbep)
-    capacitor(inner["si"], inner["bp"], d.cbcp)
-    network.transconductance(inner["ci"], inner["ei"], inner["bi"], inner["ei"], count * d.gm)
-    network.transconductance(inner["ci"], inner["ei"], inner["bi"], inner["ci"], count * d.go)
-    capacitor(base, emitter, d.cbeo)
-    capacitor(base, collector, d.cbco)
+    resistor(collector, inner["cx"], device.rcx)
+    resistor(inner["cx"], inner["ci"], device.rci)
+    resistor(base, inner["bx"], device.rbx)
+    network.conductance(inner["bx"], inner["bi"], count * device.gx)
+    resistor(emitter, inner["ei"], device.re)
+    resistor(inner["bp"], inner["cx"], device.rbp)
+    resistor(inner["s"], inner["si"], device.rs)
+    resistor(inner["s"], GROUND, device.rsub)
+    capacitor(inner["s"], GROUND, device.csub)
+    network.conductance(inner["bi"], inner["ei"], count * device.gpi)
+    capacitor(inner["bi"], inner["ei"], device.cbe)
+    capacitor(inner["bx"], inner["ei"], device.cbex)
+    network.conductance(inner["bi"], inner["ci"], count * device.gmu)
+    capacitor(inner["bi"], inner["ci"], device.cbc)
+    capacitor(inner["bi"], inner["cx"], device.cbcx)
+    capacitor(inner["bx"], inner["bp"], device.cbep)
+    capacitor(inner["si"], inner["bp"], device.cbcp)
+    network.transconductance(inner["ci"], inner["ei"], inner["bi"], inner["ei"], count * device.gm)
+    network.transconductance(inner["ci"], inner["ei"], inner["bi"], inner["ci"], count * device.go)
+    capacitor(base, emitter, device.cbeo)
+    capacitor(base, collector, device.cbco)
 
 
 @dataclass(frozen=True)

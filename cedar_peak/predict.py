@@ -18,7 +18,7 @@ HALVES = ({"in": "inp", "c1": "c1p", "c2": "c2p", "out": "outn"}, {"in": "inn", 
 GROUPS = {"q1": ("c1", "in", "tail"), "q2": ("c2", "vcas", "c1"), "q3": ("vcc", "c2", "out"), "qk": ("c1", "fo", "ce")}
 # The nodal model also places the follower sink's cascode, behind its series rppd on the output.
 NODAL_GROUPS = GROUPS | {"qs": ("sink", "vb", "sinkd")}
-# The offset loop's correction pair only loads c1 with its collector, and a stage without the loop has none.
+# A stage without the offset loop has no correction pair, and a netlist without a follower sink of its own no cascode qs.
 OPTIONAL = ("qk", "qs")
 LOOP_NETS = ({"fo": "fop"}, {"fo": "fon"})
 SINK_NETS = ({"sink": "sinkp", "sinkd": "sinkdp"}, {"sink": "sinkn", "sinkd": "sinkdn"})
@@ -433,7 +433,7 @@ class Resistors:
 
     rc: nodal.Branch
     rc_seen_farad: float
-    sink: object
+    sink: nodal.Branch | None
     strings: tuple
 
 

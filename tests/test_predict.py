@@ -155,6 +155,20 @@ def test_load_resistor_is_found_through_pieces_of_its_nets():
     assert [instance.name for instance in predict.load_chain(predict.read_cell(text, "pcf_stage"), 0)] == ["x9"]
 
 
+def test_bias_deck_reads_the_drop_to_the_piece_where_the_load_resistor_starts(tmp_path, monkeypatch):
+    text = EXTRACTED.replace("X9 c2p vcc vee", "X9 c2p__2 vcc__1 vee")
+    decks = []
+
+    def stop(deck, folder, names):
+        decks.append(deck)
+        raise SimulationError("stopped")
+
+    monkeypatch.setattr(predict, "run", stop)
+    with pytest.raises(SimulationError, match="stopped"):
+        predict.operating_point("* header", tmp_path / "cells.spice", predict.testbench(ROOT / "benches" / "ac.sp"), predict.read_cell(text, "pcf_stage"), tmp_path)
+    assert "let vrcnear = v(vcc) - v(xdut.c2p__2)" in decks[0]
+
+
 def test_missing_load_resistor_fails():
     text = EXTRACTED.replace("X9 c2p vcc vee rppd l=1.87u w=4u b=0\n", "")
     with pytest.raises(InputError, match="no single rppd path from c2p to vcc"):
