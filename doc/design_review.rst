@@ -191,9 +191,9 @@ One reviewer read the specification and the changed plan of the loop and ran abo
      - The circuit has one state and the failure is the solver's. On other device orders of Magic's extraction about one mismatch run in a hundred failed at 3.3 V too, so the sign-off's dynamic gmin stepping lowers gmin by a factor of 2 a step, where ngspice's default is 10, and a shunt of 1e12 ohm sits at every node. CI's device order still lost one run of each mismatch bench, so psrr and offset run through ``cedar-peak bench``, which tries the sign-off's settings and then one change of them at a time.
      - The offset and psrr rows of the sign-off run, whose runs fail the row if no rung finds the operating point, ``tools/node_orders.py`` on shuffled device orders, and the ladder on two of Magic's device orders ("pcf_stage and cdp_stage", Benches and Results).
    * - 23
-     - While ibias rises at gain_low and 3.465 V, sample 1, the follower sink cascode XQFSp0 reaches 1.860 V of V_CE while it carries a tenth of its current. The stage's own sink cascode XQSp0 reaches 2.064 V in the same run.
+     - V_CE passes 1.4 V while ibias rises (1.860 V in XQFSp0 at a tenth of its current, 2.064 V in XQSp0), with no ibias current, and for tens of nanoseconds in the error amplifier pair under a fast supply ramp.
      - low
-     - None. No row of the specification holds V_CE during a transient, and both cascodes carry little current then.
+     - None. The breakdown row holds the biased stage, the devices carry little current before it is biased, and a slow supply ramp keeps every V_CE under 1.4 V.
      - Pending row ``open:review:startup_vce``.
 
 Differences from the plan

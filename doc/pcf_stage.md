@@ -28,7 +28,7 @@ The values come from cells/pcf_stage.json, which `cedar-peak size --source 50` w
 
 ## Bias
 
-The tail carries 4 mA and each follower 2 mA, set by sg13_lv_nmos mirrors from the 100 uA into ibias. Each mirror output sits under an npn13G2 cascode whose base is vb. vb is one V_BE and the drop across an rppd above vee, fed with about 200 uA from vcc, so the source drains sit near that drop at every temperature and stay under 1.32 V with or without current into ibias. A follower sink also has an rppd in series above its cascode, which takes part of the drop from the output so that the cascode stays under 1.4 V at 3.465 V.
+The tail carries 4 mA and each follower 2 mA, set by sg13_lv_nmos mirrors from the 100 uA into ibias. Each mirror output sits under an npn13G2 cascode whose base is vb. vb is one V_BE and the drop across an rppd above vee, fed with about 200 uA from vcc, so the source drains sit near that drop at every temperature and stay under 1.32 V with or without current into ibias. A follower sink also has an rppd in series above its cascode, which takes part of the drop from the output so that the cascode stays under 1.4 V at 3.465 V while current flows. With no current into ibias the cascodes carry almost no current, and their V_CE is not held under 1.4 V.
 
 Vcas is referenced to the tail. About 80 uA flows from vcc through an rppd into vcas, and on through a second rppd and a diode-connected npn13G2 into the tail, so V_CE1 is close to the drop across the second rppd, about 0.5 V to 0.7 V over the corners.
 
@@ -42,7 +42,7 @@ The chain that senses outp corrects c1p. A positive output offset lowers eap, sh
 
 Every source of the loop is a leg of the ibias mirror under an npn13G2 cascode on vb, as the tail and the follower sinks are, so no sg13_lv_nmos sees more than 1.32 V with or without current into ibias. The amplifier's tail is one sg13_lv_nmos finger of 1 um against the mirror's 2.5 um fingers, and it runs at 18 uA to 19 uA. The correction tail adds 0.5 mA to each Q2 and Rc, so each Rc carries 2.5 mA. The Vcas divider's top rppd carries the amplifier's tail as well, and V_CE1 is set at 0.75 V instead of 0.65 V, which lifts c1p, c1n and the correction pair's emitters together and keeps the correction tail's cascode above 0.4 V at peak_high and 3.135 V.
 
-The loop's levels follow from four V_BE. The amplifier's emitters sit one V_BE under the outputs, its tap 0.16 V under vcas, the followers one V_BE under the tap and the correction emitters one V_BE lower. Because vcas and the outputs both follow vcc and the output common mode, the loop's V_CE stay within 0.4 V to 1.4 V at every corner and supply.
+The loop's levels follow from four V_BE. The amplifier's emitters sit one V_BE under the outputs, its tap 0.16 V under vcas, the followers one V_BE under the tap and the correction emitters one V_BE lower. Because vcas and the outputs both follow vcc and the output common mode, the loop's V_CE stay within 0.4 V to 1.4 V at every corner and supply while the stage is biased.
 
 The sizing measures the loop's figures (Sizing, below). Its report, cells/sizing.md, gives the loop gain, the ratio of the gain at 100 MHz to the gain at 1 Hz less one, from 3.74 at gain_low to 23.3 at peak_high, and the high-pass corner at every corner. A larger tap drop raises the loop gain at every corner alike, and the crossover at peak_high limits it, because the loop gain spreads about sixfold from gain_low to peak_high with temperature and the resistor corners. The tap drop of 0.16 V was taken after 40-sample runs of the offset bench on the schematic at gain_low, on the working tree before commit 07f84b6, gave 1.29 mV with a tap drop of 0.11 V and 0.76 mV with 0.16 V.
 
